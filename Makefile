@@ -1,0 +1,45 @@
+# rhotrim build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all setup netlist test signoff check staircase clean
+
+all: netlist
+
+# Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and its undo files clash when several start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@test -s $@
+
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run -j $(shell nproc) signoff/rhotrim.toml
+
+# what CI runs: tests, the whole sign-off, the pending list, and a verdict of PASS or OPEN
+check: test
+	@mkdir -p build
+	signoff run -j $(shell nproc) signoff/rhotrim.toml 2>&1 | tee build/signoff.log
+	@echo "pending items:"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+staircase: setup netlist
+	signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200
+	$(PYTHON) -m rhotrim.plot_staircase build/signoff/rhotrim.sim.staircase/spec/staircase doc/staircase_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+* rhotrim latch bench: decision time of one slice with overdrive_mv around its own trip point
+.include ../spice/slice.spice
+
+* supply, reference and enable
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vref vref 0 0.2
+ven en 0 {vdd}
+venb enb 0 0
+
+* bias, reference drive, ladder and trim string of the macro, with one slice on them
+xbias vdda vssa en enb pbias pf nt bias
+xdrive vdda vssa en enb vref l24 f16 f0 pf nt pbias ref_drive
+xladder vssa en l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 ladder
+xstring vssa f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 trim_string
+xreplica1 vdda vssa vref f8 f8 pf follower
+xreplica2 vdda vssa vref f8 f8 pf follower
+xreplica3 vdda vssa vref f8 f8 pf follower
+
+* codes: coarse 6 (tap at VREF), fine 8 (string centre), no calibration
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* Clock through two kit inverters, 50 ps edges at the source
+vclk clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+xclk1 clk_bar clk_source vdda vssa sg13g2_inv_1
+xclk2 clk clk_bar vdda vssa sg13g2_inv_4
+
+* Input through 1 kOhm with 100 ps edges. Each level is held from just after a falling clock
+* edge, so four conversions see +, -, +, - around the trip point.
+.param trial = 0.2
+.param step = 0
+vin vin_source 0 pwl(0 {trial+step} 5.1n {trial+step} 5.2n {trial-step} 10.1n {trial-step}
++ 10.2n {trial+step} 15.1n {trial+step} 15.2n {trial-step})
+rin vin_source vin 1k
+
+xslice vdda vssa vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ low high high low low low low high pf nt clk q slice
+xload q_buffered q vdda vssa sg13g2_buf_1
+
+* overdrive as a node, so that the control block can read the parameter
+vod od 0 {overdrive_mv*1e-3}
+
+.control
+set noaskquit
+save v(q) v(clk) v(vin) v(vdda) v(od)
+
+* half supply and overdrive, carried as shell variables across the plots below
+op
+let half = 0.5 * v(vdda)
+let overdrive = v(od)
+set half = $&half
+set overdrive = $&overdrive
+setplot const
+
+* trip point by bisection, three conversions at each trial level
+let low_side = 0.176
+let high_side = 0.224
+let count = 0
+while count < 14
+  let middle = (low_side + high_side) / 2
+  alterparam trial = $&middle
+  alterparam step = 0
+  reset
+  tran 10p 17n
+  meas tran decision find v(q) at=16.5n
+  if decision > $half
+    let high_side = middle
+  else
+    let low_side = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let trip = (low_side + high_side) / 2
+let trip_mv = trip * 1000
+echo "trip_mv = $&trip_mv"
+
+* +, -, +, - around the trip, decisions timed from the clock at the slice pin
+alterparam trial = $&trip
+alterparam step = $overdrive
+reset
+tran 5p 22n
+meas tran fall_1 trig v(clk) val=$half rise=2 targ v(q) val=$half fall=1 td=7n
+meas tran rise_1 trig v(clk) val=$half rise=3 targ v(q) val=$half rise=1 td=12n
+meas tran fall_2 trig v(clk) val=$half rise=4 targ v(q) val=$half fall=1 td=17n
+let worst = max(max(fall_1, rise_1), fall_2)
+let resolve_ns = worst * 1e9
+echo "resolve_ns = $&resolve_ns"
+.endc
+.end

@@ -1,0 +1,71 @@
+* rhotrim staircase at fclk_mhz, whole macro
+
+.param fclk_mhz=200
+.param period={1u/fclk_mhz}
+.param t_start={2*period}
+.param vref=0.2
+
+* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough.
+.options reltol=1e-3
+.param lv0=-28m
+.param lv1=-20m
+.param lv2=-12m
+.param lv3=-4m
+.param lv4=4m
+.param lv5=12m
+.param lv6=20m
+.param lv7=28m
+.param lv8=28m
+.param lv9=20m
+.param lv10=12m
+.param lv11=4m
+.param lv12=-4m
+.param lv13=-12m
+.param lv14=-20m
+.param lv15=-28m
+.param t_end={t_start+32*period+period}
+.csparam t_start={t_start}
+.csparam t_end={t_end}
+.csparam vref_volts={vref}
+.csparam vdda_volts={vdd}
+
+.include ../spice/rhotrim_analog.spice
+
+* supplies and reference
+vvdda VDDA 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source VREF 20
+
+* Enabled from the start: the run begins at an operating point, and the wake bench covers wake-up.
+ven en_source 0 {vddd}
+xen_buf EN en_source VDDD 0 sg13g2_buf_1
+
+.include common/logic_side.sp
+
+* input staircase through 1 kOhm with 100 ps edges, changing just after each falling edge
+vin vin_source 0 pwl(0 {vref+lv0} {t_start+2*period+0.55*period} {vref+lv0} {t_start+2*period+0.55*period+100p} {vref+lv1} {t_start+4*period+0.55*period} {vref+lv1} {t_start+4*period+0.55*period+100p} {vref+lv2} {t_start+6*period+0.55*period} {vref+lv2} {t_start+6*period+0.55*period+100p} {vref+lv3} {t_start+8*period+0.55*period} {vref+lv3} {t_start+8*period+0.55*period+100p} {vref+lv4} {t_start+10*period+0.55*period} {vref+lv4} {t_start+10*period+0.55*period+100p} {vref+lv5} {t_start+12*period+0.55*period} {vref+lv5} {t_start+12*period+0.55*period+100p} {vref+lv6} {t_start+14*period+0.55*period} {vref+lv6} {t_start+14*period+0.55*period+100p} {vref+lv7} {t_start+16*period+0.55*period} {vref+lv7} {t_start+16*period+0.55*period+100p} {vref+lv8} {t_start+18*period+0.55*period} {vref+lv8} {t_start+18*period+0.55*period+100p} {vref+lv9} {t_start+20*period+0.55*period} {vref+lv9} {t_start+20*period+0.55*period+100p} {vref+lv10} {t_start+22*period+0.55*period} {vref+lv10} {t_start+22*period+0.55*period+100p} {vref+lv11} {t_start+24*period+0.55*period} {vref+lv11} {t_start+24*period+0.55*period+100p} {vref+lv12} {t_start+26*period+0.55*period} {vref+lv12} {t_start+26*period+0.55*period+100p} {vref+lv13} {t_start+28*period+0.55*period} {vref+lv13} {t_start+28*period+0.55*period+100p} {vref+lv14} {t_start+30*period+0.55*period} {vref+lv14} {t_start+30*period+0.55*period+100p} {vref+lv15})
+rin vin_source VIN 1k
+
+* measurement window marker, not connected to the circuit
+vwindow window 0 pwl(0 0 {t_start-period/4} 0 {t_start-period/4+10p} 1)
+rwindow window 0 1meg
+
+xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+
+.control
+save v(CLK) v(vin_source) v(window) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) i(vvdda) i(vvref) v(xdut.xcore.xslice4.xcore.pre_p) v(xdut.xcore.xslice4.xcore.pre_n)
+tran 50p $&t_end 0 0.5n
+meas tran idda avg i(vvdda) from=$&t_start to=$&t_end
+meas tran iref avg i(vvref) from=$&t_start to=$&t_end
+meas tran cm_p avg v(xdut.xcore.xslice4.xcore.pre_p) from=$&t_start to=$&t_end
+meas tran cm_n avg v(xdut.xcore.xslice4.xcore.pre_n) from=$&t_start to=$&t_end
+let active_mw = 1e3*(abs(idda)*vdda_volts + abs(iref)*vref_volts)
+let preamp_cm_v = (cm_p + cm_n)/2
+echo "active_mw = $&active_mw"
+echo "preamp_cm_v = $&preamp_cm_v"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata staircase.txt v(clk) v(vin_source) v(window) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
+.endc
+.end

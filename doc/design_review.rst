@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and were given only the
+requirements and the plan. They worked cases by hand and with the PDK's model files, and ran no
+simulation. A second reading of the plan and the specification added the cases R1 and R2. Each row
+names the bench or run in this project that covers the case. A bench that is listed as pending in
+``signoff/pending`` covers its case only once its row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Wake-up at ss_cold. About 2.7 pF of follower current-source gates must move 0.6 V, which a 10 uA
+       mirror does in about 160 ns, past the start-up and wake limits.
+     - serious
+     - EN-triggered boost on the bias lines, released at 80% of the reference current. C times dV over I
+       counted in the start-up budget.
+     - ``startup`` bench at every corner (``time_ns``), ``wake`` bench at ss_cold
+   * - DR2
+     - Power-down at ff_hot. With the bias lines clamped, the start-up branch sees the zero-current state
+       and injects 8 uA or more into the clamps.
+     - serious
+     - EN switch in series with the start-up injector and its sense branch.
+     - ``powerdown`` bench, ``startup`` bench (``off_current_ua``)
+   * - DR3
+     - Power-down at ff_hot. A loop amplifier output that floats low keeps the R_set pass device and the
+       ladder mirror on, about 70 uA through R_set and into VREF.
+     - serious
+     - EN pulls each loop output to its off rail, and EN switches sit at the ground ends of R_set and R_tset.
+     - ``powerdown`` bench, which counts VDDA and VREF
+   * - DR4
+     - Power-down at ff_hot. A latch-based clock gate on VDDA spends about 2.9 uA on its clock pin at 200 MHz.
+     - minor
+     - CLK enters through a static AND (a kit cell) whose EN input holds its output low.
+     - ``powerdown`` bench with CLK running at the pin
+   * - DR5
+     - Search. Stepping back from code 0 wraps a 4-bit code to 15, and a fine pass that starts from the reset
+       value cannot reach one coarse step.
+     - serious
+     - FINE held at 0 during the coarse pass, saturating codes (COARSE 0 to 12, FINE 0 to 15), flags for a
+       first-code pass and a last-code miss.
+     - ``tests/test_search.py`` (both ends of both codes, noisy votes), ``trim`` bench
+   * - DR6
+     - Search. Keeping the last code that did not pass leaves a one-sided error of up to a fine step.
+     - minor
+     - Keep whichever of the two codes around the crossing has its vote count nearer 8 of 16.
+     - ``tests/test_search.py`` (crossing just below and just above a code), ``trim`` bench
+   * - DR7
+     - Fine step across corners. A string current from the constant-gm mirror varies the segment from 0.74
+       to 1.62 times typical, and the fine range falls below one coarse step at ss_cold.
+     - serious
+     - The string current is I_T = VREF/R_tset through an rhigh replica (loop B), so a segment is 5 mV at
+       every corner.
+     - ``trim`` bench (``fine_step_*_mv`` and ``fine_range_*_mv`` at each corner)
+   * - DR8
+     - Preamp at ss_hot. A tail from the constant-gm mirror rises 1.6 to 3 times over temperature and the
+       StrongARM input common mode collapses.
+     - serious
+     - Preamp tails are mirrored from I_L = VREF/R_set, so the load drop is a fixed fraction of VREF.
+     - ``staircase`` bench at every corner (``preamp_cm_v``), ``latch`` bench
+   * - DR9
+     - Coarse range against offset. A coarse step moves the trip only 4/(1 + eta) mV, so the outer slices
+       reach about 18 mV outward, 3.6 sigma at 5 mV.
+     - minor
+     - Offset sigma target of 4.4 mV (preamp gain of at least 3.5).
+     - ``trim`` bench (``offset_mv`` over corners and samples)
+   * - DR10
+     - CPU. A trim on the whole macro with one shared input needs about 560 conversions a trip set.
+     - serious
+     - The trim benches give each slice its own input and bisect all seven trips at once.
+     - CPU time of one whole ``signoff run``, recorded in the README
+   * - DR11
+     - Noise at ss_hot. An unbounded preamp pole and a 10 kOhm reference path give about 650 uV.
+     - serious
+     - A MIM on each preamp output sets the pole at 400 to 450 MHz. Ladder and coarse mux stay under 3 kOhm
+       and a MIM at the reference follower's gate filters them.
+     - ``noise`` bench at ss_hot, which prints each contribution
+   * - DR12
+     - Latch noise. .noise has no valid operating point for a StrongARM with CLK low or high.
+     - minor
+     - The latch share is taken with the StrongARM biased as at the start of evaluation and integrated over
+       1/(2 T_int).
+     - ``noise`` bench, which prints the method and the latch share
+   * - R1
+     - Calibration cannot see the ladder's own error. If L12 is only a copy of VREF made by loop A, a 2 mV
+       amplifier offset and a 1% mirror error raise every tap by about 4 mV, and a trim bench that never
+       raises CAL fits this error away.
+     - serious
+     - L12 is tied to VREF, so mirror error flows into the reference. The trim bench runs the search with CAL
+       raised on the transistors, so the taps that it trims to are the real ones.
+     - ``trim`` bench (search under CAL, trips from external inputs)
+   * - R2
+     - The ladder is a 20 kOhm source when its top is fed by a current source and L12 sees only its 50 units
+       to ground. With 2 pF on the taps that is a 40 ns time constant and about 180 ns to settle from
+       discharged taps.
+     - serious
+     - L12 tied to VREF and R_u lowered to about 150 Ohm. The wake bench starts with taps, follower sources
+       and wells discharged.
+     - ``wake`` bench at ss_cold from zero state

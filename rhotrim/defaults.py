@@ -1,0 +1,14 @@
+"""Reset values of the trim codes, one (coarse, fine) pair for each slice from the lowest trip up."""
+
+# Found by the trim bench's search at tt without mismatch
+# (signoff sim signoff/rhotrim.toml trim --corner tt --samples 0, 2026-12-19).
+DEFAULT_CODES = [(6, 3), (7, 0), (7, 2), (7, 4), (8, 0), (8, 3), (8, 4)]
+
+
+def code_nets(codes=DEFAULT_CODES):
+    """Tie-cell nets for the code pins of rhotrim_analog, COARSEk_0..3 then FINEk_0..3 for each slice."""
+    nets = []
+    for coarse, fine in codes:
+        for value in (coarse, fine):
+            nets += ["code_hi" if value >> bit & 1 else "code_lo" for bit in range(4)]
+    return nets

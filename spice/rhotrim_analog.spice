@@ -1,0 +1,93 @@
+* rhotrim analog macro
+.include slice.spice
+
+.subckt rhotrim_core VDDA VSSA VREF VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 CLK EN CAL COARSE1_0 COARSE1_1 COARSE1_2 COARSE1_3 FINE1_0 FINE1_1 FINE1_2 FINE1_3 COARSE2_0 COARSE2_1 COARSE2_2 COARSE2_3 FINE2_0 FINE2_1 FINE2_2 FINE2_3 COARSE3_0 COARSE3_1 COARSE3_2 COARSE3_3 FINE3_0 FINE3_1 FINE3_2 FINE3_3 COARSE4_0 COARSE4_1 COARSE4_2 COARSE4_3 FINE4_0 FINE4_1 FINE4_2 FINE4_3 COARSE5_0 COARSE5_1 COARSE5_2 COARSE5_3 FINE5_0 FINE5_1 FINE5_2 FINE5_3 COARSE6_0 COARSE6_1 COARSE6_2 COARSE6_3 FINE6_0 FINE6_1 FINE6_2 FINE6_3 COARSE7_0 COARSE7_1 COARSE7_2 COARSE7_3 FINE7_0 FINE7_1 FINE7_2 FINE7_3 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
+
+* enable and clock gate
+xenable_inv ENB EN VDDA VSSA sg13g2_inv_1
+* EN low holds the gate output low whatever CLK does, so nothing inside toggles in power-down
+xclock_gate clock_gated EN CLK VDDA VSSA sg13g2_and2_1
+xclock_buffer clock_int clock_gated VDDA VSSA sg13g2_buf_4
+
+* bias and reference drive
+xbias VDDA VSSA EN ENB PB PF NT bias
+xdrive VDDA VSSA EN ENB VREF L24 F16 F0 PF NT PB ref_drive
+
+* ladder, centre tap on VREF
+xladder VSSA EN L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 VREF L13 L14 L15 L16 L17 L18 L19 L20 L21 L22 L23 L24 ladder
+
+* Trim string, centre held by the replica. Three followers in parallel charge the string's 1.5 pF
+* three times faster at wake-up, and their mismatch averages down.
+xstring VSSA F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 trim_string
+xreplica1 VDDA VSSA VREF F8 F8 PF follower
+xreplica2 VDDA VSSA VREF F8 F8 PF follower
+xreplica3 VDDA VSSA VREF F8 F8 PF follower
+
+* slices
+xslice1 VDDA VSSA VIN1 CAL L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 VREF F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE1_0 COARSE1_1 COARSE1_2 COARSE1_3 FINE1_0 FINE1_1 FINE1_2 FINE1_3 PF NT clock_int decision1 slice
+xslice2 VDDA VSSA VIN2 CAL L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 VREF L13 L14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE2_0 COARSE2_1 COARSE2_2 COARSE2_3 FINE2_0 FINE2_1 FINE2_2 FINE2_3 PF NT clock_int decision2 slice
+xslice3 VDDA VSSA VIN3 CAL L4 L5 L6 L7 L8 L9 L10 L11 VREF L13 L14 L15 L16 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE3_0 COARSE3_1 COARSE3_2 COARSE3_3 FINE3_0 FINE3_1 FINE3_2 FINE3_3 PF NT clock_int decision3 slice
+xslice4 VDDA VSSA VIN4 CAL L6 L7 L8 L9 L10 L11 VREF L13 L14 L15 L16 L17 L18 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE4_0 COARSE4_1 COARSE4_2 COARSE4_3 FINE4_0 FINE4_1 FINE4_2 FINE4_3 PF NT clock_int decision4 slice
+xslice5 VDDA VSSA VIN5 CAL L8 L9 L10 L11 VREF L13 L14 L15 L16 L17 L18 L19 L20 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE5_0 COARSE5_1 COARSE5_2 COARSE5_3 FINE5_0 FINE5_1 FINE5_2 FINE5_3 PF NT clock_int decision5 slice
+xslice6 VDDA VSSA VIN6 CAL L10 L11 VREF L13 L14 L15 L16 L17 L18 L19 L20 L21 L22 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE6_0 COARSE6_1 COARSE6_2 COARSE6_3 FINE6_0 FINE6_1 FINE6_2 FINE6_3 PF NT clock_int decision6 slice
+xslice7 VDDA VSSA VIN7 CAL VREF L13 L14 L15 L16 L17 L18 L19 L20 L21 L22 L23 L24 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE7_0 COARSE7_1 COARSE7_2 COARSE7_3 FINE7_0 FINE7_1 FINE7_2 FINE7_3 PF NT clock_int decision7 slice
+
+* outputs
+xout1 THERM0 decision1 VDDA VSSA sg13g2_buf_1
+xout2 THERM1 decision2 VDDA VSSA sg13g2_buf_1
+xout3 THERM2 decision3 VDDA VSSA sg13g2_buf_1
+xout4 THERM3 decision4 VDDA VSSA sg13g2_buf_1
+xout5 THERM4 decision5 VDDA VSSA sg13g2_buf_1
+xout6 THERM5 decision6 VDDA VSSA sg13g2_buf_1
+xout7 THERM6 decision7 VDDA VSSA sg13g2_buf_1
+
+* estimated wire loads
+xcw_clock clock_int VSSA cparasitic C=40f
+xcw_vref VREF VSSA cparasitic C=15f
+xcw_l0 L0 VSSA cparasitic C=6f
+xcw_l1 L1 VSSA cparasitic C=6f
+xcw_l2 L2 VSSA cparasitic C=6f
+xcw_l3 L3 VSSA cparasitic C=6f
+xcw_l4 L4 VSSA cparasitic C=6f
+xcw_l5 L5 VSSA cparasitic C=6f
+xcw_l6 L6 VSSA cparasitic C=6f
+xcw_l7 L7 VSSA cparasitic C=6f
+xcw_l8 L8 VSSA cparasitic C=6f
+xcw_l9 L9 VSSA cparasitic C=6f
+xcw_l10 L10 VSSA cparasitic C=6f
+xcw_l11 L11 VSSA cparasitic C=6f
+xcw_l13 L13 VSSA cparasitic C=6f
+xcw_l14 L14 VSSA cparasitic C=6f
+xcw_l15 L15 VSSA cparasitic C=6f
+xcw_l16 L16 VSSA cparasitic C=6f
+xcw_l17 L17 VSSA cparasitic C=6f
+xcw_l18 L18 VSSA cparasitic C=6f
+xcw_l19 L19 VSSA cparasitic C=6f
+xcw_l20 L20 VSSA cparasitic C=6f
+xcw_l21 L21 VSSA cparasitic C=6f
+xcw_l22 L22 VSSA cparasitic C=6f
+xcw_l23 L23 VSSA cparasitic C=6f
+xcw_l24 L24 VSSA cparasitic C=6f
+xcw_f0 F0 VSSA cparasitic C=12f
+xcw_f1 F1 VSSA cparasitic C=12f
+xcw_f2 F2 VSSA cparasitic C=12f
+xcw_f3 F3 VSSA cparasitic C=12f
+xcw_f4 F4 VSSA cparasitic C=12f
+xcw_f5 F5 VSSA cparasitic C=12f
+xcw_f6 F6 VSSA cparasitic C=12f
+xcw_f7 F7 VSSA cparasitic C=12f
+xcw_f8 F8 VSSA cparasitic C=12f
+xcw_f9 F9 VSSA cparasitic C=12f
+xcw_f10 F10 VSSA cparasitic C=12f
+xcw_f11 F11 VSSA cparasitic C=12f
+xcw_f12 F12 VSSA cparasitic C=12f
+xcw_f13 F13 VSSA cparasitic C=12f
+xcw_f14 F14 VSSA cparasitic C=12f
+xcw_f15 F15 VSSA cparasitic C=12f
+xcw_f16 F16 VSSA cparasitic C=12f
+.ends rhotrim_core
+
+.subckt rhotrim_analog VDDA VSSA VREF VIN CLK EN CAL COARSE1_0 COARSE1_1 COARSE1_2 COARSE1_3 FINE1_0 FINE1_1 FINE1_2 FINE1_3 COARSE2_0 COARSE2_1 COARSE2_2 COARSE2_3 FINE2_0 FINE2_1 FINE2_2 FINE2_3 COARSE3_0 COARSE3_1 COARSE3_2 COARSE3_3 FINE3_0 FINE3_1 FINE3_2 FINE3_3 COARSE4_0 COARSE4_1 COARSE4_2 COARSE4_3 FINE4_0 FINE4_1 FINE4_2 FINE4_3 COARSE5_0 COARSE5_1 COARSE5_2 COARSE5_3 FINE5_0 FINE5_1 FINE5_2 FINE5_3 COARSE6_0 COARSE6_1 COARSE6_2 COARSE6_3 FINE6_0 FINE6_1 FINE6_2 FINE6_3 COARSE7_0 COARSE7_1 COARSE7_2 COARSE7_3 FINE7_0 FINE7_1 FINE7_2 FINE7_3 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
+xcore VDDA VSSA VREF VIN VIN VIN VIN VIN VIN VIN CLK EN CAL COARSE1_0 COARSE1_1 COARSE1_2 COARSE1_3 FINE1_0 FINE1_1 FINE1_2 FINE1_3 COARSE2_0 COARSE2_1 COARSE2_2 COARSE2_3 FINE2_0 FINE2_1 FINE2_2 FINE2_3 COARSE3_0 COARSE3_1 COARSE3_2 COARSE3_3 FINE3_0 FINE3_1 FINE3_2 FINE3_3 COARSE4_0 COARSE4_1 COARSE4_2 COARSE4_3 FINE4_0 FINE4_1 FINE4_2 FINE4_3 COARSE5_0 COARSE5_1 COARSE5_2 COARSE5_3 FINE5_0 FINE5_1 FINE5_2 FINE5_3 COARSE6_0 COARSE6_1 COARSE6_2 COARSE6_3 FINE6_0 FINE6_1 FINE6_2 FINE6_3 COARSE7_0 COARSE7_1 COARSE7_2 COARSE7_3 FINE7_0 FINE7_1 FINE7_2 FINE7_3 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_core
+xcw_vin VIN VSSA cparasitic C=20f
+.ends rhotrim_analog

@@ -1,0 +1,69 @@
+import math
+import shutil
+
+import pytest
+
+from rhotrim.ngspice import Failed, Session
+from rhotrim.trim import Harness
+
+CASES = "tests/cases"
+
+def test_session_reads_a_known_rc_value(tmp_path):
+    deck = tmp_path / "rc.sp"
+    shutil.copy(f"{CASES}/rc_step.sp", deck)
+    session = Session(deck, tmp_path)
+    try:
+        session.run("tran 1p 3n 0 5p", "meas tran at_tau find v(b) at=1n", "meas tran at_two find v(b) at=2n")
+        at_tau, at_two = session.values(["at_tau", "at_two"])
+        # 1 kOhm and 1 pF: 1 ns time constant
+        assert at_tau == pytest.approx(1 - math.exp(-1), abs=2e-3)
+        assert at_two == pytest.approx(1 - math.exp(-2), abs=2e-3)
+
+        # pause, change the source, resume: the record goes on from where it stopped
+        session.run("delete all", "stop when time > 4n", "tran 1p 20n 0 5p")
+        session.run("alter v2 dc=1", "delete all", "stop when time > 10n", "resume")
+        session.run("let last = length(time) - 1", "let now = time[last]", "let value = v(b)[last]")
+        now, value = session.values(["now", "value"])
+        assert now == pytest.approx(10e-9, abs=0.1e-9)
+        at_pause = 1 - math.exp(-4)
+        assert value == pytest.approx(2 - (2 - at_pause) * math.exp(-6), abs=5e-3)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_errors(tmp_path):
+    deck = tmp_path / "rc.sp"
+    shutil.copy(f"{CASES}/rc_step.sp", deck)
+    session = Session(deck, tmp_path)
+    try:
+        with pytest.raises(Failed):
+            session.values(["no_such_vector_here"])
+    finally:
+        session.close()
+    with pytest.raises(Failed):
+        Session(tmp_path / "missing.sp", tmp_path).run("op")
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands += commands
+        return ""
+
+
+def test_code_bits_go_to_the_right_sources():
+    harness = Harness(Recorder(), 1.2)
+    commands = harness._codes([(5, 10)] + [(0, 0)] * 6)
+    assert "alter vcoarse1_0 dc=1.2" in commands and "alter vcoarse1_2 dc=1.2" in commands
+    assert "alter vfine1_1 dc=1.2" in commands and "alter vfine1_3 dc=1.2" in commands
+    assert "alter vcoarse1_1 dc=0" in commands and "alter vfine1_0 dc=0" in commands
+    # an unchanged level is not sent again
+    assert harness._codes([(5, 10)] + [(0, 0)] * 6) == []
+    assert harness._codes([(4, 10)] + [(0, 0)] * 6) == ["alter vcoarse1_0 dc=0"]
+
+
+def test_pauses_sit_before_each_falling_edge():
+    assert Harness._pause(0) == pytest.approx(3.4e-9)
+    assert Harness._pause(2) == pytest.approx(13.4e-9)
