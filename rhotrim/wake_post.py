@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rhotrim.codes import check, crossings, first_lasting, read_table, settle_time
 
-SETTLING = {"v(pf)": 0.005, "v(nt)": 0.005, "v(l24)": 0.0005, "v(f16)": 0.001, "v(f0)": 0.001}
+SETTLING = {"pf": 0.005, "nt": 0.005, "l24": 0.0005, "f16": 0.001, "f0": 0.001}
 
 
 def main():
@@ -22,8 +22,8 @@ def main():
     if first is None or first == len(results) - 1:
         raise ValueError("no lasting correct code before the end of the record")
     for name, band in SETTLING.items():
-        settled = settle_time(times, table[name], band)
-        print(f"settle_{name[2:-1]}_ns = {(settled - enable[0]) * 1e9:.2f}")
+        settled = settle_time(times, table[f"v(xdut.xcore.{name})"], band)
+        print(f"settle_{name}_ns = {(settled - enable[0]) * 1e9:.2f}")
     print(f"first_code_ns = {(results[first][1] - enable[0]) * 1e9:.2f}")
 
 
