@@ -187,8 +187,9 @@ def main():
         report("after trim", after)
 
         if options.calibrate_at is None:
-            low = harness.trips([(coarse, 0) for coarse, _ in codes], after, 0.012, 6)
-            high = harness.trips([(coarse, FINE_MAX) for coarse, _ in codes], after, 0.012, 6)
+            # A fine range can reach about 13 mV, so each end is sought on its own side of the trim.
+            low = harness.trips([(coarse, 0) for coarse, _ in codes], [a - 0.006 for a in after], 0.010, 7)
+            high = harness.trips([(coarse, FINE_MAX) for coarse, _ in codes], [a + 0.006 for a in after], 0.010, 7)
             ranges = [(b - a) * 1e3 for a, b in zip(low, high)]
             print(f"fine_range_min_mv = {min(ranges):.4f}")
             print(f"fine_range_max_mv = {max(ranges):.4f}")

@@ -67,3 +67,11 @@ where their channels are at 0 V in both states.
 
 The first preamplifier (16 um by 0.5 um pair, 0.21 V load drop) had a gain of 3.35 at tt. A 48 um by
 0.5 um pair with 8 fingers and a 0.26 V load drop gives 3.8 to 5.8 over the corners.
+
+## Fine range outside the trim bench's bracket
+
+The first whole sign-off run stopped one trim run at ss_hot, because the trip of slice 2 at fine code 15
+lay more than 12 mV above its trimmed trip, outside the bracket that the bench searched. The fine range
+is 11 to 13 mV, so a bracket centred on the trimmed trip was too narrow. Each end of the range is now
+sought on its own side, from 16 mV below to 4 mV above the trimmed trip for fine code 0, and the
+mirror of that for fine code 15.
