@@ -30,10 +30,51 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification, from the whole sign-off run of commit d1fc793 made by `.ci/run` in a
+clean clone on 2026-12-19 (verdict `SIGNOFF OPEN`). All transistor figures come from the schematic
+netlists with the kit's models, at the corners of the limits file, with five fixed-seed mismatch samples
+for the trim rows and three for the temperature row.
 
-The figures come from the run named under each table. A row marked pending is in `signoff/pending`
-with its reason. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
+| Row | Limit | Worst value | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | schematic | met on the schematic |
+| `staircase` | at most 0 codes | 0 codes | tt fclk_mhz=200 | schematic | met on the schematic |
+| `staircase_400` | at most 0 codes | - |  | - | not measured (stretch) |
+| `trim_error` | at most 3 mV | 1.1562 mV | ss_hot sample 4 | schematic | met on the schematic |
+| `trim_offset` | none | 4.5898 mV | tt sample 1 | schematic | measured on the schematic (stretch) |
+| `trim_temperature` | at most 4 mV | 1.6562 mV | tt temp=105 sample 2 | schematic | met on the schematic (stretch) |
+| `noise` | at most 0.6 mV | 0.44689 mV | ss_hot | schematic | met on the schematic |
+| `latch` | at most 2.5 ns | 0.71836 ns | ss_cold overdrive_mv=0.5 | schematic | met on the schematic |
+| `wake` | at most 150 ns | 138.8 ns | ss_cold | schematic | met on the schematic |
+| `active_power` | at most 2 mW | 1.3278 mW | tt fclk_mhz=200 | schematic | met on the schematic |
+| `powerdown_current` | at most 5 uA | 2.4521 uA | ff_hot | schematic | met on the schematic |
+| `loop_stability` | at least 60 deg | 73.009 deg | ff_hot | schematic | met on the schematic |
+| `bias_startup_time` | at most 100 ns | 62.957 ns | ss_hot | schematic | met on the schematic |
+| `bias_startup_current` | at least 1 uA | 6.2708 uA | ss_cold | schematic | met on the schematic |
+| `model_agreement` | at most 1 mV | - | - | - | pending, not built yet |
+| `logic_bench` | at most 0 checks | - | - | - | pending, not built yet |
+| `logic_reset` | at most 0 outputs | - | - | - | pending, not built yet |
+| `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
+| `flow_hold_slack` | at least 0 ns | - | - | - | pending, not built yet |
+| `flow_violations` | at most 0 violations | - | - | - | pending, not built yet |
+
+Notes on the table:
+
+- `trim_error` is met, but its codes come from the calibration search run on the transistors by the trim
+  bench (with CAL raised and the search rules of the logic), not from the search on the model, and the
+  slice is a schematic, not an extracted layout. Both stay open under `model`, `logic` and
+  `comparator_layout` in `signoff/pending`.
+- `noise` and `latch` are measured on one slice schematic. The noise figure is an estimate from .noise
+  (front end 0.40 mV, latch share 0.19 mV at ss_hot), because ngspice has no periodic noise analysis.
+- `staircase_400` (stretch) was not measured at ss_cold: ngspice stopped with a time step too small at
+  the testbench's EN buffer. It was met at tt, ss_hot and ff_hot (0 wrong codes).
+- `wake` starts from a discharged macro with the SR latches holding 0000000 and the input at VREF + 2 mV.
+  In that run the bias lines settled in 51 ns (PF) and 47 ns (NT), the ladder top in 82 ns, and the
+  string ends to 1 mV in 201 ns (F16) and 297 ns (F0); the first lasting correct code came at 138.8 ns.
+- The model, the logic and its flow, the drawn comparator and three of the four planted faults are not
+  built yet; their rows are listed in `signoff/pending`.
+
+A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
 ## Ports of rhotrim_analog
@@ -96,4 +137,8 @@ While designing, one bench at one corner is run with
 
 ## CPU time
 
-CPU_TIME
+The whole sign-off run of commit d1fc793 by `.ci/run` on 8 cores took 50 min 40 s of wall time and
+382 core-minutes (user plus system time of the whole `.ci/run`), against a target of about 180
+core-minutes. The trim benches take most of it: 20 trim runs and 6 temperature runs of 60 to 100 ngspice
+steps each, at about 15 s a step on the whole core of about 1500 transistors, so each run takes 10 to 22
+minutes. One whole-macro staircase at tt takes about 4 min 15 s with the other runs on the machine.

@@ -29,7 +29,7 @@ Each comparator has a coarse code of 0 to 12 and a fine code of 0 to 15.
 | Code | Moves | Step at the trip | Range |
 |---|---|---|---|
 | COARSE | reference tap, 4 mV a code on the ladder | about 3.3 mV | codes 0 to 12, +-24 mV of taps |
-| FINE | n-well of the reference follower, 5 mV a code on the string | 0.74 to 0.80 mV | 15 steps, about 11 to 12 mV |
+| FINE | n-well of the reference follower, 5 mV a code on the string | 0.69 to 0.93 mV | 15 steps, 10.3 to 13.9 mV |
 
 A tap 4 mV up moves the reference follower's source by only about 4/(1 + eta) mV, because its well stays
 on the string while its source moves, and the kit's PMOS gives eta of 0.17 to 0.20. The outer comparators
@@ -69,7 +69,29 @@ towards their levels and is released when the bias reference reaches about 80% o
 
 ## Characteristics
 
-CHARACTERISTICS
+All figures are from the whole sign-off run of commit d1fc793 made by `.ci/run` on 2026-12-19, on the
+schematic netlists. Trim figures cover five fixed-seed mismatch samples at each corner.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Wrong codes, 200 MS/s staircase | 0 | 0 | 0 | 0 | 0 |
+| Wrong codes, 400 MS/s staircase (stretch) | 0 | not measured | 0 | 0 | 0 |
+| Active power at 200 MS/s (mW) | 1.33 | 0.98 | 1.06 | 1.76 | 2.0 at tt |
+| Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | |
+| Worst trip error after trim (mV) | 0.66 | 0.84 | 1.16 | 1.09 | 3.0 |
+| Worst trip offset before trim, default codes (mV) | 4.6 to 6.7 | 4.6 to 6.2 | 4.6 to 6.5 | 4.2 to 7.1 | reported only |
+| Fine step at the trip (mV) | 0.76 to 0.84 | 0.69 to 0.79 | 0.80 to 0.87 | 0.80 to 0.93 | 0.35 to 1.0 |
+| Fine range, 15 steps (mV) | 11.4 to 12.6 | 10.3 to 11.8 | 12.0 to 13.1 | 12.0 to 13.9 | 1.5 coarse steps |
+| Input noise, estimate from .noise (mV rms) | | | 0.45 | | 0.6 at ss_hot |
+| Decision time, 0.5 mV overdrive (ns) | | 0.72 | | | 2.5 at ss_cold |
+| Enable to first correct code (ns) | | 138.8 | | | 150 at ss_cold |
+| Power-down current, VDDA and VREF (uA) | | | | 2.45 | 5 at ff_hot |
+| Loop phase margin, worst of A and B (deg) | 76.9 | 79.3 | 78.9 | 73.0 | 60 |
+| Bias start-up from an EN edge (ns) | 23.7 | 46.8 | 63.0 | 34.0 | 100 |
+| Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 |
+
+The fine range is about three coarse steps at every corner. With codes found at 27 C, the trips stayed
+within 1.66 mV of ideal at -40 C and 105 C (three samples, stretch row).
 
 ## Plots
 

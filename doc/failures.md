@@ -75,3 +75,10 @@ lay more than 12 mV above its trimmed trip, outside the bracket that the bench s
 is 11 to 13 mV, so a bracket centred on the trimmed trip was too narrow. Each end of the range is now
 sought on its own side, from 16 mV below to 4 mV above the trimmed trip for fine code 0, and the
 mirror of that for fine code 15.
+
+## Staircase at 400 MS/s stopped at ss_cold (open)
+
+In the sign-off run of commit d1fc793 the stretch staircase at 400 MS/s and ss_cold stopped at 54 ns
+with a time step too small, and ngspice named a node inside the testbench's EN buffer, which is static
+in that deck. The same deck ran at the other three corners and at 200 MS/s at ss_cold. The cause is
+not found yet, and the stretch row stays unmeasured at ss_cold until it is.
