@@ -2,6 +2,7 @@
 
 # Found by the trim bench's search at tt without mismatch
 # (signoff sim signoff/rhotrim.toml trim --corner tt --samples 0, 2026-12-19).
+# That run had one replica follower on F8 rather than three, which leaves the nominal circuit the same.
 DEFAULT_CODES = [(6, 3), (7, 0), (7, 2), (7, 4), (8, 0), (8, 3), (8, 4)]
 
 

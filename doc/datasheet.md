@@ -57,12 +57,15 @@ also gave the trips before and after trim below (tt, no mismatch).
 | Centred codes, trip from ideal (mV) | +4.12 | +2.83 | +1.47 | +0.22 | +0.02 | -2.29 | -3.42 |
 | Default codes, trip from ideal (mV) | +0.16 | +0.03 | +0.09 | +0.34 | -1.09 | +0.53 | +0.09 |
 
-The centred codes in that run were (6, 8) on every slice.
+The centred codes in that run were (6, 8) on every slice. That run came before two changes that leave
+the nominal circuit the same: the replica became three followers in parallel, and the bench's code pins
+were driven through kit buffers instead of sources and 200 Ohm.
 
 ## Power-down
 
 EN low switches off R_set, R_tset and the bottom of the ladder, pulls both loop amplifiers' outputs to
-their off rails, holds PF at VDDA and NT at VSSA, and removes the supply of the bias start-up branch.
+their off rails, holds PF at VDDA and NT at VSSA, and opens the EN switches in series with the bias start-up injector
+and its sense branch.
 CLK enters through a static AND with EN, so nothing inside VDDA toggles while the clock keeps running
 at the pin. EN must change only while CLK is low. On EN rising, a boost drives the bias lines PF and NT
 towards their levels and is released when the bias reference reaches about 80% of its current.
