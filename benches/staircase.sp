@@ -37,8 +37,9 @@ vvref vref_source 0 {vref}
 rvref vref_source VREF 20
 
 * Enabled from the start: the run begins at an operating point, and the wake bench covers wake-up.
-ven en_source 0 {vddd}
-xen_buf EN en_source VDDD 0 sg13g2_buf_1
+* EN comes from a kit tie cell. A buffer with its input on a DC source stopped ngspice at ss_cold and
+* 400 MS/s with a time step too small on its inner node.
+xen_tie EN VDDD 0 sg13g2_tiehi
 
 .include common/logic_side.sp
 

@@ -104,3 +104,59 @@ names the bench or run in this project that covers the case. A bench that is lis
      - L12 tied to VREF and R_u lowered to about 150 Ohm. The wake bench starts with taps, follower sources
        and wells discharged.
      - ``wake`` bench at ss_cold from zero state
+
+Review of the first built design
+--------------------------------
+
+The schematic design was read again block by block, three benches were rerun outside CI with more nodes
+saved or another input, and the changed plan was read by one more reader with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR13
+     - CPU. The whole sign-off took 382 core-minutes. A trim run took 56 to 59 conversions of the whole
+       core at 9 to 12 CPU-seconds each, and only 15 to 19 of them were the search.
+     - serious
+     - The trim bench takes the body-effect curve from a DC simulation of one follower and the taps from
+       the core's own operating point, fits only each slice's offset to the trips at the default codes,
+       searches on the model, and bisects the trips at the picked codes without bracket checks.
+     - ``conversions`` printed by every ``trim`` and ``trimtemp`` run (at most 20), the model's predicted
+       trip beside each measured one, core-minutes of one whole ``.ci/run`` in the README
+   * - DR14
+     - Wake at ss_cold. Loop B's current starts 90 to 100 ns after EN and the string ends settle at 201
+       and 297 ns, so with the input 1 mV above the -8 mV trip the first correct code came at 173.8 ns.
+     - serious
+     - Loop B starts with the bias boost, and F0 and F16 are shorted to F8 while the boost is on, so the
+       replicas charge the string from three points.
+     - ``wake`` bench: ``trip_settle_ns`` (project row ``wake_trip_settle``, at most 150 at ss_cold) and
+       ``first_code_ns``
+   * - DR15
+     - Wells at wake-up. With the string charged only at F8, F0 lagged by about 180 mV and the reference
+       followers' wells sat 189 mV forward of their sources for about 8 ns.
+     - serious
+     - The three-point charge of DR14.
+     - ``wake`` bench: ``well_forward_mv`` (project row ``wake_well_forward``, at most 150 at ss_cold and
+       ff_hot)
+   * - DR16
+     - The drawn comparator's own bench with fixed currents would miss the 9% drop of I_L at ss_cold.
+     - minor
+     - Bench currents copy VREF across a kit rppd of R_set's size.
+     - ``comparator_latch`` bench in ``signoff/comparator.toml``
+   * - DR17
+     - The search steps every slice's fine code at once, so a wait measured with one slice moving is too
+       short.
+     - minor
+     - A ``codestep`` bench moves all seven fine codes together, and the search's wait covers it.
+     - not built yet: the calibration logic and its ``codestep`` bench are pending
+   * - DR18
+     - Memory. The trim harness saved every node of the whole core and one ngspice grew to about 3 GB.
+     - serious
+     - The harness and every long transient deck save only the nodes that they read.
+     - peak resident memory of one trim run, recorded in the README beside its CPU time

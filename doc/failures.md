@@ -76,9 +76,10 @@ is 11 to 13 mV, so a bracket centred on the trimmed trip was too narrow. Each en
 sought on its own side, from 16 mV below to 4 mV above the trimmed trip for fine code 0, and the
 mirror of that for fine code 15.
 
-## Staircase at 400 MS/s stopped at ss_cold (open)
+## Staircase at 400 MS/s stopped at ss_cold
 
 In the sign-off run of commit d1fc793 the stretch staircase at 400 MS/s and ss_cold stopped at 54 ns
-with a time step too small, and ngspice named a node inside the testbench's EN buffer, which is static
-in that deck. The same deck ran at the other three corners and at 200 MS/s at ss_cold. The cause is
-not found yet, and the stretch row stays unmeasured at ss_cold until it is.
+with a time step too small, and ngspice named the inner node of the testbench's EN buffer, whose input
+sat on a DC source. The circuit was not involved. The staircase deck now takes its static EN from a kit
+tie cell, as the trim harness does, and the same run gave 0 wrong codes
+(`signoff sim signoff/rhotrim.toml staircase --corner ss_cold --at fclk_mhz=400`, 2026-12-20).
