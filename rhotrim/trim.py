@@ -1,31 +1,43 @@
-"""Trim bench: trips of the seven slices before trim, the calibration search, and trips after it.
+"""Trim bench: trips at the default codes, the search on the model, and trips at the codes it picks.
 
-Runs one ngspice session on the whole core with a separate input for each slice. Every
-step starts from a fresh operating point with the step's codes and inputs, then converts
-twice, and the second decision counts, so the latch starts each step from a decision of its
-own. Transient noise is absent in ngspice, so every one of the 16 votes of a search step is
-that decision.
+The model's body-effect curve comes from a DC sweep of one follower's well at the bench's
+corner, and its ladder and string taps from this sample's own core. Only the trips are
+bisected on the transistors, one conversion a step. Transient noise is absent in ngspice,
+so the search's votes come from the model without noise. With --calibrate-at the sweep, the
+trips at the default codes and the search run at that temperature, so there offset_mv is
+the calibration temperature's and model_error_mv includes the drift to the corner's own.
 """
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
 from rhotrim.bisect import bisect_trips
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
+from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, Model, fit_body, sweep_from_table
 from rhotrim.ngspice import Failed, Session
-from rhotrim.search import FINE_MAX, VOTES, search
+from rhotrim.search import search
 
-SLICES = 7
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
+# bisection sets, 17 conversions in all
+BEFORE_BRACKET, BEFORE_STEPS = 0.016, 9
+AFTER_BRACKET, AFTER_STEPS = 0.008, 8
+
+# well sweep around the follower's source
+SWEEP_SPAN = 0.175
+SWEEP_STEP = 0.005
+
+CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 
 def deck_text(root, header, netlist):
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells = Path(os.environ["PDK_ROOT"]) / CELLS
     ports = []
     for k in range(1, 8):
         ports += [f"coarse{k}_{b}" for b in range(4)] + [f"fine{k}_{b}" for b in range(4)]
@@ -49,6 +61,47 @@ def deck_text(root, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def sweep_deck_text(header, netlist):
+    """One reference follower with the core's own bias, ladder and string, its well on a bench source."""
+    cells = Path(os.environ["PDK_ROOT"]) / CELLS
+    return "\n".join([
+        "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}", "",
+        "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20",
+        "xtie_hi EN VDDD 0 sg13g2_tiehi", "xenable_inv ENB EN VDDA 0 sg13g2_inv_1", "",
+        "* PF and NT come from ref_drive with its own ladder and string, as in the core",
+        "xbias VDDA 0 EN ENB PB PF NT bias",
+        "xdrive VDDA 0 EN ENB VREF L24 F16 F0 PF NT PB ref_drive",
+        "xladder 0 EN " + " ".join(f"L{n}" if n != 12 else "VREF" for n in range(25)) + " ladder",
+        "xstring 0 " + " ".join(f"F{n}" for n in range(17)) + " trim_string",
+        *[f"xreplica{n} VDDA 0 VREF F8 F8 PF follower" for n in (1, 2, 3)], "",
+        "* follower pair of one comparator, loaded by its preamplifier",
+        "xinput VDDA 0 VREF in_shift in_shift PF follower",
+        "xreference VDDA 0 VREF ref_shift well PF follower",
+        "xpreamp VDDA 0 in_shift ref_shift pre_p pre_n NT preamp",
+        "vwell well_source 0 0.8", "rwell well_source well 10k",
+        ".end"]) + "\n"
+
+
+def body_effect(folder, header, netlist, vdd, temperature):
+    """h(u) of the reference follower, fitted to a DC sweep of its well at the given temperature."""
+    deck = folder / "sweep.sp"
+    deck.write_text(sweep_deck_text(header, netlist))
+    session = Session(deck, folder, "sweep.log")
+    try:
+        text = session.run(f"option temp={temperature}", "save v(ref_shift) v(well) v(vref) v(pf) v(f8)", "op")
+        if f"TEMP = {temperature:.6f}" not in text:
+            raise Failed(f"the well sweep did not run at {temperature} C")
+        source, pf, centre = session.values(["v(ref_shift)", "v(pf)", "v(f8)"])
+        if vdd - pf < 0.2:
+            raise Failed(f"the well sweep's follower is unbiased (PF {pf:.3f} V)")
+        session.run(f"dc vwell {source - SWEEP_SPAN:.6f} {source + SWEEP_SPAN:.6f} {SWEEP_STEP}",
+                    "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt v(well) v(ref_shift) v(vref)")
+    finally:
+        session.close()
+    reverse_bias, source_gate = sweep_from_table(folder / "sweep.txt")
+    return fit_body(reverse_bias, source_gate), pf, centre
+
+
 class Harness:
     """Conversions on the core, one at a time.
 
@@ -58,12 +111,19 @@ class Harness:
     resumes to the next conversion.
     """
 
+    SAVED = [f"v(therm{k})" for k in range(SLICES)] + ["v(xdut.nt)", "v(xdut.pf)"]
+    # L12 is VREF itself, which is a port of the core
+    LADDER = [f"v(xdut.l{n})" if n != 12 else "v(vref)" for n in range(LADDER_TAPS)]
+    STRING = [f"v(xdut.f{n})" for n in range(STRING_TAPS)]
+
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.levels = {}
         self.conversion = 0
         self.conversions = 0
         self.temperature = None
+        self.pf = None
+        self.ladder = self.string = None
 
     def _set(self, source, value):
         if self.levels.get(source) != value:
@@ -85,18 +145,28 @@ class Harness:
             commands += self._set(f"vin{k}", level)
         return commands
 
+    def _saves(self):
+        # `delete all` drops the save list too, and without one ngspice keeps every node of the core
+        taps = self.LADDER + self.STRING if self.ladder is None else []
+        return ["delete all", "save " + " ".join(self.SAVED + taps)]
+
+    def _probe(self, expressions):
+        self.session.run("let last = length(time) - 1",
+                         *[f"let probe{i} = {expression}[last]" for i, expression in enumerate(expressions)])
+        return self.session.values([f"probe{i}" for i in range(len(expressions))])
+
     def _read(self):
         """Decisions of the conversion that the transient has just paused in."""
         self.conversions += 1
-        expressions = [f"v(therm{k})" for k in range(SLICES)] + ["v(xdut.nt)", "v(xdut.pf)", "time"]
-        self.session.run("let last = length(time) - 1",
-                         *[f"let probe{i} = {expression}[last]" for i, expression in enumerate(expressions)])
-        values = self.session.values([f"probe{i}" for i in range(len(expressions))])
-        *decisions, nt, pf, now = values
+        *decisions, nt, pf, now = self._probe(self.SAVED + ["time"])
         if abs(now - self._pause(self.conversion)) > 0.2e-9:
             raise Failed(f"the transient paused at {now * 1e9:.3f} ns, not at conversion {self.conversion}")
         if nt < 0.2 or self.vdd - pf < 0.2:
             raise Failed(f"the macro is unbiased (NT {nt:.3f} V, PF {pf:.3f} V)")
+        self.pf = pf
+        if self.ladder is None:
+            taps = self._probe(self.LADDER + self.STRING)
+            self.ladder, self.string = taps[:LADDER_TAPS], taps[LADDER_TAPS:]
         for volts in decisions:
             if 0.1 * self.vdd < volts < 0.9 * self.vdd:
                 raise Failed(f"a decision rests at {volts:.3f} V, between the rails")
@@ -110,7 +180,8 @@ class Harness:
     def restart(self, codes, cal, inputs):
         self.conversion = 0
         commands = self._codes(codes) + self._set("vcal", self.vdd if cal else 0.0) + self._inputs(inputs)
-        text = self.session.run(*commands, "delete all", f"stop when time > {self._pause(0):.6g}",
+        # old plots are freed, because every restart adds one
+        text = self.session.run(*commands, "destroy all", *self._saves(), f"stop when time > {self._pause(0):.6g}",
                                 f"tran 20p {RECORD:.6g} 0 0.5n")
         if self.temperature is not None and f"TEMP = {self.temperature:.6f}" not in text:
             raise Failed(f"the transient did not run at {self.temperature} C")
@@ -118,9 +189,13 @@ class Harness:
 
     def next(self, inputs):
         self.conversion += 1
-        self.session.run(*self._inputs(inputs), "delete all", f"stop when time > {self._pause(self.conversion):.6g}",
+        self.session.run(*self._inputs(inputs), *self._saves(), f"stop when time > {self._pause(self.conversion):.6g}",
                          "resume")
         return self._read()
+
+    def set_temperature(self, temperature):
+        self.session.run(f"option temp={temperature}")
+        self.temperature = temperature
 
     def trips(self, codes, centre, bracket, steps):
         """Bisect the seven trips around centre (list) within +-bracket, one conversion a step."""
@@ -132,18 +207,14 @@ class Harness:
                 return self.restart(codes, False, inputs)
             return self.next(inputs)
 
-        found, held = bisect_trips(decide, [c - bracket for c in centre], [c + bracket for c in centre], steps)
+        found, held = bisect_trips(decide, [c - bracket for c in centre], [c + bracket for c in centre], steps,
+                                   check_ends=False)
         if not all(held):
             missing = [k + 1 for k, ok in enumerate(held) if not ok]
-            raise Failed(f"trips of slices {missing} lie outside +-{bracket * 1e3:.0f} mV of where they were sought")
+            resolution = 2 * bracket / 2 ** steps
+            raise Failed(f"trips of slices {missing} ended within {resolution * 1e3:.3f} mV of the edge of their "
+                         f"+-{bracket * 1e3:.0f} mV bracket")
         return found
-
-    def calibrate(self):
-        def decide(codes):
-            # the reference has passed the input where the decision is low
-            return [0 if above else VOTES for above in self.restart(codes, True, TRIPS)]
-
-        return search(decide, SLICES)
 
 
 def report(name, trips):
@@ -151,57 +222,71 @@ def report(name, trips):
         print(f"{name} slice {k}: {(trip - VREF) * 1e3:+.3f} mV from VREF, {(trip - TRIPS[k - 1]) * 1e3:+.3f} mV from ideal")
 
 
+def worst_mv(values, references):
+    return max(abs(value - reference) for value, reference in zip(values, references)) * 1e3
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--calibrate-at", type=float, help="temperature of the search in C; trips at the corner's own")
+    parser.add_argument("--calibrate-at", type=float, help="temperature of the fit and search in C; trips at the corner's own")
     options = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    deck = folder / "trim.sp"
-    deck.write_text(deck_text(Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    calibration = temperature if options.calibrate_at is None else options.calibrate_at
 
+    # body effect at the calibration temperature
+    body, sweep_pf, sweep_f8 = body_effect(folder, header, netlist, vdd, calibration)
+    print(f"body effect at {calibration:g} C: h(0) = {body(0.0):.4f} V, gamma = {body.gamma:.4f} V^0.5, "
+          f"2 phi = {2 * body.phi:.4f} V, h'(0) = {body.slope(0.0):.4f}, fit within {body.residual * 1e6:.1f} uV")
+
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(Path.cwd(), header, netlist))
     session = Session(deck, folder)
     try:
         harness = Harness(session, vdd)
-        before = None
-        if options.calibrate_at is None:
-            before = harness.trips(DEFAULT_CODES, TRIPS, 0.020, 10)
-            report("before trim", before)
-        else:
-            # the search runs at the calibration temperature, the trips at the corner's own
-            session.run(f"option temp={options.calibrate_at}")
-            harness.temperature = options.calibrate_at
+        if options.calibrate_at is not None:
+            harness.set_temperature(calibration)
 
-        result = harness.calibrate()
-        for k, (coarse, fine) in enumerate(zip(result.coarse, result.fine), 1):
-            flags = " first-code pass" * result.first_code_pass[k - 1] + " last-code miss" * result.last_code_miss[k - 1]
-            print(f"codes slice {k}: coarse {coarse}, fine {fine}{flags}")
+        # trips at the default codes, and this sample's taps from the first conversion
+        before = harness.trips(DEFAULT_CODES, TRIPS, BEFORE_BRACKET, BEFORE_STEPS)
+        report("before trim", before)
+        print(f"PF {harness.pf:.4f} V in the core, {sweep_pf:.4f} V in the well sweep; "
+              f"F8 {harness.string[8]:.4f} V in the core, {sweep_f8:.4f} V in the well sweep")
+        print("ladder taps L0, L12, L24: " + ", ".join(f"{harness.ladder[n]:.5f}" for n in (0, 12, 24))
+              + " V; string taps F0, F8, F16: " + ", ".join(f"{harness.string[n]:.5f}" for n in (0, 8, 16)) + " V")
+
+        # model of this sample, and the search on it
+        model = Model(body, harness.ladder, harness.string)
+        model.fit_offsets(DEFAULT_CODES, before)
+        inputs = model.calibration_inputs()
+        result = search(lambda codes: model.decide(codes, inputs), SLICES)
         codes = list(zip(result.coarse, result.fine))
+        predicted = model.trips(codes)
+        for k, (coarse, fine) in enumerate(codes):
+            flags = " first-code pass" * result.first_code_pass[k] + " last-code miss" * result.last_code_miss[k]
+            print(f"codes slice {k + 1}: coarse {coarse}, fine {fine}{flags}; offset {model.offsets[k] * 1e3:+.3f} mV, "
+                  f"coarse gain {model.coarse_gain(k, coarse, fine):.4f}, "
+                  f"fine step {model.fine_step(k, coarse, min(fine, 14)) * 1e3:.3f} mV")
 
         if options.calibrate_at is not None:
-            session.run(f"option temp={temperature}")
-            harness.temperature = temperature
-        after = harness.trips(codes, TRIPS, 0.008, 8)
+            harness.set_temperature(temperature)
+        after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
         report("after trim", after)
-
-        if options.calibrate_at is None:
-            # A fine range can reach about 13 mV, so each end is sought on its own side of the trim.
-            low = harness.trips([(coarse, 0) for coarse, _ in codes], [a - 0.006 for a in after], 0.010, 7)
-            high = harness.trips([(coarse, FINE_MAX) for coarse, _ in codes], [a + 0.006 for a in after], 0.010, 7)
-            ranges = [(b - a) * 1e3 for a, b in zip(low, high)]
-            print(f"fine_range_min_mv = {min(ranges):.4f}")
-            print(f"fine_range_max_mv = {max(ranges):.4f}")
-            print(f"fine_step_min_mv = {min(ranges) / FINE_MAX:.4f}")
-            print(f"fine_step_max_mv = {max(ranges) / FINE_MAX:.4f}")
+        for k, (trip, model_trip) in enumerate(zip(after, predicted), 1):
+            print(f"model slice {k}: {(model_trip - TRIPS[k - 1]) * 1e3:+.3f} mV from ideal, "
+                  f"measured {(trip - model_trip) * 1e3:+.3f} mV from it")
     finally:
         session.close()
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print(f"conversions = {harness.conversions}")
-    if before is not None:
-        print(f"offset_mv = {max(abs(t - i) for t, i in zip(before, TRIPS)) * 1e3:.4f}")
-    print(f"error_mv = {max(abs(t - i) for t, i in zip(after, TRIPS)) * 1e3:.4f}")
+    print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
+    print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
+    print(f"model_error_mv = {worst_mv(after, predicted):.4f}")
 
 
 if __name__ == "__main__":
