@@ -93,9 +93,10 @@ names the bench or run in this project that covers the case. A bench that is lis
        amplifier offset and a 1% mirror error raise every tap by about 4 mV, and a trim bench that never
        raises CAL fits this error away.
      - serious
-     - L12 is tied to VREF, so mirror error flows into the reference. The trim bench runs the search with CAL
-       raised on the transistors, so the taps that it trims to are the real ones.
-     - ``trim`` bench (search under CAL, trips from external inputs)
+     - L12 is tied to VREF, so mirror error flows into the reference. The trim bench reads every ladder and
+       string tap of its sample from the core and runs the search on the model with each comparator input
+       on its own nominal tap, as CAL sets it, so the taps that it trims to are the real ones.
+     - ``trim`` bench (taps from the core, trips from external inputs)
    * - R2
      - The ladder is a 20 kOhm source when its top is fed by a current source and L12 sees only its 50 units
        to ground. With 2 pF on the taps that is a 40 ns time constant and about 180 ns to settle from

@@ -67,3 +67,24 @@ def test_code_bits_go_to_the_right_sources():
 def test_pauses_sit_before_each_falling_edge():
     assert Harness._pause(0) == pytest.approx(3.4e-9)
     assert Harness._pause(2) == pytest.approx(13.4e-9)
+
+
+def test_only_read_nodes_are_saved():
+    harness = Harness(Recorder(), 1.2)
+    delete, save = harness._saves()
+    # a bare `delete all` would leave ngspice saving every node of the core
+    assert delete == "delete all" and save.startswith("save ")
+    nodes = save.split()[1:]
+    assert {"v(therm0)", "v(therm6)", "v(xdut.pf)", "v(xdut.nt)"} <= set(nodes)
+    assert {"v(xdut.l0)", "v(vref)", "v(xdut.l24)", "v(xdut.f0)", "v(xdut.f16)"} <= set(nodes)
+    assert "v(xdut.l12)" not in nodes and len(nodes) == 9 + 25 + 17
+    # the taps are read once, at the first conversion
+    harness.ladder, harness.string = [0.2] * 25, [0.8] * 17
+    assert harness._saves()[1].split()[1:] == Harness.SAVED
+
+
+def test_trim_budget_and_brackets():
+    from rhotrim import trim
+
+    assert trim.BEFORE_STEPS + trim.AFTER_STEPS <= 20
+    assert trim.BEFORE_BRACKET >= 0.016 and trim.AFTER_BRACKET >= 0.006
