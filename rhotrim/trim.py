@@ -217,9 +217,12 @@ class Harness:
         return found
 
 
-def report(name, trips):
-    for k, trip in enumerate(trips, 1):
-        print(f"{name} slice {k}: {(trip - VREF) * 1e3:+.3f} mV from VREF, {(trip - TRIPS[k - 1]) * 1e3:+.3f} mV from ideal")
+def report(name, trips, predicted=None):
+    for k, trip in enumerate(trips):
+        line = f"{name} slice {k + 1}: {(trip - VREF) * 1e3:+.3f} mV from VREF, {(trip - TRIPS[k]) * 1e3:+.3f} mV from ideal"
+        if predicted is not None:
+            line += f", model {(predicted[k] - TRIPS[k]) * 1e3:+.3f} mV from ideal"
+        print(line)
 
 
 def worst_mv(values, references):
@@ -274,10 +277,7 @@ def main():
         if options.calibrate_at is not None:
             harness.set_temperature(temperature)
         after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
-        report("after trim", after)
-        for k, (trip, model_trip) in enumerate(zip(after, predicted), 1):
-            print(f"model slice {k}: {(model_trip - TRIPS[k - 1]) * 1e3:+.3f} mV from ideal, "
-                  f"measured {(trip - model_trip) * 1e3:+.3f} mV from it")
+        report("after trim", after, predicted)
     finally:
         session.close()
 

@@ -60,10 +60,10 @@ for the trim rows and three for the temperature row.
 
 Notes on the table:
 
-- `trim_error` is met, but its codes come from the calibration search run on the transistors by the trim
-  bench (with CAL raised and the search rules of the logic), not from the search on the model, and the
-  slice is a schematic, not an extracted layout. Both stay open under `model`, `logic` and
-  `comparator_layout` in `signoff/pending`.
+- `trim_error` is met, but in that run its codes came from the calibration search run on the transistors
+  by the trim bench. The bench now searches on the model (see the trim bench below), and single runs of
+  it are listed there. The slice is a schematic, not an extracted layout, and the search is not yet the
+  logic's own in Icarus. Both stay open under `logic` and `comparator_layout` in `signoff/pending`.
 - `noise` and `latch` are measured on one slice schematic. The noise figure is an estimate from .noise
   (front end 0.40 mV, latch share 0.19 mV at ss_hot), because ngspice has no periodic noise analysis.
 - `staircase_400` (stretch) was not measured at ss_cold: ngspice stopped with a time step too small at
@@ -76,6 +76,59 @@ Notes on the table:
 
 A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
+
+## Trim bench and model
+
+Each run of the trim bench (`rhotrim/trim.py`) serves one corner and one mismatch sample. It first
+sweeps the n-well of one reference follower from about 0.15 V forward to 0.15 V reverse of its source,
+in a small deck with the real bias, ref_drive, ladder, string and replicas, and fits the body-effect
+curve to the sweep. It then bisects the seven trips on the whole core at the default codes and reads
+this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
+fits one offset to each slice, and the search runs on it with the logic's rules. Last, the trips are
+bisected again at the codes that the search picked. The two trip sets take 17 conversions (9 steps over
++-16 mV and 8 steps over +-8 mV, both 0.0625 mV in the end). No conversion is spent on bracket checks,
+so a trip that ends within one resolution of its bracket's edge fails the run.
+
+The model (`rhotrim/model.py`) gives slice k at coarse code c and fine code f the trip
+
+```
+T_k(c, f) = L(n_k + c - 6) + h(F_f - y) - h(0) + offset_k,   where   y = L(n_k + c - 6) + h(F_f - y)
+h(u) = Vsg0 + gamma * (sqrt(2 phi + u) - sqrt(2 phi))
+```
+
+Here y is the reference follower's source, L and F are the ladder's and the string's taps, and h is
+the follower's source-gate voltage against its well-to-source reverse bias u. h is the body-effect form
+of equation A.12 in "Digitally-Calibrated Reconfigurable Analog-to-Digital Converters" (Appendix A.1.2),
+with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). At tt the sweep gives
+h(0) = 0.531 V, gamma = 0.354 V^0.5 and 2 phi = 0.916 V, with the fit within 2 uV of the sweep, so
+h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
+
+The table lists single runs on the schematic, made by `signoff sim signoff/rhotrim.toml trim --corner
+CORNER` with `--samples 0` at tt and `--samples 2` at the others (two is the smallest count), and by
+`signoff sim signoff/rhotrim.toml trimtemp --corner tt --samples 0 --at temp=105`. CPU time is that of
+ngspice in the run, and memory is the peak resident set of the run's largest process.
+
+| Run | Conversions | error_mv | offset_mv | model_error_mv | CPU time | Peak memory |
+|---|---|---|---|---|---|---|
+| trim, tt | 17 | 0.656 | 0.656 | 0.533 | 210 s | 103 MB |
+| trim, ss_cold sample 1 | 17 | 0.656 | 5.281 | 0.259 | 317 s | 104 MB |
+| trim, ss_cold sample 2 | 17 | 0.719 | 6.281 | 0.346 | 333 s | 104 MB |
+| trim, ff_hot sample 1 | 17 | 0.656 | 6.844 | 0.597 | 198 s | 103 MB |
+| trim, ff_hot sample 2 | 17 | 1.344 | 6.656 | 0.781 | 191 s | 104 MB |
+| trimtemp, tt at 105 C | 17 | 1.344 | 0.656 | 1.154 | 232 s | 103 MB |
+
+In trimtemp the sweep, the default-code trips and the search are at 27 C, so its offset is that of
+27 C and its model error includes the drift to 105 C.
+
+The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
+the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
+predicts. The model error comes mostly from the comparator's memory of its last decision, which the
+model does not have. At tt with the default codes, each slice's trip after a low decision lay 0.2 to 0.9 mV
+above its trip after a high decision. That was seen with inputs 0.1, 0.3 and 0.6 mV on either side of
+the bisected trip, each converted right after an input 5 mV below or above it. A bisected trip lies
+somewhere in that band, depending on its path, and in one set of bisections at tt the trips moved by
+0.4 to 1.3 mV from one fine code to the next, for a mean step of 0.8 mV. The same path effect makes a
+trip set at two tolerances differ wherever one decision near a trip flips.
 
 ## Ports of rhotrim_analog
 
@@ -101,7 +154,7 @@ register at the VDDA level.
 | `xschem/` | leaf cells: `ref_drive`, `ladder`, `bias`, `follower`, `trim_string`, `trim_mux`, `coarse_mux`, `preamp`, `strongarm`, `srlatch` |
 | `spice/` | hand-written levels above them: `comparator`, `slice`, `rhotrim_analog` (with `rhotrim_core`, whose slices have their own inputs) |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `rhotrim/` | Python of the benches: trim harness and calibration search, trip bisection, code checks |
+| `rhotrim/` | Python of the benches: trip model, trim harness and calibration search, trip bisection, code checks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, plots |
@@ -114,7 +167,7 @@ The project needs these tools, which the machine image provides:
 - xschem 3.4
 - the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`)
 - `signoff`, the project's sign-off command (`signoff help`)
-- Python 3.11 with numpy, matplotlib and pytest (installed by `make setup` from `requirements.txt`)
+- Python 3.11 with numpy, scipy, matplotlib and pytest (installed by `make setup` from `requirements.txt`)
 
 ## Running
 
@@ -142,3 +195,12 @@ The whole sign-off run of commit d1fc793 by `.ci/run` on 8 cores took 50 min 40 
 core-minutes. The trim benches take most of it: 20 trim runs and 6 temperature runs of 60 to 100 ngspice
 steps each, at about 15 s a step on the whole core of about 1500 transistors, so each run takes 10 to 22
 minutes. One whole-macro staircase at tt takes about 4 min 15 s with the other runs on the machine.
+
+Since that run the trim bench takes 17 conversions instead of 56 to 59, and saves only the nodes that
+it reads. One run now takes 190 to 330 CPU-seconds and at most about 106 MB of resident memory (the
+runs in the table above), against 3 GB before. The 26 trim and trimtemp runs of a sign-off should then
+take about 110 core-minutes. ss_hot was not run.
+
+The harness stays at reltol 1e-4. One trip set at the default codes, bisected to 8 uV at reltol 1e-4
+and 1e-3 in the same sample, differed by up to 0.375 mV at ss_cold and 0.203 mV at ff_hot, against
+the 0.05 mV that a looser tolerance must meet. The looser tolerance saved 40% of the CPU time.
