@@ -1,12 +1,4 @@
-"""Trim bench: trips at the default codes, the search on the model, and trips at the codes it picks.
-
-The model's body-effect curve comes from a DC sweep of one follower's well at the bench's
-corner, and its ladder and string taps from this sample's own core. Only the trips are
-bisected on the transistors, one conversion a step. Transient noise is absent in ngspice,
-so the search's votes come from the model without noise. With --calibrate-at the sweep, the
-trips at the default codes and the search run at that temperature, so there offset_mv is
-the calibration temperature's and model_error_mv includes the drift to the corner's own.
-"""
+"""Trim bench: trips at the default codes, the search on the model, and trips at the codes it picks."""
 
 import argparse
 import os
@@ -78,6 +70,7 @@ def sweep_deck_text(header, netlist):
         "xinput VDDA 0 VREF in_shift in_shift PF follower",
         "xreference VDDA 0 VREF ref_shift well PF follower",
         "xpreamp VDDA 0 in_shift ref_shift pre_p pre_n NT preamp",
+        "* well fed through about the trim mux's resistance",
         "vwell well_source 0 0.8", "rwell well_source well 10k",
         ".end"]) + "\n"
 
@@ -264,6 +257,7 @@ def main():
         # model of this sample, and the search on it
         model = Model(body, harness.ladder, harness.string)
         model.fit_offsets(DEFAULT_CODES, before)
+        # ngspice's devices are silent in a transient, so the model votes without noise as well
         inputs = model.calibration_inputs()
         result = search(lambda codes: model.decide(codes, inputs), SLICES)
         codes = list(zip(result.coarse, result.fine))
@@ -281,6 +275,8 @@ def main():
     finally:
         session.close()
 
+    # With --calibrate-at the offsets and the model are those of the calibration temperature, so
+    # offset_mv is taken there and model_error_mv includes the drift to the corner's temperature.
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print(f"conversions = {harness.conversions}")
