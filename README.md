@@ -113,6 +113,8 @@ ngspice in the run, and memory is the peak resident set of the run's largest pro
 | trim, tt | 17 | 0.656 | 0.656 | 0.533 | 210 s | 103 MB |
 | trim, ss_cold sample 1 | 17 | 0.656 | 5.281 | 0.259 | 317 s | 104 MB |
 | trim, ss_cold sample 2 | 17 | 0.719 | 6.281 | 0.346 | 333 s | 104 MB |
+| trim, ss_hot sample 1 | 17 | 0.656 | 5.344 | 0.375 | 188 s | 104 MB |
+| trim, ss_hot sample 2 | 17 | 0.656 | 5.844 | 0.339 | 192 s | 104 MB |
 | trim, ff_hot sample 1 | 17 | 0.656 | 6.844 | 0.597 | 198 s | 103 MB |
 | trim, ff_hot sample 2 | 17 | 1.344 | 6.656 | 0.781 | 191 s | 104 MB |
 | trimtemp, tt at 105 C | 17 | 1.344 | 0.656 | 1.154 | 232 s | 103 MB |
@@ -197,9 +199,9 @@ steps each, at about 15 s a step on the whole core of about 1500 transistors, so
 minutes. One whole-macro staircase at tt takes about 4 min 15 s with the other runs on the machine.
 
 Since that run the trim bench takes 17 conversions instead of 56 to 59, and saves only the nodes that
-it reads. One run now takes 190 to 330 CPU-seconds and at most about 106 MB of resident memory (the
-runs in the table above), against 3 GB before. The 26 trim and trimtemp runs of a sign-off should then
-take about 110 core-minutes. ss_hot was not run.
+it reads. One run now takes 190 to 330 CPU-seconds and at most about 107 MB of resident memory (the
+runs in the table above), against 3 GB before. From these runs the 26 trim and trimtemp runs of a
+sign-off should take about 100 core-minutes.
 
 The harness stays at reltol 1e-4. One trip set at the default codes, bisected to 8 uV at reltol 1e-4
 and 1e-3 in the same sample, differed by up to 0.375 mV at ss_cold and 0.203 mV at ff_hot, against
