@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff check staircase clean
+.PHONY: all setup netlist test signoff check staircase layout layout_png clean
 
 all: netlist
 
@@ -40,6 +40,19 @@ check: test
 staircase: setup netlist
 	signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200
 	$(PYTHON) -m rhotrim.plot_staircase build/signoff/rhotrim.sim.staircase/spec/staircase doc/staircase_tt.png
+
+# comparator core in Magic, with the EXTBlock that Magic leaves out of the GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator.tcl > magic.log 2>&1 \
+		|| (tail -n 20 magic.log; false)
+	@grep -q '^comparator:' build/layout/magic.log || (tail -n 20 build/layout/magic.log; false)
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 clean:
 	rm -rf build
