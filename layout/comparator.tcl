@@ -136,42 +136,58 @@ proc device_cell {kind size} {
     return $entry
 }
 
-# Rows from the bottom. Each device is {instance kind size nets [flip]}, with the nets of a MOS
-# as D G S B, of a resistor as upper end and lower end, of a MIM as top plate and bottom plate.
+# Rows from the bottom: latch and hold, preamplifier, followers, trim mux, reference filter. The
+# hold's outputs stay far from the well net of the reference follower. Each device is
+# {instance kind size nets [flip]}, with the nets of a MOS as D G S B, of a resistor as upper end
+# and lower end, of a MIM as top plate and bottom plate.
 set rows {
     {
-        {trim_n000 nmos {0.5 0.13 1} {F0 S0B n0_0 VSSA}}
-        {trim_n001 nmos {0.5 0.13 1} {F1 S0 n0_0 VSSA}}
-        {trim_n010 nmos {0.5 0.13 1} {F2 S0B n0_1 VSSA}}
-        {trim_n011 nmos {0.5 0.13 1} {F3 S0 n0_1 VSSA}}
-        {trim_n020 nmos {0.5 0.13 1} {F4 S0B n0_2 VSSA}}
-        {trim_n021 nmos {0.5 0.13 1} {F5 S0 n0_2 VSSA}}
-        {trim_n030 nmos {0.5 0.13 1} {F6 S0B n0_3 VSSA}}
-        {trim_n031 nmos {0.5 0.13 1} {F7 S0 n0_3 VSSA}}
-        {trim_n100 nmos {0.5 0.13 1} {n0_0 S1B n1_0 VSSA}}
-        {trim_n101 nmos {0.5 0.13 1} {n0_1 S1 n1_0 VSSA}}
-        {trim_n110 nmos {0.5 0.13 1} {n0_2 S1B n1_1 VSSA}}
-        {trim_n111 nmos {0.5 0.13 1} {n0_3 S1 n1_1 VSSA}}
-        {trim_n200 nmos {0.5 0.13 1} {n1_0 S2B n2_0 VSSA}}
-        {trim_n201 nmos {0.5 0.13 1} {n1_1 S2 n2_0 VSSA}}
-        {trim_n300 nmos {0.5 0.13 1} {n2_0 S3B well VSSA}}
+        {hold_m4 nmos {0.6 0.13 1} {hold_nq latch_n VSSA VSSA}}
+        {hold_m3 nmos {0.6 0.13 1} {Q QB hold_nq VSSA}}
+        {latch_m3 nmos {2 0.13 1} {latch_n latch_p latch_xn VSSA}}
+        {latch_m1 nmos {2 0.25 2} {latch_xn pre_p latch_tail VSSA}}
+        {latch_m0 nmos {2 0.13 2} {latch_tail CLK VSSA VSSA}}
+        {latch_m2 nmos {2 0.25 2} {latch_xp pre_n latch_tail VSSA} flip}
+        {latch_m4 nmos {2 0.13 1} {latch_p latch_n latch_xp VSSA} flip}
+        {hold_m7 nmos {0.6 0.13 1} {QB Q hold_nr VSSA} flip}
+        {hold_m8 nmos {0.6 0.13 1} {hold_nr latch_p VSSA VSSA} flip}
     }
     {
-        {trim_n040 nmos {0.5 0.13 1} {F8 S0B n0_4 VSSA}}
-        {trim_n041 nmos {0.5 0.13 1} {F9 S0 n0_4 VSSA}}
-        {trim_n050 nmos {0.5 0.13 1} {F10 S0B n0_5 VSSA}}
-        {trim_n051 nmos {0.5 0.13 1} {F11 S0 n0_5 VSSA}}
-        {trim_n060 nmos {0.5 0.13 1} {F12 S0B n0_6 VSSA}}
-        {trim_n061 nmos {0.5 0.13 1} {F13 S0 n0_6 VSSA}}
-        {trim_n070 nmos {0.5 0.13 1} {F14 S0B n0_7 VSSA}}
-        {trim_n071 nmos {0.5 0.13 1} {F15 S0 n0_7 VSSA}}
-        {trim_n120 nmos {0.5 0.13 1} {n0_4 S1B n1_2 VSSA}}
-        {trim_n121 nmos {0.5 0.13 1} {n0_5 S1 n1_2 VSSA}}
-        {trim_n130 nmos {0.5 0.13 1} {n0_6 S1B n1_3 VSSA}}
-        {trim_n131 nmos {0.5 0.13 1} {n0_7 S1 n1_3 VSSA}}
-        {trim_n210 nmos {0.5 0.13 1} {n1_2 S2B n2_1 VSSA}}
-        {trim_n211 nmos {0.5 0.13 1} {n1_3 S2 n2_1 VSSA}}
-        {trim_n301 nmos {0.5 0.13 1} {n2_1 S3 well VSSA}}
+        {hold_m1 pmos {0.5 0.13 1} {Q latch_n VDDA VDDA}}
+        {hold_m2 pmos {0.5 0.13 1} {Q QB VDDA VDDA}}
+        {latch_m9 pmos {0.5 0.13 1} {latch_xn CLK VDDA VDDA}}
+        {latch_m7 pmos {1 0.13 1} {latch_n CLK VDDA VDDA}}
+        {latch_m5 pmos {2 0.13 1} {latch_n latch_p VDDA VDDA}}
+        {latch_m6 pmos {2 0.13 1} {latch_p latch_n VDDA VDDA} flip}
+        {latch_m8 pmos {1 0.13 1} {latch_p CLK VDDA VDDA} flip}
+        {latch_m10 pmos {0.5 0.13 1} {latch_xp CLK VDDA VDDA} flip}
+        {hold_m6 pmos {0.5 0.13 1} {QB Q VDDA VDDA} flip}
+        {hold_m5 pmos {0.5 0.13 1} {QB latch_p VDDA VDDA} flip}
+    }
+    {
+        {pre_c1 cmim {3.7 3.7} {pre_n VSSA}}
+        {pre_c2 cmim {3.7 3.7} {pre_p VSSA}}
+    }
+    {
+        {pre_r1a rppd {1 16.5} {VDDA pre_r1}}
+        {pre_r2a rppd {1 16.5} {VDDA pre_r2}}
+        {pre_r2b rppd {1 16.5} {pre_p pre_r2}}
+        {pre_r1b rppd {1 16.5} {pre_n pre_r1}}
+        {pre_m3 nmos {4 0.5 2} {pre_tail NT VSSA VSSA}}
+    }
+    {
+        {pre_dummy_left nmos {6 0.5 2} {VSSA VSSA VSSA VSSA}}
+        {pre_m1a nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA}}
+        {pre_m2a nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA}}
+        {pre_m2b nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA} flip}
+        {pre_m1b nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA} flip}
+        {pre_dummy_right nmos {6 0.5 2} {VSSA VSSA VSSA VSSA} flip}
+    }
+    {
+        {input_m1 pmos {4 0.5 4} {in_shift PF VDDA VDDA}}
+        {input_m2 pmos {4 0.5 2} {VSSA INP in_shift in_shift}}
+        {reference_m1 pmos {4 0.5 4} {ref_shift PF VDDA VDDA}}
+        {reference_m2 pmos {4 0.5 2} {VSSA REF ref_shift well}}
     }
     {
         {trim_p000 pmos {1 0.13 1} {F0 S0 n0_0 VDDA}}
@@ -208,53 +224,41 @@ set rows {
         {trim_p301 pmos {1 0.13 1} {n2_1 S3B well VDDA}}
     }
     {
-        {hold_m4 nmos {0.6 0.13 1} {hold_nq latch_n VSSA VSSA}}
-        {hold_m3 nmos {0.6 0.13 1} {Q QB hold_nq VSSA}}
-        {hold_m7 nmos {0.6 0.13 1} {QB Q hold_nr VSSA} flip}
-        {hold_m8 nmos {0.6 0.13 1} {hold_nr latch_p VSSA VSSA} flip}
-        {latch_m3 nmos {2 0.13 1} {latch_n latch_p latch_xn VSSA}}
-        {latch_m1 nmos {2 0.25 2} {latch_xn pre_p latch_tail VSSA}}
-        {latch_m0 nmos {2 0.13 2} {latch_tail CLK VSSA VSSA}}
-        {latch_m2 nmos {2 0.25 2} {latch_xp pre_n latch_tail VSSA} flip}
-        {latch_m4 nmos {2 0.13 1} {latch_p latch_n latch_xp VSSA} flip}
+        {trim_n000 nmos {0.5 0.13 1} {F0 S0B n0_0 VSSA}}
+        {trim_n001 nmos {0.5 0.13 1} {F1 S0 n0_0 VSSA}}
+        {trim_n010 nmos {0.5 0.13 1} {F2 S0B n0_1 VSSA}}
+        {trim_n011 nmos {0.5 0.13 1} {F3 S0 n0_1 VSSA}}
+        {trim_n020 nmos {0.5 0.13 1} {F4 S0B n0_2 VSSA}}
+        {trim_n021 nmos {0.5 0.13 1} {F5 S0 n0_2 VSSA}}
+        {trim_n030 nmos {0.5 0.13 1} {F6 S0B n0_3 VSSA}}
+        {trim_n031 nmos {0.5 0.13 1} {F7 S0 n0_3 VSSA}}
+        {trim_n100 nmos {0.5 0.13 1} {n0_0 S1B n1_0 VSSA}}
+        {trim_n101 nmos {0.5 0.13 1} {n0_1 S1 n1_0 VSSA}}
+        {trim_n110 nmos {0.5 0.13 1} {n0_2 S1B n1_1 VSSA}}
+        {trim_n111 nmos {0.5 0.13 1} {n0_3 S1 n1_1 VSSA}}
+        {trim_n200 nmos {0.5 0.13 1} {n1_0 S2B n2_0 VSSA}}
+        {trim_n201 nmos {0.5 0.13 1} {n1_1 S2 n2_0 VSSA}}
+        {trim_n300 nmos {0.5 0.13 1} {n2_0 S3B well VSSA}}
     }
     {
-        {hold_m1 pmos {0.5 0.13 1} {Q latch_n VDDA VDDA}}
-        {hold_m2 pmos {0.5 0.13 1} {Q QB VDDA VDDA}}
-        {hold_m6 pmos {0.5 0.13 1} {QB Q VDDA VDDA} flip}
-        {hold_m5 pmos {0.5 0.13 1} {QB latch_p VDDA VDDA} flip}
-        {latch_m9 pmos {0.5 0.13 1} {latch_xn CLK VDDA VDDA}}
-        {latch_m7 pmos {1 0.13 1} {latch_n CLK VDDA VDDA}}
-        {latch_m5 pmos {2 0.13 1} {latch_n latch_p VDDA VDDA}}
-        {latch_m6 pmos {2 0.13 1} {latch_p latch_n VDDA VDDA} flip}
-        {latch_m8 pmos {1 0.13 1} {latch_p CLK VDDA VDDA} flip}
-        {latch_m10 pmos {0.5 0.13 1} {latch_xp CLK VDDA VDDA} flip}
-    }
-    {
-        {pre_dummy_left nmos {6 0.5 2} {VSSA VSSA VSSA VSSA}}
-        {pre_m1a nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA}}
-        {pre_m2a nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA}}
-        {pre_m2b nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA} flip}
-        {pre_m1b nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA} flip}
-        {pre_dummy_right nmos {6 0.5 2} {VSSA VSSA VSSA VSSA} flip}
-        {pre_m3 nmos {4 0.5 2} {pre_tail NT VSSA VSSA}}
-    }
-    {
-        {pre_r1a rppd {1 16.5} {VDDA pre_r1}}
-        {pre_r2a rppd {1 16.5} {VDDA pre_r2}}
-        {pre_r2b rppd {1 16.5} {pre_p pre_r2}}
-        {pre_r1b rppd {1 16.5} {pre_n pre_r1}}
-    }
-    {
-        {input_m1 pmos {4 0.5 4} {in_shift PF VDDA VDDA}}
-        {input_m2 pmos {4 0.5 2} {VSSA INP in_shift in_shift}}
-        {reference_m1 pmos {4 0.5 4} {ref_shift PF VDDA VDDA}}
-        {reference_m2 pmos {4 0.5 2} {VSSA REF ref_shift well}}
+        {trim_n040 nmos {0.5 0.13 1} {F8 S0B n0_4 VSSA}}
+        {trim_n041 nmos {0.5 0.13 1} {F9 S0 n0_4 VSSA}}
+        {trim_n050 nmos {0.5 0.13 1} {F10 S0B n0_5 VSSA}}
+        {trim_n051 nmos {0.5 0.13 1} {F11 S0 n0_5 VSSA}}
+        {trim_n060 nmos {0.5 0.13 1} {F12 S0B n0_6 VSSA}}
+        {trim_n061 nmos {0.5 0.13 1} {F13 S0 n0_6 VSSA}}
+        {trim_n070 nmos {0.5 0.13 1} {F14 S0B n0_7 VSSA}}
+        {trim_n071 nmos {0.5 0.13 1} {F15 S0 n0_7 VSSA}}
+        {trim_n120 nmos {0.5 0.13 1} {n0_4 S1B n1_2 VSSA}}
+        {trim_n121 nmos {0.5 0.13 1} {n0_5 S1 n1_2 VSSA}}
+        {trim_n130 nmos {0.5 0.13 1} {n0_6 S1B n1_3 VSSA}}
+        {trim_n131 nmos {0.5 0.13 1} {n0_7 S1 n1_3 VSSA}}
+        {trim_n210 nmos {0.5 0.13 1} {n1_2 S2B n2_1 VSSA}}
+        {trim_n211 nmos {0.5 0.13 1} {n1_3 S2 n2_1 VSSA}}
+        {trim_n301 nmos {0.5 0.13 1} {n2_1 S3 well VSSA}}
     }
     {
         {cfilter cmim {14 14} {REF VSSA}}
-        {pre_c1 cmim {3.7 3.7} {pre_n VSSA}}
-        {pre_c2 cmim {3.7 3.7} {pre_p VSSA}}
     }
 }
 
@@ -298,6 +302,13 @@ foreach row $rows {
 }
 set layout_width [tcl::mathfunc::max {*}$row_widths]
 
+# Every row is centred on one axis, about which the latch and hold rows are mirror images
+set axis [expr {$layout_width / 2.0}]
+set placed [lmap devices $placed width $row_widths {
+    set shift [expr {$axis - $width / 2.0}]
+    lmap device $devices { lset device 7 [expr {[lindex $device 7] + $shift}]; set device }
+}]
+
 # Terminals of each row as {net x y role kind}, y relative to the row's origin line.
 # A MOS role maps to its net by position in D G S B; a resistor's T takes the first net, its D the second.
 proc terminals_of {device} {
@@ -332,33 +343,59 @@ foreach devices $placed {
 }
 
 # Metal4 spine of every net that leaves its channel or is a port, on a slot near its mean x.
-# Slots under the MIM stacks stay free.
+# Mirror nets take mirror slots and CLK runs on the axis, so the StrongARM's two sides see the
+# same wiring. Slots next to the MIM stacks stay free.
+set mirror {latch_n latch_p latch_p latch_n latch_xn latch_xp latch_xp latch_xn
+            hold_nq hold_nr hold_nr hold_nq Q QB QB Q pre_p pre_n pre_n pre_p}
 set reserved {}
-foreach device [lindex $placed end] {
+foreach device [concat {*}$placed] {
+    if {[lindex $device 1] ne "cmim"} { continue }
     foreach t [terminals_of $device] { lappend reserved [lindex $t 1] }
+}
+proc slot_x {slot} { global axis spine_pitch; return [expr {$axis + $slot * $spine_pitch}] }
+proc slot_free {slot} {
+    global taken reserved
+    if {$slot in $taken} { return 0 }
+    foreach r $reserved { if {abs($r - [slot_x $slot]) < 1.2} { return 0 } }
+    return 1
 }
 set spines [dict create]
 set taken {}
-dict for {net channels} $net_channels {
-    if {[llength [lsort -unique $channels]] < 2 && $net ni $ports} { continue }
+set reach [expr {int($layout_width / $spine_pitch / 2) + 40}]
+foreach net [concat CLK [dict keys $net_channels]] {
+    if {[dict exists $spines $net]} { continue }
+    set channels [lsort -unique [dict get $net_channels $net]]
+    if {[llength $channels] < 2 && $net ni $ports} { continue }
     set xs {}
-    foreach channel [lsort -unique $channels] {
+    foreach channel $channels {
         foreach item [dict get $channel_items $channel] {
             if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] }
         }
     }
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
     set best ""
-    for {set slot 0} {$slot * $spine_pitch < $layout_width + 40} {incr slot} {
-        set sx [expr {$slot * $spine_pitch}]
-        if {$slot in $taken} { continue }
-        set clear 1
-        foreach r $reserved { if {abs($r - $sx) < 1.2} { set clear 0 } }
-        if {!$clear} { continue }
-        if {$best eq "" || abs($sx - $mean) < abs($best * $spine_pitch - $mean)} { set best $slot }
+    for {set slot -$reach} {$slot <= $reach} {incr slot} {
+        if {![slot_free $slot]} { continue }
+        if {$partner ne ""} {
+            if {$slot < 2 && $slot > -2} { continue }
+            set clear 1
+            foreach side [list $slot [expr {-$slot}]] {
+                foreach near [list [expr {$side - 1}] $side [expr {$side + 1}]] {
+                    if {![slot_free $near]} { set clear 0 }
+                }
+            }
+            if {!$clear} { continue }
+        }
+        if {$best eq "" || abs([slot_x $slot] - $mean) < abs([slot_x $best] - $mean)} { set best $slot }
     }
     lappend taken $best
-    dict set spines $net [expr {$best * $spine_pitch}]
+    dict set spines $net [slot_x $best]
+    # a mirror pair keeps empty slots on both sides of each spine
+    if {$partner ne ""} {
+        lappend taken [expr {-$best}] [expr {$best - 1}] [expr {$best + 1}] [expr {1 - $best}] [expr {-1 - $best}]
+        dict set spines $partner [slot_x [expr {-$best}]]
+    }
 }
 
 # Tracks by the left-edge rule: nets whose spans do not overlap share a track
@@ -388,15 +425,56 @@ dict for {channel items} $channel_items {
         set b [expr {max($b + 0.2, $middle + 0.5)}]
         lappend order [list $net $a $b]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $order] {
-        lassign $span net a b
-        set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $a - 0.3} { incr slot }
-        if {$slot == [llength $ends]} { lappend ends $b } else { lset ends $slot $b }
-        dict set tracks $channel $net [list $slot $a $b]
+    # Tracks hold lists of spans. A mirror pair goes on one track where its spans allow. CLK takes
+    # the track next to the row with the one beyond it left empty, which keeps its edges off the
+    # latch outputs.
+    set used {}
+    set order [lsort -real -index 1 $order]
+    set clock [lsearch -index 0 $order CLK]
+    if {$clock >= 0} {
+        lassign [lindex $order $clock] net a b
+        set used [list [list [list $a $b]] [list [list $a $b]]]
+        dict set tracks $channel CLK [list 0 $a $b]
     }
-    dict set track_count $channel [llength $ends]
+    foreach span $order {
+        lassign $span net a b
+        if {[dict exists $tracks $channel $net]} { continue }
+        set group [list [list $net $a $b]]
+        if {[dict exists $mirror $net]} {
+            set partner [dict get $mirror $net]
+            set index [lsearch -index 0 $order $partner]
+            if {$index >= 0} {
+                lassign [lindex $order $index] name c d
+                if {$c > $b + 0.3 || $a > $d + 0.3} { lappend group [lindex $order $index] }
+            }
+        }
+        # a mirror net keeps the tracks on either side of it empty
+        set guard [expr {[dict exists $mirror $net] ? 1 : 0}]
+        set slot $guard
+        while 1 {
+            set clash 0
+            foreach member $group {
+                lassign $member name a b
+                for {set near [expr {$slot - $guard}]} {$near <= $slot + $guard} {incr near} {
+                    foreach other [lindex $used $near] {
+                        lassign $other c d
+                        if {$a < $d + 0.3 && $c < $b + 0.3} { set clash 1 }
+                    }
+                }
+            }
+            if {!$clash} { break }
+            incr slot
+        }
+        while {[llength $used] <= $slot + $guard} { lappend used {} }
+        foreach member $group {
+            lassign $member name a b
+            for {set near [expr {$slot - $guard}]} {$near <= $slot + $guard} {incr near} {
+                lset used $near [concat [lindex $used $near] [list [list $a $b]]]
+            }
+            dict set tracks $channel $name [list $slot $a $b]
+        }
+    }
+    dict set track_count $channel [llength $used]
 }
 proc count {channel} {
     global track_count
