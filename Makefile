@@ -54,5 +54,9 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 	@grep -q '^comparator:' build/layout/magic.log || (tail -n 20 build/layout/magic.log; false)
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# picture of the drawn comparator, committed with its generator
+layout_png: build/layout/comparator.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
+
 clean:
 	rm -rf build
