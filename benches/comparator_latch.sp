@@ -6,8 +6,8 @@ vssa vssa 0 0
 vref vref 0 0.2
 
 * Bias currents. VREF is copied across 50 units of rppd 4u x 2u, the size of R_set in the reference
-* drive, so the current follows I_L over corners. It feeds the kit diodes of the macro's NT and PF
-* with the 38/32 ratio of its mirrors.
+* drive, so the current follows I_L over corners. It feeds the NT diode with the 38/32 ratio of the
+* reference drive's mirrors, and PF is mirrored from NT by the same kit devices as there.
 vset vref_copy 0 0.2
 vsense vref_copy rset_top 0
 xrset1 rset_top rset1 vssa rppd w=4e-6 l=2e-6 m=1 b=0
@@ -62,7 +62,7 @@ xrset49 rset48 rset49 vssa rppd w=4e-6 l=2e-6 m=1 b=0
 xrset50 rset49 0 vssa rppd w=4e-6 l=2e-6 m=1 b=0
 bnt vdda nt i=i(vsense)*38/32
 xdiode_nt nt nt vssa vssa sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-bpf pf vssa i=i(vsense)*38/32
+xmirror_pf pf nt vssa vssa sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xdiode_pf pf pf vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 m=1
 
 * Well level from a replica follower with its well on its source, as in the macro, on the trim string
