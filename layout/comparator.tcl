@@ -1,11 +1,4 @@
-# Comparator core of rhotrim, drawn from spice/comparator.spice with the kit's device generators.
-# Every device sits in a row. Its drains, sources, bulk ties and lower resistor ends drop on Metal2 to
-# Metal3 tracks in a channel below the row, its gates and upper resistor ends rise to a channel above,
-# and nets that leave a channel run on Metal4 spines. The MIMs sit in the top row on Metal5 and
-# TopMetal1, and reach their channel through stacked vias.
-
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "."}]
-cd $out_dir
+# Comparator core of rhotrim, drawn with the kit's device generators
 
 # grid of the kit, 5 nm
 proc i {um} { return [expr {int(round($um / 0.005))}] }
@@ -25,7 +18,6 @@ proc mag_shapes {cell} {
     set scale 0.01
     set layer ""
     set shapes [dict create]
-    set labels {}
     while {[gets $file line] >= 0} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} { set scale [expr {0.01 * $num / $den}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
@@ -33,12 +25,9 @@ proc mag_shapes {cell} {
             dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                                             [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> type x y name]} {
-            lappend labels [list $name [expr {$x * $scale}] [expr {$y * $scale}]]
-        }
     }
     close $file
-    return [list $shapes $labels]
+    return $shapes
 }
 
 proc shapes_of {shapes layer} {
@@ -56,8 +45,10 @@ proc bounds {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Device cells, one per size. A cell's terminals are kept as {role x y}, in its own coordinates:
-# role D, S or B drops to the channel below, G and T rise to the channel above.
+# Device cells, one per size. A cell's terminals are kept as {role x y kind}, in its own
+# coordinates. Every device sits in a row. Its drains, sources, bulk ties, lower resistor ends and
+# MIM plates (roles D, S, B) drop to Metal3 tracks in a channel below the row, and its gates and upper
+# resistor ends (G, T) rise to a channel above. Nets that leave their channel run on Metal4 spines.
 set cells [dict create]
 set counter 0
 
@@ -71,8 +62,9 @@ proc device_cell {kind size} {
     switch $kind {
         nmos - pmos {
             lassign $size w l nf
-            # Vias are placed by the router instead: the kit's full set of S/D vias sits 0.105 um from
-            # the gate via on narrow fingers (M2.b). The ring is pushed out for pSD.i and pSD.j.
+            # The vias are drawn below instead, because the generator's full set of S/D vias sits
+            # 0.105 um from the gate via on narrow fingers (M2.b). The ring is pushed out for pSD.i
+            # and pSD.j.
             magic::gencell sg13g2::sg13_lv_$kind $scratch w $w l $l nf $nf guard 1 \
                 topc 1 botc 0 conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate 0 \
                 set_y_to_guard 0.34
@@ -89,7 +81,7 @@ proc device_cell {kind size} {
     set name [instance list celldef $scratch]
     select cell $scratch
     delete
-    lassign [mag_shapes $name] shapes labels
+    set shapes [mag_shapes $name]
     set everything {}
     dict for {layer rects} $shapes {
         if {$layer ne "checkpaint"} { set everything [concat $everything $rects] }
@@ -136,8 +128,8 @@ proc device_cell {kind size} {
     return $entry
 }
 
-# Rows from the bottom: latch and hold, preamplifier, followers, trim mux, reference filter. The
-# hold's outputs stay far from the well net of the reference follower. Each device is
+# Rows from the bottom: latch and hold, preamplifier, followers, trim mux. The hold's outputs stay
+# far from the well net of the reference follower. Each device is
 # {instance kind size nets [flip]}, with the nets of a MOS as D G S B, of a resistor as upper end
 # and lower end, of a MIM as top plate and bottom plate.
 set rows {
@@ -166,14 +158,11 @@ set rows {
     }
     {
         {pre_c1 cmim {3.7 3.7} {pre_n VSSA}}
-        {pre_c2 cmim {3.7 3.7} {pre_p VSSA}}
-    }
-    {
         {pre_r1a rppd {1 16.5} {VDDA pre_r1}}
         {pre_r2a rppd {1 16.5} {VDDA pre_r2}}
         {pre_r2b rppd {1 16.5} {pre_p pre_r2}}
         {pre_r1b rppd {1 16.5} {pre_n pre_r1}}
-        {pre_m3 nmos {4 0.5 2} {pre_tail NT VSSA VSSA}}
+        {pre_c2 cmim {3.7 3.7} {pre_p VSSA}}
     }
     {
         {pre_dummy_left nmos {6 0.5 2} {VSSA VSSA VSSA VSSA}}
@@ -188,6 +177,8 @@ set rows {
         {input_m2 pmos {4 0.5 2} {VSSA INP in_shift in_shift}}
         {reference_m1 pmos {4 0.5 4} {ref_shift PF VDDA VDDA}}
         {reference_m2 pmos {4 0.5 2} {VSSA REF ref_shift well}}
+        {pre_m3 nmos {4 0.5 2} {pre_tail NT VSSA VSSA}}
+        {cfilter cmim {14 14} {REF VSSA}}
     }
     {
         {trim_p000 pmos {1 0.13 1} {F0 S0 n0_0 VDDA}}
@@ -257,9 +248,6 @@ set rows {
         {trim_n211 nmos {0.5 0.13 1} {n1_3 S2 n2_1 VSSA}}
         {trim_n301 nmos {0.5 0.13 1} {n2_1 S3 well VSSA}}
     }
-    {
-        {cfilter cmim {14 14} {REF VSSA}}
-    }
 }
 
 set ports {VDDA VSSA INP REF PF NT CLK S0 S1 S2 S3 S0B S1B S2B S3B
@@ -272,7 +260,7 @@ box values 0 0 0 0
 
 # sizes of the drawing, um
 set device_gap 0.8
-set track_pitch 0.5
+set track_pitch 0.45
 set channel_margin 0.6
 set spine_pitch 0.6
 
@@ -497,7 +485,7 @@ foreach devices $placed {
     }
     # the MIM stacks need room between their tracks and the bottom plates
     set margin $channel_margin
-    if {[lindex $devices 0 1] eq "cmim"} { set margin [expr {$margin + 2.2}] }
+    if {"cmim" in [lmap device $devices { lindex $device 1 }]} { set margin [expr {$margin + 2.2}] }
     set first $y
     set y [expr {$y + [count $below] * $track_pitch + $margin}]
     set origin [expr {$y - $ey1}]
