@@ -69,5 +69,5 @@ T {halves interleaved R1 R2 R2 R1 in the layout} 50 -60 0 0 0.2 0.2 {}
 T {24 um2 for 1.1 mV pair sigma, W/L 96 for gm/Id} 40 -40 0 0 0.2 0.2 {}
 T {each pair device in two halves for the common-centroid quad M1 M2 M2 M1} 40 160 0 0 0.2 0.2 {}
 T {tail sized as the NT diode of ref_drive} 190 160 0 0 0.2 0.2 {}
-T {shorted dummies at the ends of the quad row} -360 -40 0 0 0.2 0.2 {}
+T {shorted dummies at the ends of the quad row, fingers as wide as the pair's} -360 -40 0 0 0.2 0.2 {}
 T {pole near 425 MHz at tt with the StrongARM load} 590 -160 0 0 0.2 0.2 {}
