@@ -333,7 +333,7 @@ foreach devices $placed {
 # Metal4 spine of every net that leaves its channel or is a port, on a slot near its mean x.
 # Mirror nets take mirror slots and CLK runs on the axis, so the StrongARM's two sides see the
 # same wiring. Slots next to the MIM stacks stay free.
-set mirror {latch_n latch_p latch_p latch_n latch_xn latch_xp latch_xp latch_xn
+set mirror_nets {latch_n latch_p latch_p latch_n latch_xn latch_xp latch_xp latch_xn
             hold_nq hold_nr hold_nr hold_nq Q QB QB Q pre_p pre_n pre_n pre_p}
 set reserved {}
 foreach device [concat {*}$placed] {
@@ -361,7 +361,7 @@ foreach net [concat CLK [dict keys $net_channels]] {
         }
     }
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+    set partner [expr {[dict exists $mirror_nets $net] ? [dict get $mirror_nets $net] : ""}]
     set best ""
     for {set slot -$reach} {$slot <= $reach} {incr slot} {
         if {![slot_free $slot]} { continue }
@@ -389,6 +389,7 @@ foreach net [concat CLK [dict keys $net_channels]] {
 # Tracks by the left-edge rule: nets whose spans do not overlap share a track
 set tracks [dict create]
 set track_count [dict create]
+set crossings [dict create]
 dict for {channel items} $channel_items {
     set spans [dict create]
     foreach item $items {
@@ -413,7 +414,7 @@ dict for {channel items} $channel_items {
         set b [expr {max($b + 0.2, $middle + 0.5)}]
         lappend order [list $net $a $b]
     }
-    # Tracks hold lists of spans. A mirror pair goes on one track where its spans allow. CLK takes
+    # Tracks hold lists of spans. A mirror pair shares a track where its spans allow. CLK takes
     # the track next to the row with the one beyond it left empty, which keeps its edges off the
     # latch outputs.
     set used {}
@@ -427,23 +428,35 @@ dict for {channel items} $channel_items {
     foreach span $order {
         lassign $span net a b
         if {[dict exists $tracks $channel $net]} { continue }
-        set group [list [list $net $a $b]]
-        if {[dict exists $mirror $net]} {
-            set partner [dict get $mirror $net]
-            set index [lsearch -index 0 $order $partner]
+        set members [list [list $net $a $b]]
+        set lanes {0}
+        set guard 0
+        if {[dict exists $mirror_nets $net]} {
+            # a mirror net keeps the tracks on either side of it empty
+            set guard 1
+            set index [lsearch -index 0 $order [dict get $mirror_nets $net]]
             if {$index >= 0} {
-                lassign [lindex $order $index] name c d
-                if {$c > $b + 0.3 || $a > $d + 0.3} { lappend group [lindex $order $index] }
+                lassign [lindex $order $index] partner c d
+                lappend members [list $partner $c $d]
+                if {$c > $b + 0.3 || $a > $d + 0.3} {
+                    lappend lanes 0
+                } else {
+                    # Spans that cross take two tracks, and the one nearer the row goes to each
+                    # member in turn from channel to channel, so their stubs add up alike.
+                    set pair [lsort [list $net $partner]]
+                    dict incr crossings $pair
+                    set inner [lindex $pair [expr {[dict get $crossings $pair] % 2}]]
+                    set lanes [expr {$net eq $inner ? {0 2} : {2 0}}]
+                }
             }
         }
-        # a mirror net keeps the tracks on either side of it empty
-        set guard [expr {[dict exists $mirror $net] ? 1 : 0}]
+        set top [tcl::mathfunc::max {*}$lanes]
         set slot $guard
         while 1 {
             set clash 0
-            foreach member $group {
+            foreach member $members {
                 lassign $member name a b
-                for {set near [expr {$slot - $guard}]} {$near <= $slot + $guard} {incr near} {
+                for {set near [expr {$slot - $guard}]} {$near <= $slot + $top + $guard} {incr near} {
                     foreach other [lindex $used $near] {
                         lassign $other c d
                         if {$a < $d + 0.3 && $c < $b + 0.3} { set clash 1 }
@@ -453,13 +466,13 @@ dict for {channel items} $channel_items {
             if {!$clash} { break }
             incr slot
         }
-        while {[llength $used] <= $slot + $guard} { lappend used {} }
-        foreach member $group {
+        while {[llength $used] <= $slot + $top + $guard} { lappend used {} }
+        foreach member $members lane $lanes {
             lassign $member name a b
-            for {set near [expr {$slot - $guard}]} {$near <= $slot + $guard} {incr near} {
+            for {set near [expr {$slot - $guard}]} {$near <= $slot + $top + $guard} {incr near} {
                 lset used $near [concat [lindex $used $near] [list [list $a $b]]]
             }
-            dict set tracks $channel $name [list $slot $a $b]
+            dict set tracks $channel $name [list [expr {$slot + $lane}] $a $b]
         }
     }
     dict set track_count $channel [llength $used]
