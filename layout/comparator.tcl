@@ -408,7 +408,7 @@ dict for {channel items} $channel_items {
             set sx [dict get $spines $net]
             set a [expr {min($a, $sx)}]; set b [expr {max($b, $sx)}]
         }
-        # at least 0.8 um of track, for the Metal3 area rule (M3.d)
+        # at least 0.9 um of track, for the Metal3 area rule (M3.d)
         set middle [expr {($a + $b) / 2.0}]
         set a [expr {min($a - 0.2, $middle - 0.5)}]
         set b [expr {max($b + 0.2, $middle + 0.5)}]
