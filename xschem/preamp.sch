@@ -4,18 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 20 -220 0 0 {name=R1A w=1e-6 l=16.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -220 0 0 {name=R1 w=1e-6 l=33e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -250 0 0 {name=p1 lab=VDDA}
-C {lab_pin.sym} 20 -190 0 0 {name=p2 lab=R1MID}
-C {sg13g2_pr/rppd.sym} 20 -120 0 0 {name=R1B w=1e-6 l=16.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 -150 0 0 {name=p3 lab=R1MID}
-C {lab_pin.sym} 20 -90 0 0 {name=p4 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 320 -220 0 0 {name=R2A w=1e-6 l=16.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -190 0 0 {name=p2 lab=OUTN}
+C {sg13g2_pr/rppd.sym} 320 -220 0 0 {name=R2 w=1e-6 l=33e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -250 0 0 {name=p5 lab=VDDA}
-C {lab_pin.sym} 320 -190 0 0 {name=p6 lab=R2MID}
-C {sg13g2_pr/rppd.sym} 320 -120 0 0 {name=R2B w=1e-6 l=16.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -150 0 0 {name=p7 lab=R2MID}
-C {lab_pin.sym} 320 -90 0 0 {name=p8 lab=OUTP}
+C {lab_pin.sym} 320 -190 0 0 {name=p6 lab=OUTP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p9 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=p10 lab=INP}
@@ -64,8 +58,8 @@ C {iopin.sym} -400 -240 0 0 {name=p44 lab=INN}
 C {iopin.sym} -400 -220 0 0 {name=p45 lab=OUTP}
 C {iopin.sym} -400 -200 0 0 {name=p46 lab=OUTN}
 C {iopin.sym} -400 -180 0 0 {name=p47 lab=NT}
-T {8.6k in two series halves: 0.26 V drop at 30 uA, enough for gain 3.5 at ss_hot} 50 -280 0 0 0.2 0.2 {}
-T {halves interleaved R1 R2 R2 R1 in the layout} 50 -60 0 0 0.2 0.2 {}
+T {8.6k: 0.26 V drop at 30 uA, enough for gain 3.5 at ss_hot} 50 -280 0 0 0.2 0.2 {}
+T {each drawn as two series halves, interleaved R1 R2 R2 R1} 50 -60 0 0 0.2 0.2 {}
 T {24 um2 for 1.1 mV pair sigma, W/L 96 for gm/Id} 40 -40 0 0 0.2 0.2 {}
 T {each pair device in two halves for the common-centroid quad M1 M2 M2 M1} 40 160 0 0 0.2 0.2 {}
 T {tail sized as the NT diode of ref_drive} 190 160 0 0 0.2 0.2 {}
