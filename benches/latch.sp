@@ -26,12 +26,14 @@ vclk clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xclk1 clk_bar clk_source vdda vssa sg13g2_inv_1
 xclk2 clk clk_bar vdda vssa sg13g2_inv_4
 
-* Input through 1 kOhm with 100 ps edges. Each level is held from just after a falling clock
-* edge, so four conversions see +, -, +, - around the trip point.
-.param trial = 0.2
-.param step = 0
-vin vin_source 0 pwl(0 {trial+step} 5.1n {trial+step} 5.2n {trial-step} 10.1n {trial-step}
-+ 10.2n {trial+step} 15.1n {trial+step} 15.2n {trial-step})
+* Input through 1 kOhm with 100 ps edges. Each of the four levels is held from just after a falling
+* clock edge, so each conversion sees its own.
+.param first = 0.2
+.param second = 0.2
+.param third = 0.2
+.param fourth = 0.2
+vin vin_source 0 pwl(0 {first} 5.1n {first} 5.2n {second} 10.1n {second}
++ 10.2n {third} 15.1n {third} 15.2n {fourth})
 rin vin_source vin 1k
 
 xslice vdda vssa vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
@@ -54,38 +56,69 @@ set half = $&half
 set overdrive = $&overdrive
 setplot const
 
-* trip point by bisection, three conversions at each trial level
-let low_side = 0.176
-let high_side = 0.224
-let count = 0
-while count < 14
-  let middle = (low_side + high_side) / 2
-  alterparam trial = $&middle
-  alterparam step = 0
-  reset
-  tran 10p 17n
-  meas tran decision find v(q) at=16.5n
-  if decision > $half
-    let high_side = middle
-  else
-    let low_side = middle
+* The kickback of one decision is still on the follower outputs at the next, so the trip depends on
+* the decision before it. Each trip is found by bisection after a decision the other way, forced by
+* 2 mV at the first conversion. A larger step would not settle through the input follower in time.
+let trip_rise = 0
+let trip_fall = 0
+let low_side = 0
+let high_side = 0
+let middle = 0
+let prime = 0
+let side = 0
+while side < 2
+  let low_side = 0.176
+  let high_side = 0.224
+  let count = 0
+  while count < 14
+    let middle = (low_side + high_side) / 2
+    if side = 0
+      let prime = middle - 0.002
+    else
+      let prime = middle + 0.002
+    end
+    alterparam first = $&prime
+    alterparam second = $&middle
+    alterparam third = $&middle
+    reset
+    tran 10p 12.4n
+    meas tran decision find v(q) at=12.3n
+    if decision > $half
+      let high_side = middle
+    else
+      let low_side = middle
+    end
+    destroy all
+    let count = count + 1
   end
-  destroy all
-  let count = count + 1
+  if side = 0
+    let trip_rise = (low_side + high_side) / 2
+  else
+    let trip_fall = (low_side + high_side) / 2
+  end
+  let side = side + 1
 end
-let trip = (low_side + high_side) / 2
-let trip_mv = trip * 1000
-echo "trip_mv = $&trip_mv"
+let trip_rise_mv = trip_rise * 1000
+let trip_fall_mv = trip_fall * 1000
+let hysteresis_mv = trip_rise_mv - trip_fall_mv
+echo "trip_rise_mv = $&trip_rise_mv"
+echo "trip_fall_mv = $&trip_fall_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 
-* +, -, +, - around the trip, decisions timed from the clock at the slice pin
-alterparam trial = $&trip
-alterparam step = $overdrive
+* low, then +, -, + around the trip of each direction, each decision timed from CLK at the slice pin
+let up = trip_rise + $overdrive
+let down = trip_fall - $overdrive
+let prime = trip_fall - 0.002
+alterparam first = $&prime
+alterparam second = $&up
+alterparam third = $&down
+alterparam fourth = $&up
 reset
 tran 5p 22n
-meas tran fall_1 trig v(clk) val=$half rise=2 targ v(q) val=$half fall=1 td=7n
-meas tran rise_1 trig v(clk) val=$half rise=3 targ v(q) val=$half rise=1 td=12n
-meas tran fall_2 trig v(clk) val=$half rise=4 targ v(q) val=$half fall=1 td=17n
-let worst = max(max(fall_1, rise_1), fall_2)
+meas tran rise_1 trig v(clk) val=$half rise=2 targ v(q) val=$half rise=1 td=7n
+meas tran fall_1 trig v(clk) val=$half rise=3 targ v(q) val=$half fall=1 td=12n
+meas tran rise_2 trig v(clk) val=$half rise=4 targ v(q) val=$half rise=1 td=17n
+let worst = max(max(rise_1, fall_1), rise_2)
 let resolve_ns = worst * 1e9
 echo "resolve_ns = $&resolve_ns"
 .endc
