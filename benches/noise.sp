@@ -95,12 +95,9 @@ set gain = $&gain
 echo "preamp_gain = $gain"
 setplot noise2
 let frontend_mv = 1000 * onoise_total / $gain
-let load_p = "onoise_total_n.xslice.xcore.xpreamp.xr1.nr1_body thermal noise"
-let load_n = "onoise_total_n.xslice.xcore.xpreamp.xr2.nr1_body thermal noise"
-let loads_mv = 1000 * sqrt(load_p^2 + load_n^2) / $gain
 set frontend_mv = $&frontend_mv
 echo "frontend_mv = $frontend_mv"
-echo "loads_mv = $&loads_mv"
+print all > noise_totals.txt
 
 * latch share, sinc-weighted over the integration time, referred to the slice input
 noise v(sense_p, sense_n) vlatch_p dec 50 1k 100G 1
