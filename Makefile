@@ -26,16 +26,19 @@ build/netlist/%.spice: xschem/%.sch
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run -j $(shell nproc) signoff/rhotrim.toml
+	signoff run -j $(shell nproc) signoff/comparator.toml
 
-# what CI runs: tests, the whole sign-off, the pending list, and a verdict of PASS or OPEN
-check: test
+# what CI runs: tests, both whole sign-offs, the pending list, and a verdict of PASS or OPEN for each
+check: test layout
 	@mkdir -p build
 	signoff run -j $(shell nproc) signoff/rhotrim.toml 2>&1 | tee build/signoff.log
+	signoff run -j $(shell nproc) signoff/comparator.toml 2>&1 | tee build/comparator.log
 	@echo "pending items:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/comparator.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 staircase: setup netlist
 	signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200
