@@ -1,5 +1,6 @@
 * rhotrim latch bench: decision time of one slice with overdrive_mv around its own trip point
 .include ../spice/slice.spice
+.include common/reference.sp
 
 * supply, reference and enable
 vdda vdda 0 {vdd}
@@ -9,13 +10,9 @@ ven en 0 {vdd}
 venb enb 0 0
 
 * bias, reference drive, ladder and trim string of the macro, with one slice on them
-xbias vdda vssa en enb pbias pf nt bias
-xdrive vdda vssa en enb vref l24 f16 f0 pf nt pbias ref_drive
-xladder vssa en l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 ladder
-xstring vssa f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 trim_string
-xreplica1 vdda vssa vref f8 f8 pf follower
-xreplica2 vdda vssa vref f8 f8 pf follower
-xreplica3 vdda vssa vref f8 f8 pf follower
+xenvironment vdda vdda vdda vssa en enb vref pbias pf nt
++ l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 reference_environment
 
 * codes: coarse 6 (tap at VREF), fine 8 (string centre), no calibration
 vhigh high 0 {vdd}

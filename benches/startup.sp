@@ -1,4 +1,5 @@
 * rhotrim bias start-up from zero state, after an EN edge and during a slow supply ramp
+.include common/reference.sp
 .param vref=0.2
 .param ramp=0
 .param t_supply={ramp ? 10u : 1n}
@@ -20,46 +21,18 @@ ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+t_rise} {vdd})
 xen_buffer en en_source vdda 0 sg13g2_buf_1
 xen_inverter enb en vdda 0 sg13g2_inv_1
 
-xbias vdda_bias 0 en enb pb pf nt bias
-xdrive vdda_drive 0 en enb vref l24 f16 f0 pf nt pb ref_drive
-xladder 0 en l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 ladder
-xstring 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 trim_string
-xreplica1 vdda_load 0 vref f8 f8 pf follower
-xreplica2 vdda_load 0 vref f8 f8 pf follower
-xreplica3 vdda_load 0 vref f8 f8 pf follower
-
-* PF load: the 14 followers of the seven slices besides the three replicas
-xfollow1 vdda_load 0 vref out1 out1 pf follower
-xfollow2 vdda_load 0 vref out2 out2 pf follower
-xfollow3 vdda_load 0 vref out3 out3 pf follower
-xfollow4 vdda_load 0 vref out4 out4 pf follower
-xfollow5 vdda_load 0 vref out5 out5 pf follower
-xfollow6 vdda_load 0 vref out6 out6 pf follower
-xfollow7 vdda_load 0 vref out7 out7 pf follower
-xfollow8 vdda_load 0 vref out8 out8 pf follower
-xfollow9 vdda_load 0 vref out9 out9 pf follower
-xfollow10 vdda_load 0 vref out10 out10 pf follower
-xfollow11 vdda_load 0 vref out11 out11 pf follower
-xfollow12 vdda_load 0 vref out12 out12 pf follower
-xfollow13 vdda_load 0 vref out13 out13 pf follower
-xfollow14 vdda_load 0 vref out14 out14 pf follower
-
-* NT load: seven preamp tails, drains near their working level
-vtail tail 0 0.3
-xtail1 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail2 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail3 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail4 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail5 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail6 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail7 tail nt 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+* bias, reference drive, ladder and string, with the rest of the macro on the bias lines
+xenvironment vdda_bias vdda_drive vdda_load 0 en enb vref pb pf nt
++ l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 reference_environment
+xloads vdda_load 0 vref pf nt bias_line_loads
 
 * The reference current is read from a copy of the bias block's reference PMOS (M3, 4u x 1u).
 vprobe probe 0 0.5
 xprobe probe pb vdda vdda sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 .control
-save v(en) v(pf) v(nt) v(pb) i(vprobe) i(vsupply) i(vbias_supply) i(vdrive_supply) v(xbias.boost)
+save v(en) v(pf) v(nt) v(pb) i(vprobe) i(vsupply) i(vbias_supply) i(vdrive_supply) v(xenvironment.xbias.boost)
 
 * EN edge with VDDA up
 tran 50p $&t_end 0 0.2n uic
@@ -68,7 +41,7 @@ meas tran final avg reference from=600n to=700n
 let error = abs(reference/final - 1)
 meas tran t_edge when v(en)=$&half cross=1
 meas tran t_in when error=0.1 cross=last
-meas tran t_release when v(xbias.boost)=$&half cross=last
+meas tran t_release when v(xenvironment.xbias.boost)=$&half cross=last
 meas tran i_release find reference at=t_release
 meas tran pf_final avg v(pf) from=600n to=700n
 let pf_error = abs(v(pf) - pf_final)
