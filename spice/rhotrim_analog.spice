@@ -10,15 +10,16 @@ xclock_gate clock_gated EN CLK VDDA VSSA sg13g2_and2_1
 xclock_buffer clock_int clock_gated VDDA VSSA sg13g2_buf_4
 
 * bias and reference drive
-xbias VDDA VSSA EN ENB PB PF NT bias
-xdrive VDDA VSSA EN ENB VREF L24 F16 F0 PF NT PB ref_drive
+xbias VDDA VSSA EN ENB PB PF NT BOOST BOOST_B bias
+xdrive VDDA VSSA EN ENB VREF L24 F16 F0 PF NT PB BOOST BOOST_B ref_drive
 
 * ladder, centre tap on VREF
 xladder VSSA EN L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 VREF L13 L14 L15 L16 L17 L18 L19 L20 L21 L22 L23 L24 ladder
 
 * Trim string, centre held by the replica. Three followers in parallel charge the string's 1.5 pF
-* three times faster at wake-up, and their mismatch averages down.
-xstring VSSA F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 trim_string
+* three times faster at wake-up, and their mismatch averages down. While the bias boost is on, the
+* string pre-charges itself and ties both ends to F8.
+xstring VDDA VSSA F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 BOOST BOOST_B trim_string
 xreplica1 VDDA VSSA VREF F8 F8 PF follower
 xreplica2 VDDA VSSA VREF F8 F8 PF follower
 xreplica3 VDDA VSSA VREF F8 F8 PF follower

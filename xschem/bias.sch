@@ -11,6 +11,8 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=PBIAS}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=PF}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=NT}
+C {iopin.sym} -400 -260 0 0 {name=p136 lab=BOOST}
+C {iopin.sym} -400 -240 0 0 {name=p137 lab=BOOST_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p8 lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=nb}
@@ -124,28 +126,28 @@ C {lab_pin.sym} 1820 370 0 0 {name=p82 lab=VDDA}
 C {lab_pin.sym} 1820 400 0 0 {name=p83 lab=VDDA}
 T {boost = EN and not ready} 1840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 430 0 0 {name=p84 lab=boost}
+C {lab_pin.sym} 2120 430 0 0 {name=p84 lab=BOOST}
 C {lab_pin.sym} 2080 400 0 0 {name=p85 lab=ENB}
 C {lab_pin.sym} 2120 370 0 0 {name=p86 lab=nor_mid}
 C {lab_pin.sym} 2120 400 0 0 {name=p87 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 0 {name=p88 lab=boost}
+C {lab_pin.sym} 2420 370 0 0 {name=p88 lab=BOOST}
 C {lab_pin.sym} 2380 400 0 0 {name=p89 lab=ready}
 C {lab_pin.sym} 2420 430 0 0 {name=p90 lab=VSSA}
 C {lab_pin.sym} 2420 400 0 0 {name=p91 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MG4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 370 0 0 {name=p92 lab=boost}
+C {lab_pin.sym} 2720 370 0 0 {name=p92 lab=BOOST}
 C {lab_pin.sym} 2680 400 0 0 {name=p93 lab=ENB}
 C {lab_pin.sym} 2720 430 0 0 {name=p94 lab=VSSA}
 C {lab_pin.sym} 2720 400 0 0 {name=p95 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=MG5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 430 0 0 {name=p96 lab=boost_b}
-C {lab_pin.sym} 2980 400 0 0 {name=p97 lab=boost}
+C {lab_pin.sym} 3020 430 0 0 {name=p96 lab=BOOST_B}
+C {lab_pin.sym} 2980 400 0 0 {name=p97 lab=BOOST}
 C {lab_pin.sym} 3020 370 0 0 {name=p98 lab=VDDA}
 C {lab_pin.sym} 3020 400 0 0 {name=p99 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 400 0 0 {name=MG6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 370 0 0 {name=p100 lab=boost_b}
-C {lab_pin.sym} 3280 400 0 0 {name=p101 lab=boost}
+C {lab_pin.sym} 3320 370 0 0 {name=p100 lab=BOOST_B}
+C {lab_pin.sym} 3280 400 0 0 {name=p101 lab=BOOST}
 C {lab_pin.sym} 3320 430 0 0 {name=p102 lab=VSSA}
 C {lab_pin.sym} 3320 400 0 0 {name=p103 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MBN1 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -156,12 +158,12 @@ C {lab_pin.sym} 20 600 0 0 {name=p107 lab=VDDA}
 T {3x reference} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MBN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=p108 lab=NT}
-C {lab_pin.sym} 280 600 0 0 {name=p109 lab=boost_b}
+C {lab_pin.sym} 280 600 0 0 {name=p109 lab=BOOST_B}
 C {lab_pin.sym} 320 570 0 0 {name=p110 lab=bn1}
 C {lab_pin.sym} 320 600 0 0 {name=p111 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MBN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=p112 lab=NT}
-C {lab_pin.sym} 580 600 0 0 {name=p113 lab=boost}
+C {lab_pin.sym} 580 600 0 0 {name=p113 lab=BOOST}
 C {lab_pin.sym} 620 630 0 0 {name=p114 lab=bn3}
 C {lab_pin.sym} 620 600 0 0 {name=p115 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MBN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,12 +180,12 @@ C {lab_pin.sym} 1220 600 0 0 {name=p123 lab=VSSA}
 T {5x reference} 1240 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MBP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=p124 lab=bp1}
-C {lab_pin.sym} 1480 600 0 0 {name=p125 lab=boost}
+C {lab_pin.sym} 1480 600 0 0 {name=p125 lab=BOOST}
 C {lab_pin.sym} 1520 630 0 0 {name=p126 lab=bp3}
 C {lab_pin.sym} 1520 600 0 0 {name=p127 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MBP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=p128 lab=PF}
-C {lab_pin.sym} 1780 600 0 0 {name=p129 lab=boost_b}
+C {lab_pin.sym} 1780 600 0 0 {name=p129 lab=BOOST_B}
 C {lab_pin.sym} 1820 570 0 0 {name=p130 lab=bp1}
 C {lab_pin.sym} 1820 600 0 0 {name=p131 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MBP4 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -400 -220 0 0 {name=p19 lab=VDDA}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VSSA}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=F0}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=F1}
@@ -22,6 +23,8 @@ C {iopin.sym} -400 80 0 0 {name=p15 lab=F13}
 C {iopin.sym} -400 100 0 0 {name=p16 lab=F14}
 C {iopin.sym} -400 120 0 0 {name=p17 lab=F15}
 C {iopin.sym} -400 140 0 0 {name=p18 lab=F16}
+C {iopin.sym} -400 160 0 0 {name=p20 lab=BOOST}
+C {iopin.sym} -400 180 0 0 {name=p21 lab=BOOST_B}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R0 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l19 lab=F1}
 C {lab_pin.sym} 0 30 0 0 {name=l20 lab=F0}
@@ -71,3 +74,33 @@ C {lab_pin.sym} 0 -1370 0 0 {name=l48 lab=F14}
 C {sg13g2_pr/rhigh.sym} 0 -1500 0 0 {name=R15 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1530 0 0 {name=l49 lab=F16}
 C {lab_pin.sym} 0 -1470 0 0 {name=l50 lab=F15}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MWBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=w1 lab=F0}
+C {lab_pin.sym} 380 0 0 0 {name=w2 lab=BOOST}
+C {lab_pin.sym} 420 30 0 0 {name=w3 lab=F8}
+C {lab_pin.sym} 420 0 0 0 {name=w4 lab=VSSA}
+T {F0 to F8 during the boost. NMOS half, conducts while the string is still low} 440 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MWBP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half, under 1 kOhm with the string near 0.8 V at 1.08 V} 740 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 30 0 0 {name=w5 lab=F0}
+C {lab_pin.sym} 680 0 0 0 {name=w6 lab=BOOST_B}
+C {lab_pin.sym} 720 -30 0 0 {name=w7 lab=F8}
+C {lab_pin.sym} 720 0 0 0 {name=w8 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1500 0 0 {name=MWTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -1530 0 0 {name=w9 lab=F16}
+C {lab_pin.sym} 380 -1500 0 0 {name=w10 lab=BOOST}
+C {lab_pin.sym} 420 -1470 0 0 {name=w11 lab=F8}
+C {lab_pin.sym} 420 -1500 0 0 {name=w12 lab=VSSA}
+T {F16 to F8 during the boost, as MWBN} 440 -1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1500 0 0 {name=MWTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MWBP} 740 -1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -1470 0 0 {name=w13 lab=F16}
+C {lab_pin.sym} 680 -1500 0 0 {name=w14 lab=BOOST_B}
+C {lab_pin.sym} 720 -1530 0 0 {name=w15 lab=F8}
+C {lab_pin.sym} 720 -1500 0 0 {name=w16 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MWP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -670 0 0 {name=w40 lab=F8}
+C {lab_pin.sym} 980 -700 0 0 {name=w41 lab=BOOST_B}
+C {lab_pin.sym} 1020 -730 0 0 {name=w42 lab=VDDA}
+C {lab_pin.sym} 1020 -700 0 0 {name=w43 lab=VDDA}
+T {string pre-charge during the boost: about 60 uA at ss_cold fills the string before PF comes down, and the replicas sink the rest} 1040 -750 0 0 0.2 0.2 {}
