@@ -3,10 +3,14 @@
 .param period=5n
 .param t_enable=21n
 .param vref=0.2
+.param vin_level={vref+22m}
+.param vin_step=-2m
 
-* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough.
-.options reltol=1e-3
-.param t_end={t_enable+300n}
+* The trips are read to 0.1 mV on follower outputs near 0.85 V, so the sign-off's reltol of 1e-4
+* stays. The record runs 524 ns past EN, then the input steps away from the trip to give the
+* input followers' gain.
+.param t_step={t_enable+524.5n}
+.param t_end={t_step+14n}
 .csparam t_end={t_end}
 
 .include ../spice/rhotrim_analog.spice
@@ -22,9 +26,11 @@ xen_buf EN en_source VDDD 0 sg13g2_buf_1
 
 .include common/logic_side.sp
 
-* The input moved to VREF + 2 mV while the macro was off. Every node starts discharged, but the
-* SR latches hold code 0000000 from before power-down.
-vin vin_source 0 {vref+2m}
+* The input moved while the macro was off. Every node starts discharged, but the SR latches hold
+* code 0000000 from before power-down. The input sits 2 mV below the ideal trip of slice 7, whose
+* reference settles last and from below at ss_cold. That trip settles about 1 mV above ideal at
+* ss_cold and about 1 mV below at ff_hot, so a nearer input would not be decided at one of them.
+vin vin_source 0 pwl(0 {vin_level} {t_step} {vin_level} {t_step+100p} {vin_level+vin_step})
 rin vin_source VIN 1k
 .ic v(xdut.xcore.decision1)=0 v(xdut.xcore.decision2)=0 v(xdut.xcore.decision3)=0 v(xdut.xcore.decision4)=0
 .ic v(xdut.xcore.decision5)=0 v(xdut.xcore.decision6)=0 v(xdut.xcore.decision7)=0
@@ -35,11 +41,12 @@ rin vin_source VIN 1k
 xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
 
 .control
-save v(CLK) v(vin_source) v(EN) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0)
-tran 50p $&t_end 0 0.5n uic
+save v(CLK) v(vin_source) v(VIN) v(EN) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0) v(xdut.xcore.xslice1.xcore.ref_shift) v(xdut.xcore.xslice1.xcore.in_shift) v(xdut.xcore.xslice1.xcore.well) v(xdut.xcore.xslice2.xcore.ref_shift) v(xdut.xcore.xslice2.xcore.in_shift) v(xdut.xcore.xslice2.xcore.well) v(xdut.xcore.xslice3.xcore.ref_shift) v(xdut.xcore.xslice3.xcore.in_shift) v(xdut.xcore.xslice3.xcore.well) v(xdut.xcore.xslice4.xcore.ref_shift) v(xdut.xcore.xslice4.xcore.in_shift) v(xdut.xcore.xslice4.xcore.well) v(xdut.xcore.xslice5.xcore.ref_shift) v(xdut.xcore.xslice5.xcore.in_shift) v(xdut.xcore.xslice5.xcore.well) v(xdut.xcore.xslice6.xcore.ref_shift) v(xdut.xcore.xslice6.xcore.in_shift) v(xdut.xcore.xslice6.xcore.well) v(xdut.xcore.xslice7.xcore.ref_shift) v(xdut.xcore.xslice7.xcore.in_shift) v(xdut.xcore.xslice7.xcore.well)
+* The clock's edges bound the step, and a tighter cap only adds time points.
+tran 50p $&t_end 0 5n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.txt v(clk) v(vin_source) v(en) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0)
+wrdata wake.txt v(clk) v(vin_source) v(vin) v(en) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0) v(xdut.xcore.xslice1.xcore.ref_shift) v(xdut.xcore.xslice1.xcore.in_shift) v(xdut.xcore.xslice1.xcore.well) v(xdut.xcore.xslice2.xcore.ref_shift) v(xdut.xcore.xslice2.xcore.in_shift) v(xdut.xcore.xslice2.xcore.well) v(xdut.xcore.xslice3.xcore.ref_shift) v(xdut.xcore.xslice3.xcore.in_shift) v(xdut.xcore.xslice3.xcore.well) v(xdut.xcore.xslice4.xcore.ref_shift) v(xdut.xcore.xslice4.xcore.in_shift) v(xdut.xcore.xslice4.xcore.well) v(xdut.xcore.xslice5.xcore.ref_shift) v(xdut.xcore.xslice5.xcore.in_shift) v(xdut.xcore.xslice5.xcore.well) v(xdut.xcore.xslice6.xcore.ref_shift) v(xdut.xcore.xslice6.xcore.in_shift) v(xdut.xcore.xslice6.xcore.well) v(xdut.xcore.xslice7.xcore.ref_shift) v(xdut.xcore.xslice7.xcore.in_shift) v(xdut.xcore.xslice7.xcore.well)
 .endc
 .end

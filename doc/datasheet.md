@@ -70,6 +70,32 @@ CLK enters through a static AND with EN, so nothing inside VDDA toggles while th
 at the pin. EN must change only while CLK is low. On EN rising, a boost drives the bias lines PF and NT
 towards their levels and is released when the bias reference reaches about 80% of its current.
 
+## Wake-up
+
+The bias boost also starts loop B and the trim string, which would otherwise be the last to settle.
+Loop B's mirror node sits at VDDA in power-down and carries the gates of three 16 um by 4 um devices,
+so I_T alone needs well over 100 ns to pull it down at ss_cold. While the boost is on, a sink of about
+26 I_T pulls it down, and a diode switched in beside the mirror's master takes that current, so the
+node stops near its own level when the boost ends. At the same time a small PMOS pre-charges the
+string from VDDA, the replicas sink what it gives above their level, and switches tie F0 and F16 to
+F8. The string is then near its level before PF comes down, and the reference followers' wells keep
+up with their sources. Every boost device is off in power-down.
+
+The wake bench starts from a discharged macro with the SR latches holding 0000000, and the input
+2 mV below the ideal trip of slice 7, whose reference settles last. It samples each slice's
+reference-minus-input follower output at every rising CLK edge, refers it to the input through the
+input followers' gain, and finds the last edge at which any trip is more than 0.5 mV from where it
+ends the 524 ns record.
+
+| Figure (schematic) | ss_cold | ff_hot | Limit |
+|---|---|---|---|
+| Enable to first correct code (ns) | 58.8 | 48.9 | 150 at ss_cold |
+| Enable to every trip within 0.5 mV (ns) | 61.3 | 51.4 | 150 at ss_cold |
+| Worst forward bias of a well against its source (mV) | 59.1 | 73.9 | 150 |
+
+Before the boost started loop B, the string reached its gradient only after about 300 ns at ss_cold,
+and the wells ran up to 0.19 V forward of their sources just after the boost ended.
+
 ## Characteristics
 
 All figures are from the whole sign-off run of commit d1fc793 made by `.ci/run` on 2026-12-19, on the
