@@ -32,7 +32,7 @@ vprobe probe 0 0.5
 xprobe probe pb vdda vdda sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 .control
-save v(en) v(pf) v(nt) v(pb) i(vprobe) i(vsupply) i(vbias_supply) i(vdrive_supply) v(xenvironment.xbias.boost)
+save v(en) v(pf) v(nt) v(pb) i(vprobe) i(vsupply) i(vbias_supply) i(vdrive_supply) v(xenvironment.boost)
 
 * EN edge with VDDA up
 tran 50p $&t_end 0 0.2n uic
@@ -41,7 +41,7 @@ meas tran final avg reference from=600n to=700n
 let error = abs(reference/final - 1)
 meas tran t_edge when v(en)=$&half cross=1
 meas tran t_in when error=0.1 cross=last
-meas tran t_release when v(xenvironment.xbias.boost)=$&half cross=last
+meas tran t_release when v(xenvironment.boost)=$&half cross=last
 meas tran i_release find reference at=t_release
 meas tran pf_final avg v(pf) from=600n to=700n
 let pf_error = abs(v(pf) - pf_final)
