@@ -511,24 +511,24 @@ C {lab_pin.sym} 1780 2600 0 0 {name=p349 lab=ENB}
 C {lab_pin.sym} 1820 2630 0 0 {name=p350 lab=VSSA}
 C {lab_pin.sym} 1820 2600 0 0 {name=p351 lab=VSSA}
 T {NT held at VSSA} 1840 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MWT l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MWT l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=p353 lab=pt}
 C {lab_pin.sym} -20 2800 0 0 {name=p354 lab=NT}
 C {lab_pin.sym} 20 2830 0 0 {name=p355 lab=wake_t}
 C {lab_pin.sym} 20 2800 0 0 {name=p356 lab=VSSA}
-T {wake sink, three copies of MNT: about 90 uA or 26 I_T at ss_cold, so pt reaches its level within the boost} 40 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MWTS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wake sink, six copies of MNT, so pt reaches its level within the boost} 40 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MWTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2770 0 0 {name=p357 lab=wake_t}
 C {lab_pin.sym} 280 2800 0 0 {name=p358 lab=BOOST}
 C {lab_pin.sym} 320 2830 0 0 {name=p359 lab=VSSA}
 C {lab_pin.sym} 320 2800 0 0 {name=p360 lab=VSSA}
-T {boost switch, wide enough not to limit MWT} 340 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MWD l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {boost switch, narrow because the off stack leaks through it in power-down, and with MWT it sets the sink current} 340 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MWD l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2830 0 0 {name=p401 lab=pt}
 C {lab_pin.sym} 580 2800 0 0 {name=p402 lab=pt}
 C {lab_pin.sym} 620 2770 0 0 {name=p403 lab=wake_d}
 C {lab_pin.sym} 620 2800 0 0 {name=p404 lab=VDDA}
-T {wake diode, W/L 18 times MPT's: takes most of the sink current, so pt stops near its own level} 640 2750 0 0 0.2 0.2 {}
+T {wake diode, W/L 12 times MPT's: takes most of the sink current, so pt stops near its own level} 640 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MWDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {switch at the diode's source, where its gate sees the whole supply} 940 2750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2830 0 0 {name=p405 lab=wake_d}

@@ -98,9 +98,9 @@ C {lab_pin.sym} 720 -1470 0 0 {name=w13 lab=F16}
 C {lab_pin.sym} 680 -1500 0 0 {name=w14 lab=BOOST_B}
 C {lab_pin.sym} 720 -1530 0 0 {name=w15 lab=F8}
 C {lab_pin.sym} 720 -1500 0 0 {name=w16 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MWP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MWP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 0 {name=w40 lab=F8}
 C {lab_pin.sym} 980 -700 0 0 {name=w41 lab=BOOST_B}
 C {lab_pin.sym} 1020 -730 0 0 {name=w42 lab=VDDA}
 C {lab_pin.sym} 1020 -700 0 0 {name=w43 lab=VDDA}
-T {string pre-charge during the boost: about 60 uA at ss_cold fills the string before PF comes down, and the replicas sink the rest} 1040 -750 0 0 0.2 0.2 {}
+T {string pre-charge during the boost: about 50 uA at ss_cold fills the string before PF comes down, and the replicas sink the rest. Small gate, since its gate leaks in power-down} 1040 -750 0 0 0.2 0.2 {}

@@ -74,12 +74,12 @@ towards their levels and is released when the bias reference reaches about 80% o
 
 The bias boost also starts loop B and the trim string, which would otherwise be the last to settle.
 Loop B's mirror node sits at VDDA in power-down and carries the gates of three 16 um by 4 um devices,
-so I_T alone needs well over 100 ns to pull it down at ss_cold. While the boost is on, a sink of about
-26 I_T pulls it down, and a diode switched in beside the mirror's master takes that current, so the
-node stops near its own level when the boost ends. At the same time a small PMOS pre-charges the
-string from VDDA, the replicas sink what it gives above their level, and switches tie F0 and F16 to
-F8. The string is then near its level before PF comes down, and the reference followers' wells keep
-up with their sources. Every boost device is off in power-down.
+so I_T alone needs well over 100 ns to pull it down at ss_cold. While the boost is on, a sink made of
+six copies of the NT diode pulls it down, and a diode switched in beside the mirror's master takes that
+current, so the node stops near its own level when the boost ends. At the same time a small PMOS pre-
+charges the string from VDDA, the replicas sink what it gives above their level, and switches tie F0
+and F16 to F8. The string is then near its level before PF comes down, and the reference followers'
+wells keep up with their sources. Every boost device is off in power-down.
 
 The wake bench starts from a discharged macro with the SR latches holding 0000000, and the input
 2 mV below the ideal trip of slice 7, whose reference settles last. It samples each slice's
@@ -89,9 +89,9 @@ ends the 524 ns record.
 
 | Figure (schematic) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
-| Enable to first correct code (ns) | 58.8 | 48.9 | 150 at ss_cold |
-| Enable to every trip within 0.5 mV (ns) | 61.3 | 51.4 | 150 at ss_cold |
-| Worst forward bias of a well against its source (mV) | 59.1 | 73.9 | 150 |
+| Enable to first correct code (ns) | 53.8 | 53.9 | 150 at ss_cold |
+| Enable to every trip within 0.5 mV (ns) | 61.3 | 61.4 | 150 at ss_cold |
+| Worst forward bias of a well against its source (mV) | 57.3 | 79.3 | 150 |
 
 Before the boost started loop B, the string reached its gradient only after about 300 ns at ss_cold,
 and the wells ran up to 0.19 V forward of their sources just after the boost ended.
