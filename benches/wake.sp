@@ -42,7 +42,7 @@ xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code
 
 .control
 save v(CLK) v(vin_source) v(VIN) v(EN) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0) v(xdut.xcore.xslice1.xcore.ref_shift) v(xdut.xcore.xslice1.xcore.in_shift) v(xdut.xcore.xslice1.xcore.well) v(xdut.xcore.xslice2.xcore.ref_shift) v(xdut.xcore.xslice2.xcore.in_shift) v(xdut.xcore.xslice2.xcore.well) v(xdut.xcore.xslice3.xcore.ref_shift) v(xdut.xcore.xslice3.xcore.in_shift) v(xdut.xcore.xslice3.xcore.well) v(xdut.xcore.xslice4.xcore.ref_shift) v(xdut.xcore.xslice4.xcore.in_shift) v(xdut.xcore.xslice4.xcore.well) v(xdut.xcore.xslice5.xcore.ref_shift) v(xdut.xcore.xslice5.xcore.in_shift) v(xdut.xcore.xslice5.xcore.well) v(xdut.xcore.xslice6.xcore.ref_shift) v(xdut.xcore.xslice6.xcore.in_shift) v(xdut.xcore.xslice6.xcore.well) v(xdut.xcore.xslice7.xcore.ref_shift) v(xdut.xcore.xslice7.xcore.in_shift) v(xdut.xcore.xslice7.xcore.well)
-* The clock's edges bound the step, and a tighter cap only adds time points.
+* The clock's edges bound the step, so the cap is one period. A 0.5 ns cap gave the same figures.
 tran 50p $&t_end 0 5n uic
 set wr_singlescale
 set wr_vecnames
