@@ -1,5 +1,6 @@
 """A running ngspice that takes commands through a pipe, for searches that decide step by step."""
 
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -65,3 +66,41 @@ class Session:
         except (OSError, subprocess.TimeoutExpired):
             self.process.kill()
         self.log.close()
+
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    return {match.group(1).lower() for line in Path(path).read_text().splitlines() if (match := SUBCKT.match(line))}
+
+
+def inline(path, skip=(), depth=0):
+    """Text of a SPICE file with its .include lines resolved, less the subcircuits named in skip.
+
+    A command bench gets the listed cells from signoff's netlist, and ngspice would keep the first of two
+    definitions without an error, so the copies in the project's own files are dropped here.
+    """
+    if depth > 8:
+        raise Failed(f"{path}: includes nest too deep")
+    path = Path(path)
+    skip = {name.lower() for name in skip}
+    lines, dropping = [], None
+    for line in path.read_text().splitlines():
+        if dropping:
+            if ENDS.match(line):
+                dropping = None
+            continue
+        subckt, include = SUBCKT.match(line), INCLUDE.match(line)
+        if subckt and subckt.group(1).lower() in skip:
+            dropping = subckt.group(1)
+        elif include:
+            lines.append(inline(path.parent / include.group(1).strip("\"'"), skip, depth + 1).rstrip("\n"))
+        else:
+            lines.append(line)
+    if dropping:
+        raise Failed(f"{path}: .subckt {dropping} has no .ends")
+    return "\n".join(lines) + "\n"

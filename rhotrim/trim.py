@@ -10,16 +10,16 @@ from rhotrim.bisect import bisect_trips
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, Model, fit_body, sweep_from_table
-from rhotrim.ngspice import Failed, Session
+from rhotrim.ngspice import Failed, Session, inline, subcircuits
 from rhotrim.search import search
 
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
-# bisection sets, 17 conversions in all
-BEFORE_BRACKET, BEFORE_STEPS = 0.016, 9
-AFTER_BRACKET, AFTER_STEPS = 0.008, 8
+# bisection sets, 15 conversions in all, both ending at 0.125 mV
+BEFORE_BRACKET, BEFORE_STEPS = 0.016, 8
+AFTER_BRACKET, AFTER_STEPS = 0.008, 7
 
 # well sweep around the follower's source
 SWEEP_SPAN = 0.175
@@ -33,8 +33,9 @@ def deck_text(root, header, netlist):
     ports = []
     for k in range(1, 8):
         ports += [f"coarse{k}_{b}" for b in range(4)] + [f"fine{k}_{b}" for b in range(4)]
+    cores = inline(Path(root) / "spice/rhotrim_analog.spice", subcircuits(netlist))
     lines = ["* rhotrim trim harness", f".include {header}", f".include {netlist}", f".include {cells}",
-             f".include {root}/spice/rhotrim_analog.spice", "",
+             cores,
              "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20", "",
              f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
              "xclk_inv1 clk_mid clk_source VDDD 0 sg13g2_inv_2", "xclk_inv2 CLK clk_mid VDDD 0 sg13g2_inv_4", "",
@@ -53,19 +54,18 @@ def deck_text(root, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck_text(header, netlist):
+def sweep_deck_text(root, header, netlist):
     """One reference follower with the core's own bias, ladder and string, its well on a bench source."""
     cells = Path(os.environ["PDK_ROOT"]) / CELLS
+    ladder = " ".join(f"L{n}" for n in range(LADDER_TAPS) if n != 12)
+    string = " ".join(f"F{n}" for n in range(STRING_TAPS))
     return "\n".join([
-        "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}", "",
+        "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}",
+        f".include {root}/benches/common/reference.sp", "",
         "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20",
         "xtie_hi EN VDDD 0 sg13g2_tiehi", "xenable_inv ENB EN VDDA 0 sg13g2_inv_1", "",
         "* PF and NT come from ref_drive with its own ladder and string, as in the core",
-        "xbias VDDA 0 EN ENB PB PF NT bias",
-        "xdrive VDDA 0 EN ENB VREF L24 F16 F0 PF NT PB ref_drive",
-        "xladder 0 EN " + " ".join(f"L{n}" if n != 12 else "VREF" for n in range(25)) + " ladder",
-        "xstring 0 " + " ".join(f"F{n}" for n in range(17)) + " trim_string",
-        *[f"xreplica{n} VDDA 0 VREF F8 F8 PF follower" for n in (1, 2, 3)], "",
+        f"xenvironment VDDA VDDA VDDA 0 EN ENB VREF PB PF NT {ladder} {string} reference_environment", "",
         "* follower pair of one comparator, loaded by its preamplifier",
         "xinput VDDA 0 VREF in_shift in_shift PF follower",
         "xreference VDDA 0 VREF ref_shift well PF follower",
@@ -78,7 +78,7 @@ def sweep_deck_text(header, netlist):
 def body_effect(folder, header, netlist, vdd, temperature):
     """h(u) of the reference follower, fitted to a DC sweep of its well at the given temperature."""
     deck = folder / "sweep.sp"
-    deck.write_text(sweep_deck_text(header, netlist))
+    deck.write_text(sweep_deck_text(Path.cwd(), header, netlist))
     session = Session(deck, folder, "sweep.log")
     try:
         text = session.run(f"option temp={temperature}", "save v(ref_shift) v(well) v(vref) v(pf) v(f8)", "op")

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from rhotrim.ngspice import Failed, Session
+from rhotrim.ngspice import Failed, Session, inline, subcircuits
 from rhotrim.trim import Harness
 
 CASES = "tests/cases"
@@ -88,3 +88,27 @@ def test_trim_budget_and_brackets():
 
     assert trim.BEFORE_STEPS + trim.AFTER_STEPS <= 20
     assert trim.BEFORE_BRACKET >= 0.016 and trim.AFTER_BRACKET >= 0.006
+
+
+def test_inline_resolves_includes_and_drops_listed_subcircuits(tmp_path):
+    (tmp_path / "leaf.spice").write_text("* leaf\n.subckt core a b\nr1 a b 1k\n.ends core\n.subckt pad a\nc1 a 0 1p\n.ENDS\n")
+    (tmp_path / "top.spice").write_text("* top\n.include leaf.spice\n.subckt top a b\nxcore a b core\n.ends top\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt CORE a b\nr1 a b 2k\n.ends\n")
+
+    assert subcircuits(netlist) == {"core"}
+    text = inline(tmp_path / "top.spice", subcircuits(netlist))
+    assert "r1 a b 1k" not in text and ".subckt core" not in text
+    assert ".subckt pad a" in text and ".subckt top a b" in text and "xcore a b core" in text
+    assert ".include" not in text
+    # with nothing skipped every definition stays
+    assert "r1 a b 1k" in inline(tmp_path / "top.spice")
+
+
+def test_inline_fails_on_an_open_subcircuit_or_a_missing_include(tmp_path):
+    (tmp_path / "open.spice").write_text(".subckt core a b\nr1 a b 1k\n")
+    with pytest.raises(Failed):
+        inline(tmp_path / "open.spice", {"core"})
+    (tmp_path / "lost.spice").write_text(".include absent.spice\n")
+    with pytest.raises(OSError):
+        inline(tmp_path / "lost.spice")

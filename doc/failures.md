@@ -83,3 +83,96 @@ with a time step too small, and ngspice named the inner node of the testbench's 
 sat on a DC source. The circuit was not involved. The staircase deck now takes its static EN from a kit
 tie cell, as the trim harness does, and the same run gave 0 wrong codes
 (`signoff sim signoff/rhotrim.toml staircase --corner ss_cold --at fclk_mhz=400`, 2026-12-20).
+
+## Well sweep biased by the bias block alone
+
+The first well sweep of the trim bench had only the bias cell behind its follower. PF then sat 0.14 V
+below VDDA at ss_cold, against about 0.53 V in the core, and the sweep jumped between two solutions.
+ref_drive makes PF and NT from I_L, and the bias cell reaches them only through its boost. The sweep
+deck now holds the whole reference environment, and its PF agrees with the core's within 3 mV.
+
+## Trim harness kept every node
+
+The harness had no save list and each restart added a plot that was never freed, so one ngspice grew to
+about 3 GB. A save list alone did not hold, because the `delete all` that clears the stop points clears
+the saves too. The harness now issues its save list after every `delete all` and destroys old plots at
+each restart, which gives a peak of about 106 MB.
+
+## Looser tolerance rejected for the trim harness
+
+One trip set at the default codes, bisected to 8 uV at reltol 1e-4 and at 1e-3, differed by up to
+0.375 mV at ss_cold and 0.203 mV at ff_hot, against the 0.05 mV that a looser tolerance must meet. The
+harness stays at 1e-4.
+
+## String ties alone left the wells forward
+
+Tying F0 and F16 to F8 during the bias boost left the reference followers' wells about 190 mV forward
+of their sources. The lag was F8 itself behind the sources, because PF collapses when the boost ends
+before loop A's current is up, and the replicas then charge the string slowly. The string is now
+pre-charged from VDDA through a small PMOS during the boost, and the replicas sink the excess.
+
+## Loop B mirror left off its level after the boost
+
+An NT-gated sink on loop B's mirror node left it about 40 mV high at ss_cold or drove it 150 mV low at
+ff_hot, and the node then recovered with its own 25 ns time constant. A diode switched in beside the
+mirror's master during the boost now sets where the node stops.
+
+## Wake devices leaked in power-down
+
+A 4 um sink switch and a 2 um pre-charge PMOS added about 10 nA at ff_hot through gate and junction
+leakage, and longer channels leaked more. Narrow, short devices cut it to 7.4 nA.
+
+## Wake input dithered at ff_hot
+
+At VREF + 23 mV slice 7 dithered at ff_hot, because its trip there lies about 1 mV below ideal. The
+wake input is now VREF + 22 mV, and `trip_settle_ns` judges the settling of every trip whatever the input.
+
+## Vias on narrow fingers
+
+The generator's source and drain vias sat 0.105 um from the gate via on 0.5 um fingers (M2.b). The
+layout script draws its own vias at the finger ends, with Metal1 pads for V1.c and V1.c1.
+
+## Guard rings, short tracks and wells
+
+Without a bottom gate contact the guard ring sat too close to the gate end (pSD.i, pSD.j), short Metal3
+tracks failed M3.d, and n-wells of different nets 0.8 um apart failed NW.b1. The guard offset was set,
+every track is drawn at least 0.9 um long, and wells of different nets are 1.2 um further apart.
+
+## Resistors lost in LVS
+
+rppd came out of Magic without EXTBlock, so LVS found no resistors. A KLayout pass adds EXTBlock over
+each resistor's pSD outline.
+
+## Asymmetric first routing of the StrongARM
+
+The first StrongARM wiring put 15.9 fF on XN against 9.1 fF on XP, which moved the trip by 26 mV and
+slowed the decision to 0.89 ns. The rows and spine slots are now mirrored about the centre line.
+
+## Coupling into the well and the latch
+
+QB coupled 2.6 fF into the reference follower's well, which moved the well 6.6 mV between decisions,
+and CLK ran 2.5 fF against latch_p, which gave a 16 mV latch offset. The hold rows were moved away from
+the trim and follower rows, CLK got a track with an empty one beyond it, and mirrored nets cross by
+swapping the inner track from channel to channel. The drawn trip is now within 0.9 mV of VREF.
+
+## Latch bench missed a decision on the drawn core
+
+The drawn core has 0.37 to 0.92 mV of hysteresis, close to the 0.5 mV overdrive, and a trip bisected
+from three equal conversions sat inside that band, so one decision at ff_hot was missed and the bench
+reported 10.3 ns. Both latch benches now bisect one trip for each direction of the decision before
+it, primed by a 2 mV step, and time each decision from its own trip. A 50 mV priming step did not
+settle through the input follower in 2.3 ns and faked 30 mV of hysteresis.
+
+## Hysteresis of the drawn comparator (open)
+
+On the extracted core the trip after a low decision lies 0.37 to 0.92 mV above the trip after a high
+one, against about 0.1 mV on the schematic. Removing every coupling capacitor of the extraction left
+0.72 mV at tt and removing all wiring capacitance left 0.34 mV, so it is the extra load on many nodes
+that keeps one decision's kickback on the follower outputs at the next. The preamp outputs, the latch
+nodes and the follower outputs each account for 0.1 to 0.15 mV. It stays open in `signoff/pending`.
+
+## Noise bench named schematic resistors
+
+The noise bench read the preamp loads' noise by their schematic names, which the extracted core does
+not have. It now writes every noise total and a short script sums the thermal noise of the kit
+resistors inside the comparator, which are the preamp loads alone.
