@@ -95,6 +95,20 @@ def body_effect(folder, header, netlist, vdd, temperature):
     return fit_body(reverse_bias, source_gate), pf, centre
 
 
+def read_decisions(volts, vdd):
+    """Decisions from the THERM levels at the capture edge, and the slices still between the rails.
+
+    ngspice has no noise, so an input within microvolts of a trip can leave a latch undecided at the
+    capture edge. Its input then lies on the trip to far better than the bisection's resolution, so it
+    is taken by its side of half the supply and counted.
+    """
+    if not volts or not all(-0.1 * vdd < level < 1.1 * vdd for level in volts):
+        raise Failed(f"decision levels {volts} lie outside the supply")
+    above = [level > vdd / 2 for level in volts]
+    unresolved = [k for k, level in enumerate(volts) if 0.1 * vdd < level < 0.9 * vdd]
+    return above, unresolved
+
+
 class Harness:
     """Conversions on the core, one at a time.
 
@@ -114,6 +128,7 @@ class Harness:
         self.levels = {}
         self.conversion = 0
         self.conversions = 0
+        self.unresolved = 0
         self.temperature = None
         self.pf = None
         self.ladder = self.string = None
@@ -160,10 +175,12 @@ class Harness:
         if self.ladder is None:
             taps = self._probe(self.LADDER + self.STRING)
             self.ladder, self.string = taps[:LADDER_TAPS], taps[LADDER_TAPS:]
-        for volts in decisions:
-            if 0.1 * self.vdd < volts < 0.9 * self.vdd:
-                raise Failed(f"a decision rests at {volts:.3f} V, between the rails")
-        return [volts > self.vdd / 2 for volts in decisions]
+        above, unresolved = read_decisions(decisions, self.vdd)
+        for k in unresolved:
+            self.unresolved += 1
+            print(f"slice {k + 1} unresolved at {decisions[k]:.3f} V in conversion {self.conversions}, "
+                  f"taken as {'high' if above[k] else 'low'}")
+        return above
 
     @staticmethod
     def _pause(conversion):
@@ -280,6 +297,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print(f"conversions = {harness.conversions}")
+    print(f"unresolved_decisions = {harness.unresolved}")
     print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
     print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
     print(f"model_error_mv = {worst_mv(after, predicted):.4f}")

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from rhotrim.ngspice import Failed, Session, inline, subcircuits
-from rhotrim.trim import Harness
+from rhotrim.trim import Harness, read_decisions
 
 CASES = "tests/cases"
 
@@ -112,3 +112,20 @@ def test_inline_fails_on_an_open_subcircuit_or_a_missing_include(tmp_path):
     (tmp_path / "lost.spice").write_text(".include absent.spice\n")
     with pytest.raises(OSError):
         inline(tmp_path / "lost.spice")
+
+
+def test_decisions_at_the_capture_edge():
+    # low, high, and two latches still between the rails, one on each side of half the supply
+    above, unresolved = read_decisions([0.01, 1.19, 0.573, 0.65], 1.2)
+    assert above == [False, True, False, True]
+    assert unresolved == [2, 3]
+    assert read_decisions([1.19, 0.01], 1.2) == ([True, False], [])
+
+
+def test_decisions_outside_the_supply_fail():
+    with pytest.raises(Failed):
+        read_decisions([0.01, 1.5], 1.2)
+    with pytest.raises(Failed):
+        read_decisions([], 1.2)
+    with pytest.raises(Failed):
+        read_decisions([float("nan")], 1.2)
