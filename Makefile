@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff check staircase layout layout_png clean
+.PHONY: all setup netlist test signoff check staircase crossed layout layout_png clean
 
 all: netlist
 
@@ -60,6 +60,12 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 # picture of the drawn comparator, committed with its generator
 layout_png: build/layout/comparator.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
+
+# crossed corners (slow and cold with typical passives, fast and hot at low supply, passives against
+# transistors), outside CI; the results are in the datasheet
+crossed: setup netlist layout
+	signoff sim -j $(shell nproc) benches/crossed.toml latch noise powerdown stability startup staircase trim --out build/crossed
+	signoff sim -j $(shell nproc) benches/crossed.toml wake --corner ff_hot_lv,ss_cold_fastpass --out build/crossed_wake
 
 clean:
 	rm -rf build

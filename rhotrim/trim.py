@@ -21,6 +21,9 @@ RECORD = 2e-6
 BEFORE_BRACKET, BEFORE_STEPS = 0.016, 8
 AFTER_BRACKET, AFTER_STEPS = 0.008, 7
 
+# conversions made again after ngspice stalled, within the 20 of a run
+RETRIES = 3
+
 # well sweep around the follower's source
 SWEEP_SPAN = 0.175
 SWEEP_STEP = 0.005
@@ -129,6 +132,7 @@ class Harness:
         self.conversion = 0
         self.conversions = 0
         self.unresolved = 0
+        self.retries = 0
         self.temperature = None
         self.pf = None
         self.ladder = self.string = None
@@ -215,7 +219,17 @@ class Harness:
             if not started:
                 started.append(True)
                 return self.restart(codes, False, inputs)
-            return self.next(inputs)
+            try:
+                return self.next(inputs)
+            except Failed as error:
+                # A latch held on its balance point can stall ngspice's time step. The conversion is made
+                # again from a fresh operating point, whose other history moves the trip off that point.
+                if "timestep too small" not in str(error).lower() or self.retries >= RETRIES:
+                    raise
+                self.retries += 1
+                self.conversions += 1
+                print(f"conversion {self.conversions} stopped with a time step too small, made again after a restart")
+                return self.restart(codes, False, inputs)
 
         found, held = bisect_trips(decide, [c - bracket for c in centre], [c + bracket for c in centre], steps,
                                    check_ends=False)
@@ -298,6 +312,7 @@ def main():
     print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print(f"conversions = {harness.conversions}")
     print(f"unresolved_decisions = {harness.unresolved}")
+    print(f"retried_conversions = {harness.retries}")
     print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
     print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
     print(f"model_error_mv = {worst_mv(after, predicted):.4f}")

@@ -86,7 +86,7 @@ def test_only_read_nodes_are_saved():
 def test_trim_budget_and_brackets():
     from rhotrim import trim
 
-    assert trim.BEFORE_STEPS + trim.AFTER_STEPS <= 20
+    assert trim.BEFORE_STEPS + trim.AFTER_STEPS + trim.RETRIES <= 20
     assert trim.BEFORE_BRACKET >= 0.016 and trim.AFTER_BRACKET >= 0.006
 
 
@@ -129,3 +129,46 @@ def test_decisions_outside_the_supply_fail():
         read_decisions([], 1.2)
     with pytest.raises(Failed):
         read_decisions([float("nan")], 1.2)
+
+
+class StallingHarness(Harness):
+    """Decides against fixed trips, and stalls ngspice at the conversions listed."""
+
+    def __init__(self, trips, stalls):
+        super().__init__(Recorder(), 1.2)
+        self.true_trips, self.stalls, self.calls, self.restarts = trips, set(stalls), 0, 0
+
+    def restart(self, codes, cal, inputs):
+        self.restarts += 1
+        return self._decide(inputs)
+
+    def next(self, inputs):
+        self.calls += 1
+        if self.calls in self.stalls:
+            raise Failed("ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.7e-08")
+        return self._decide(inputs)
+
+    def _decide(self, inputs):
+        self.conversions += 1
+        return [level > trip for level, trip in zip(inputs, self.true_trips)]
+
+
+def test_a_stalled_conversion_is_made_again_after_a_restart():
+    trips = [0.1841, 0.2013]
+    harness = StallingHarness(trips, stalls={3})
+    found = harness.trips([(6, 8)] * 2, [0.184, 0.2], 0.016, 8)
+    assert found == pytest.approx(trips, abs=0.07e-3)
+    assert harness.retries == 1 and harness.restarts == 2 and harness.conversions == 9
+
+
+def test_stalls_past_the_budget_or_other_errors_fail():
+    harness = StallingHarness([0.2], stalls={1, 2, 3, 4})
+    with pytest.raises(Failed):
+        harness.trips([(6, 8)], [0.2], 0.016, 8)
+
+    class Broken(StallingHarness):
+        def next(self, inputs):
+            raise Failed("ngspice: Error: no such vector")
+
+    with pytest.raises(Failed):
+        Broken([0.2], stalls=()).trips([(6, 8)], [0.2], 0.016, 8)
