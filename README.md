@@ -85,9 +85,14 @@ in a small deck with the real bias, ref_drive, ladder, string and replicas, and 
 curve to the sweep. It then bisects the seven trips on the whole core at the default codes and reads
 this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
 fits one offset to each slice, and the search runs on it with the logic's rules. Last, the trips are
-bisected again at the codes that the search picked. The two trip sets take 17 conversions (9 steps over
-+-16 mV and 8 steps over +-8 mV, both 0.0625 mV in the end). No conversion is spent on bracket checks,
+bisected again at the codes that the search picked. The two trip sets take 15 conversions (8 steps over
++-16 mV and 7 steps over +-8 mV, both 0.125 mV in the end). No conversion is spent on bracket checks,
 so a trip that ends within one resolution of its bracket's edge fails the run.
+
+ngspice has no noise, so a bisection step can put an input within microvolts of a trip. The latch then
+may still rest between the rails at the capture edge, or stall ngspice's time step. The first is taken
+by its side of half the supply and counted (`unresolved_decisions`), and the second is made again from a
+fresh operating point, at most three times a run (`retried_conversions`, counted in `conversions`).
 
 The model (`rhotrim/model.py`) gives slice k at coarse code c and fine code f the trip
 
@@ -103,34 +108,10 @@ with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). A
 h(0) = 0.531 V, gamma = 0.354 V^0.5 and 2 phi = 0.916 V, with the fit within 2 uV of the sweep, so
 h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
 
-The table lists single runs on the schematic, made by `signoff sim signoff/rhotrim.toml trim --corner
-CORNER` with `--samples 0` at tt and `--samples 2` at the others (two is the smallest count), and by
-`signoff sim signoff/rhotrim.toml trimtemp --corner tt --samples 0 --at temp=105`. CPU time is that of
-ngspice in the run, and memory is the peak resident set of the run's largest process.
-
-| Run | Conversions | error_mv | offset_mv | model_error_mv | CPU time | Peak memory |
-|---|---|---|---|---|---|---|
-| trim, tt | 17 | 0.656 | 0.656 | 0.533 | 210 s | 103 MB |
-| trim, ss_cold sample 1 | 17 | 0.656 | 5.281 | 0.259 | 317 s | 104 MB |
-| trim, ss_cold sample 2 | 17 | 0.719 | 6.281 | 0.346 | 333 s | 104 MB |
-| trim, ss_hot sample 1 | 17 | 0.656 | 5.344 | 0.375 | 188 s | 104 MB |
-| trim, ss_hot sample 2 | 17 | 0.656 | 5.844 | 0.339 | 192 s | 104 MB |
-| trim, ff_hot sample 1 | 17 | 0.656 | 6.844 | 0.597 | 198 s | 103 MB |
-| trim, ff_hot sample 2 | 17 | 1.344 | 6.656 | 0.781 | 191 s | 104 MB |
-| trimtemp, tt at 105 C | 17 | 1.344 | 0.656 | 1.154 | 232 s | 103 MB |
-
-In trimtemp the sweep, the default-code trips and the search are at 27 C, so its offset is that of
-27 C and its model error includes the drift to 105 C.
-
 The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
-predicts. The model error comes mostly from the comparator's memory of its last decision, which the
-model does not have. At tt with the default codes, each slice's trip after a low decision lay 0.2 to 0.9 mV
-above its trip after a high decision. That was seen with inputs 0.1, 0.3 and 0.6 mV on either side of
-the bisected trip, each converted right after an input 5 mV below or above it. A bisected trip lies
-somewhere in that band, depending on its path, and in one set of bisections at tt the trips moved by
-0.4 to 1.3 mV from one fine code to the next, for a mean step of 0.8 mV. The same path effect makes a
-trip set at two tolerances differ wherever one decision near a trip flips.
+predicts. The model's error against the measured trips comes mostly from the comparator's hysteresis,
+which the model does not have (see the drawn comparator in the datasheet).
 
 ## Ports of rhotrim_analog
 

@@ -96,6 +96,65 @@ ends the 524 ns record.
 Before the boost started loop B, the string reached its gradient only after about 300 ns at ss_cold,
 and the wells ran up to 0.19 V forward of their sources just after the boost ended.
 
+## Drawn comparator
+
+The comparator core (both followers, the trim mux, the preamplifier with its MIMs, the StrongARM, the SR
+latch and the reference filter MIM) is drawn in Magic by `layout/comparator.tcl` from the kit's device
+generators, and `make layout` writes its GDS to build/. The two followers sit side by side in the same
+orientation, each in its own n-well. The preamp pair is an ABBA quad of 24 um halves with shorted
+dummies at the row ends, and its load resistors are drawn as interleaved series halves (R1 R2 R2 R1).
+The StrongARM and SR latch rows are mirrored about CLK on the centre line, with empty tracks around it,
+and mirrored nets cross by swapping the inner track from channel to channel. Every port is labelled on
+Metal4 in the top cell.
+
+![Drawn comparator](comparator_layout.png)
+
+The cell measures 47.95 um by 136.1 um of rows (7636 um2 with its spines, `comparator.area_um2`) and
+carries 659 fF of wiring capacitance (`comparator.wiring_fF`). It is clean in the kit's KLayout DRC deck
+(density and antenna rules are not run on a single cell) and matches its schematic in netgen. Every
+bench that holds a slice simulates its C-only extraction.
+
+The drawn core has hysteresis. The trip after a low decision lies 0.37 to 0.92 mV above the trip after a
+high one, against about 0.1 mV on the schematic at tt, because the extra wiring load keeps part of one
+decision's kickback on the follower outputs at the next. Both latch benches therefore bisect one trip
+for each direction of the decision before it and time each decision from its own trip. This is open in
+`signoff/pending`.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at corners that cross the specification's ranges,
+by `make crossed` (the configuration `benches/crossed.toml`) on commit 8b95568 with the drawn comparator,
+on 2026-12-20. The trim bench ran without mismatch. Its runs at the three slow crossings first stopped on a latch that
+was still undecided at the capture edge. They were run again on commit c765d24 (ss_cold_fastpass and
+ss_hot_fastpass), which takes such a latch by its side of half the supply, and on commit 3be84ac
+(ss_cold_typ), which also makes a conversion again where ngspice stalls.
+
+| Case | Process, supply, temperature, passives |
+|---|---|
+| ss_cold_typ | ss, 1.08 V, -40 C, typical resistors and capacitors |
+| ff_hot_lv | ff, 1.08 V, 105 C, fast passives (bcs) |
+| ss_cold_fastpass | ss, 1.08 V, -40 C, fast passives (bcs) |
+| ss_hot_fastpass | ss, 1.08 V, 105 C, fast passives (bcs) |
+| ff_hot_slowpass | ff, 1.32 V, 105 C, slow passives (wcs) |
+
+| Bench, figure | ss_cold_typ | ff_hot_lv | ss_cold_fastpass | ss_hot_fastpass | ff_hot_slowpass | Limit |
+|---|---|---|---|---|---|---|
+| staircase, wrong codes at 200 MS/s | 0 | 0 | 0 | 0 | 0 | 0 |
+| staircase, active power (mW) | 1.10 | 1.39 | 1.19 | 1.29 | 1.58 | 2.0 at tt |
+| trim, error after trim (mV) | 0.44 | 0.69 | 0.56 | 0.69 | 0.69 | 3.0 |
+| latch, decision time at 0.5 mV (ns) | 1.25 | 0.66 | 1.26 | 1.13 | 0.45 | 2.5 |
+| noise, input estimate (mV rms) | 0.26 | 0.43 | 0.26 | 0.42 | 0.43 | 0.6 |
+| powerdown, current (uA) | 0.24 | 2.26 | 0.24 | 0.51 | 2.57 | 5 |
+| stability, worst phase margin (deg) | 76.8 | 72.7 | 73.7 | 73.2 | 79.1 | 60 |
+| startup, time from an EN edge (ns) | 40.5 | 56.1 | 31.8 | 69.5 | 20.6 | 100 |
+| startup, bias current (uA) | 7.19 | 15.9 | 8.38 | 15.2 | 13.0 | at least 1 |
+| wake, first correct code (ns) | | 48.8 | 48.8 | | | 150 at ss_cold |
+| wake, every trip within 0.5 mV (ns) | | 51.3 | 76.3 | | | 150 at ss_cold |
+| wake, worst well forward bias (mV) | | 59.9 | 86.2 | | | 150 |
+
+No block stopped working and no figure missed its limit at these crossings. The wake bench ran only at
+the two crossings where the string or the bias lines are fastest against the wells.
+
 ## Characteristics
 
 All figures are from the whole sign-off run of commit d1fc793 made by `.ci/run` on 2026-12-19, on the

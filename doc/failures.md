@@ -176,3 +176,12 @@ nodes and the follower outputs each account for 0.1 to 0.15 mV. It stays open in
 The noise bench read the preamp loads' noise by their schematic names, which the extracted core does
 not have. It now writes every noise total and a short script sums the thermal noise of the kit
 resistors inside the comparator, which are the preamp loads alone.
+
+## Trim runs stopped on a balanced latch
+
+At the slow crossed corners the trim bench stopped in three of three runs. A bisection step had put one
+slice's input within microvolts of its trip, and with no noise in ngspice the latch still rested
+between the rails at the capture edge (0.573 V at 1.08 V), or stalled the time step ("trouble with node
+vref"). The input then lies on the trip far inside the bisection's resolution, so the harness now takes
+such a decision by its side of half the supply and counts it, and makes a stalled conversion again from
+a fresh operating point, at most three times a run and within the 20 conversions.
