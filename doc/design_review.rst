@@ -58,7 +58,8 @@ names the bench or run in this project that covers the case. A bench that is lis
      - serious
      - The string current is I_T = VREF/R_tset through an rhigh replica (loop B), so a segment is 5 mV at
        every corner.
-     - ``trim`` bench (``fine_step_*_mv`` and ``fine_range_*_mv`` at each corner)
+     - ``trim`` bench (body-effect slope h'(0) fitted at each corner, from which the model's fine step
+       follows); the fine step and range on the transistors move to the ``model`` bench, which is pending
    * - DR8
      - Preamp at ss_hot. A tail from the constant-gm mirror rises 1.6 to 3 times over temperature and the
        StrongARM input common mode collapses.

@@ -30,52 +30,60 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-Every row of the specification, from the whole sign-off run of commit d1fc793 made by `.ci/run` in a
-clean clone on 2026-12-19 (verdict `SIGNOFF OPEN`). All transistor figures come from the schematic
-netlists with the kit's models, at the corners of the limits file, with five fixed-seed mismatch samples
-for the trim rows and three for the temperature row.
+Every row of both configurations, from the whole sign-off run of commit 2ecd730 made by `.ci/run` in a
+clean clone on 2026-12-20 (verdicts `SIGNOFF OPEN` for `rhotrim` and `SIGNOFF PASS` for `comparator`).
+Every bench that holds a slice simulated the C-only extraction of the drawn comparator core, and the
+other blocks (ladder, ref_drive, bias, string, muxes, replicas, kit cells) as schematics, at the corners
+of the limits files. The trim rows used five fixed-seed mismatch samples and the temperature row three.
+signoff labels a row "met on the schematic" whenever any block of its netlist is a schematic, so the
+Netlist column below says which parts were extracted. Each worst value is the worst over corners and
+samples.
 
 | Row | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | schematic | met on the schematic |
-| `staircase` | at most 0 codes | 0 codes | tt fclk_mhz=200 | schematic | met on the schematic |
-| `staircase_400` | at most 0 codes | - |  | - | not measured (stretch) |
-| `trim_error` | at most 3 mV | 1.1562 mV | ss_hot sample 4 | schematic | met on the schematic |
-| `trim_offset` | none | 4.5898 mV | tt sample 1 | schematic | measured on the schematic (stretch) |
-| `trim_temperature` | at most 4 mV | 1.6562 mV | tt temp=105 sample 2 | schematic | met on the schematic (stretch) |
-| `noise` | at most 0.6 mV | 0.44689 mV | ss_hot | schematic | met on the schematic |
-| `latch` | at most 2.5 ns | 0.71836 ns | ss_cold overdrive_mv=0.5 | schematic | met on the schematic |
-| `wake` | at most 150 ns | 138.8 ns | ss_cold | schematic | met on the schematic |
-| `active_power` | at most 2 mW | 1.3278 mW | tt fclk_mhz=200 | schematic | met on the schematic |
-| `powerdown_current` | at most 5 uA | 2.4521 uA | ff_hot | schematic | met on the schematic |
-| `loop_stability` | at least 60 deg | 73.009 deg | ff_hot | schematic | met on the schematic |
-| `bias_startup_time` | at most 100 ns | 62.957 ns | ss_hot | schematic | met on the schematic |
-| `bias_startup_current` | at least 1 uA | 6.2708 uA | ss_cold | schematic | met on the schematic |
+| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | extracted comparator | met |
+| `staircase` | at most 0 codes | 0 codes | all four corners, fclk_mhz=200 | extracted comparator | met |
+| `staircase_400` | at most 0 codes | 14 codes | ss_cold and ss_hot, fclk_mhz=400 | extracted comparator | missed (stretch) |
+| `trim_error` | at most 3 mV | 1.3125 mV | ss_hot samples 2 and 5 | extracted comparator | met |
+| `trim_offset` | none | 9.3125 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 2.3125 mV | tt temp=105 sample 3 | extracted comparator | met (stretch) |
+| `noise` | at most 0.6 mV | 0.396 mV | ss_hot | extracted comparator | met |
+| `latch` | at most 2.5 ns | 1.273 ns | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `wake` | at most 150 ns | 58.81 ns | ss_cold | extracted comparator | met |
+| `active_power` | at most 2 mW | 1.383 mW | tt fclk_mhz=200 | extracted comparator | met |
+| `powerdown_current` | at most 5 uA | 2.568 uA | ff_hot | extracted comparator | met |
+| `loop_stability` | at least 60 deg | 73.01 deg | ff_hot | schematic | met |
+| `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
+| `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
 | `model_agreement` | at most 1 mV | - | - | - | pending, not built yet |
 | `logic_bench` | at most 0 checks | - | - | - | pending, not built yet |
 | `logic_reset` | at most 0 outputs | - | - | - | pending, not built yet |
 | `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
 | `flow_hold_slack` | at least 0 ns | - | - | - | pending, not built yet |
 | `flow_violations` | at most 0 violations | - | - | - | pending, not built yet |
+| `wake_trip_settle` (project) | at most 150 ns | 66.3 ns | ss_cold | extracted comparator | met |
+| `wake_well_forward` (project) | at most 150 mV | 94.42 mV | ss_cold (74.69 at ff_hot) | extracted comparator | met |
+| `comparator_latch` | at most 2.5 ns | 1.211 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
 
-- `trim_error` is met, but in that run its codes came from the calibration search run on the transistors
-  by the trim bench. The bench now searches on the model (see the trim bench below), and single runs of
-  it are listed there. The slice is a schematic, not an extracted layout, and the search is not yet the
-  logic's own in Icarus. Both stay open under `logic` and `comparator_layout` in `signoff/pending`.
-- `noise` and `latch` are measured on one slice schematic. The noise figure is an estimate from .noise
-  (front end 0.40 mV, latch share 0.19 mV at ss_hot), because ngspice has no periodic noise analysis.
-- `staircase_400` (stretch) was not measured at ss_cold: ngspice stopped with a time step too small at
-  the testbench's EN buffer. It was met at tt, ss_hot and ff_hot (0 wrong codes).
-- `wake` starts from a discharged macro with the SR latches holding 0000000 and the input at VREF + 2 mV.
-  In that run the bias lines settled in 51 ns (PF) and 47 ns (NT), the ladder top in 82 ns, and the
-  string ends to 1 mV in 201 ns (F16) and 297 ns (F0); the first lasting correct code came at 138.8 ns.
-- The model, the logic and its flow, the drawn comparator and three of the four planted faults are not
-  built yet; their rows are listed in `signoff/pending`.
+- The trim codes are picked by the search on the model, and the trips are bisected on the whole core.
+  The search is not yet the logic's own in Icarus, which stays open under `logic` in `signoff/pending`.
+- The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+- `latch` and `comparator_latch` time each decision from the trip of its own direction, because the
+  drawn comparator has 0.37 to 0.92 mV of hysteresis (datasheet, drawn comparator). The hysteresis is
+  open in `signoff/pending`.
+- `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot. At ss_cold and ss_hot the extracted
+  comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
+  `signoff/pending`.
+- The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
+  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row.
+- `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
+  the ideal trip of slice 7, which settles last.
 
-A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only
+`SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
 ## Trim bench and model
 
@@ -136,9 +144,10 @@ register at the VDDA level.
 |---|---|
 | `xschem/` | leaf cells: `ref_drive`, `ladder`, `bias`, `follower`, `trim_string`, `trim_mux`, `coarse_mux`, `preamp`, `strongarm`, `srlatch` |
 | `spice/` | hand-written levels above them: `comparator`, `slice`, `rhotrim_analog` (with `rhotrim_core`, whose slices have their own inputs) |
-| `benches/` | ngspice testbenches, one for each figure of the specification |
+| `layout/` | Magic script that draws the comparator core, the KLayout pass that adds EXTBlock over its resistors, and its picture |
+| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, and the crossed-corner configuration |
 | `rhotrim/` | Python of the benches: trip model, trim harness and calibration search, trip bisection, code checks |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro and of the drawn comparator, the locked limits and the pending list |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, plots |
 
@@ -148,9 +157,10 @@ The project needs these tools, which the machine image provides:
 
 - ngspice 45 with the PDK's OSDI models
 - xschem 3.4
+- Magic 8.3 and netgen 1.5 with the kit's technology files, and KLayout 0.30 with its Python module
 - the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`)
 - `signoff`, the project's sign-off command (`signoff help`)
-- Python 3.11 with numpy, scipy, matplotlib and pytest (installed by `make setup` from `requirements.txt`)
+- Python 3.11 with numpy, scipy, matplotlib, klayout and pytest (installed by `make setup` from `requirements.txt`)
 
 ## Running
 
@@ -161,29 +171,47 @@ make staircase
 ```
 
 The tests, which are what CI runs through `.ci/run`, install the Python packages, netlist the
-schematics, run the pytest cases and the whole sign-off, print `signoff/pending`, and fail unless
-the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
+schematics, draw the comparator, run the pytest cases and the whole sign-off of both configurations
+(`signoff/rhotrim.toml` and `signoff/comparator.toml`), print `signoff/pending`, and fail unless each
+verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
 
 ```
 make check
 ```
 
+`make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/, and
+`make crossed` runs the crossed corners of the datasheet outside CI.
+
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.
 
-## CPU time
+## CPU time and memory
 
-The whole sign-off run of commit d1fc793 by `.ci/run` on 8 cores took 50 min 40 s of wall time and
-382 core-minutes (user plus system time of the whole `.ci/run`), against a target of about 180
-core-minutes. The trim benches take most of it: 20 trim runs and 6 temperature runs of 60 to 100 ngspice
-steps each, at about 15 s a step on the whole core of about 1500 transistors, so each run takes 10 to 22
-minutes. One whole-macro staircase at tt takes about 4 min 15 s with the other runs on the machine.
+The whole run of commit 2ecd730 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-20) took 49 min 40 s of wall time and 236.8 core-minutes (14164 s user and 44 s
+system), against the budget of 180 core-minutes, so the budget is missed. The largest process of the
+run peaked at 406 MB of resident memory. From the run folders' file times, the benches took about:
 
-Since that run the trim bench takes 17 conversions instead of 56 to 59, and saves only the nodes that
-it reads. One run now takes 190 to 330 CPU-seconds and at most about 107 MB of resident memory (the
-runs in the table above), against 3 GB before. From these runs the 26 trim and trimtemp runs of a
-sign-off should take about 100 core-minutes.
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| trim | 20 | 89 |
+| wake | 2 | 53 |
+| staircase (200 and 400 MS/s) | 8 | 36 |
+| trimtemp | 6 | 27 |
+| latch, powerdown, startup, noise, stability | 11 | 17 |
+| faults, the comparator's own sign-off, netlists, layout and pytest | | about 15 |
+
+Every trim and trimtemp run took 15 conversions (8 steps over +-16 mV before trim, 7 over +-8 mV
+after), with no conversion made again, against the limit of 20. One trim run at ss_cold without
+mismatch on the extracted comparator (`signoff sim signoff/rhotrim.toml trim --corner ss_cold
+--samples 0`, made just before commit 8b95568 cut the conversions from 17 to 15) took 326 CPU-seconds and peaked at 126 MB of resident memory,
+against 3 GB before the harness saved only the nodes that it reads.
+
+The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, with 56 to 59 conversions
+a trim run. The wake bench now runs 524 ns at reltol 1e-4 at two corners, 26 minutes each, and is the
+next place to look, together with the cost of one trim conversion (about 15 CPU-seconds on the whole
+core).
 
 The harness stays at reltol 1e-4. One trip set at the default codes, bisected to 8 uV at reltol 1e-4
 and 1e-3 in the same sample, differed by up to 0.375 mV at ss_cold and 0.203 mV at ff_hot, against
-the 0.05 mV that a looser tolerance must meet. The looser tolerance saved 40% of the CPU time.
+the 0.05 mV that a looser tolerance must meet.

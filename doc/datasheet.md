@@ -93,6 +93,9 @@ ends the 524 ns record.
 | Enable to every trip within 0.5 mV (ns) | 61.3 | 61.4 | 150 at ss_cold |
 | Worst forward bias of a well against its source (mV) | 57.3 | 79.3 | 150 |
 
+In the sign-off run of commit 2ecd730, with the drawn comparator in every slice, the same figures were
+58.8 ns, 66.3 ns and 94.4 mV at ss_cold, and 74.7 mV of well forward bias at ff_hot.
+
 Before the boost started loop B, the string reached its gradient only after about 300 ns at ss_cold,
 and the wells ran up to 0.19 V forward of their sources just after the boost ended.
 
@@ -157,32 +160,39 @@ the two crossings where the string or the bias lines are fastest against the wel
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit d1fc793 made by `.ci/run` on 2026-12-19, on the
-schematic netlists. Trim figures cover five fixed-seed mismatch samples at each corner.
+All figures are from the whole sign-off run of commit 2ecd730 made by `.ci/run` on 2026-12-20. Every
+slice holds the C-only extraction of the drawn comparator, and the other blocks are schematics. Trim
+figures cover five fixed-seed mismatch samples at each corner.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Wrong codes, 200 MS/s staircase | 0 | 0 | 0 | 0 | 0 |
-| Wrong codes, 400 MS/s staircase (stretch) | 0 | not measured | 0 | 0 | 0 |
-| Active power at 200 MS/s (mW) | 1.33 | 0.98 | 1.06 | 1.76 | 2.0 at tt |
+| Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 |
+| Active power at 200 MS/s (mW) | 1.38 | 1.03 | 1.11 | 1.83 | 2.0 at tt |
 | Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | |
-| Worst trip error after trim (mV) | 0.66 | 0.84 | 1.16 | 1.09 | 3.0 |
-| Worst trip offset before trim, default codes (mV) | 4.6 to 6.7 | 4.6 to 6.2 | 4.6 to 6.5 | 4.2 to 7.1 | reported only |
-| Fine step at the trip (mV) | 0.76 to 0.84 | 0.69 to 0.79 | 0.80 to 0.87 | 0.80 to 0.93 | 0.35 to 1.0 |
-| Fine range, 15 steps (mV) | 11.4 to 12.6 | 10.3 to 11.8 | 12.0 to 13.1 | 12.0 to 13.9 | 1.5 coarse steps |
-| Input noise, estimate from .noise (mV rms) | | | 0.45 | | 0.6 at ss_hot |
-| Decision time, 0.5 mV overdrive (ns) | | 0.72 | | | 2.5 at ss_cold |
-| Enable to first correct code (ns) | | 138.8 | | | 150 at ss_cold |
-| Power-down current, VDDA and VREF (uA) | | | | 2.45 | 5 at ff_hot |
+| Worst trip error after trim (mV) | 0.81 | 0.94 | 1.31 | 1.31 | 3.0 |
+| Worst trip offset before trim, default codes (mV) | 5.2 to 8.2 | 3.9 to 8.2 | 5.3 to 8.2 | 6.3 to 9.3 | reported only |
+| Body-effect slope h'(0), fitted in each trim run | 0.185 | 0.171 | | 0.204 | |
+| Input noise, estimate from .noise (mV rms) | | | 0.40 | | 0.6 at ss_hot |
+| Decision time, 0.5 mV overdrive (ns) | | 1.27 | | | 2.5 at ss_cold |
+| Enable to first correct code (ns) | | 58.8 | | | 150 at ss_cold |
+| Enable to every trip within 0.5 mV (ns) | | 66.3 | | | 150 at ss_cold |
+| Worst well forward bias at wake-up (mV) | | 94.4 | | 74.7 | 150 |
+| Power-down current, VDDA and VREF (uA) | | | | 2.57 | 5 at ff_hot |
 | Loop phase margin, worst of A and B (deg) | 76.9 | 79.3 | 78.9 | 73.0 | 60 |
-| Bias start-up from an EN edge (ns) | 23.7 | 46.8 | 63.0 | 34.0 | 100 |
+| Bias start-up from an EN edge (ns) | 23.2 | 46.6 | 63.1 | 34.1 | 100 |
 | Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 |
+| Drawn comparator alone, decision time at 0.5 mV (ns) | 0.49 | 1.21 | 0.96 | 0.33 | 2.5 |
+| Drawn comparator alone, hysteresis (mV) | 0.68 | 0.92 | 0.87 | 0.37 | |
 
-The fine range is about three coarse steps at every corner. With codes found at 27 C, the trips stayed
-within 1.66 mV of ideal at -40 C and 105 C (three samples, stretch row).
+The slopes h'(0) come from the well sweeps of single trim runs without mismatch on 2026-12-20 (ss_cold on
+commit 3be84ac). The sweep deck holds one follower pair on the reference environment, so it is the same
+whether the slices are drawn or not. A fine step is 0.78 mV at tt. With codes
+found at 27 C, the trips stayed within 2.31 mV of ideal at -40 C and 105 C (three samples, stretch row).
 
 ## Plots
 
 ![Staircase at tt](staircase_tt.png)
 
-The staircase plot is written by `make staircase` from the staircase bench at tt and 200 MS/s.
+The staircase plot is written by `make staircase` from the staircase bench at tt and 200 MS/s, with the
+extracted comparator, on commit 3be84ac (2026-12-20). The layout picture is written by `make layout_png`.

@@ -185,3 +185,17 @@ between the rails at the capture edge (0.573 V at 1.08 V), or stalled the time s
 vref"). The input then lies on the trip far inside the bisection's resolution, so the harness now takes
 such a decision by its side of half the supply and counts it, and makes a stalled conversion again from
 a fresh operating point, at most three times a run and within the 20 conversions.
+
+## Staircase at 400 MS/s on the drawn comparator (open)
+
+With the extracted comparator in every slice, the stretch staircase at 400 MS/s gave 14 wrong codes at
+ss_cold and at ss_hot in the sign-off run of commit 2ecd730, and none at tt and ff_hot. The drawn core
+decides 0.5 mV in 1.27 ns at ss_cold against 0.72 ns on the schematic, because of its wiring load, and
+the half period at 400 MHz is 1.25 ns. The row is a stretch row and stays listed in `signoff/pending`.
+
+## Whole sign-off over its CPU budget (open)
+
+With the trim bench at 15 conversions, the whole `.ci/run` of commit 2ecd730 still took 236.8
+core-minutes against 180. The trim runs took 89, the two wake runs 53 (524 ns of the whole macro at
+reltol 1e-4 each), the staircases 36 and the trimtemp runs 27. The wall time of 49 min 40 s on 8 cores
+is within 60 minutes, but on two cores the run would take about two hours.
