@@ -25,6 +25,7 @@ slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
   L(n_k - 6 … n_k + 6) ─► coarse_mux ─► MIM filter ─► reference follower (well = trim_mux output) ─┘   ▲
   F0…F15 ─► trim_mux (FINE_k) ─► well of the reference follower                                      │
 bias (constant-gm mirror, EN-gated start-up, wake boost) ─► loop amplifier tails                      │
+wake boost ─► loop B's mirror pulled to its level, string pre-charged, F0 and F16 tied to F8     │
 CLK ─► static AND with EN (kit cells) ─► clock buffer ───────────────────────────────────────────────┘
 ```
 

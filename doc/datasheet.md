@@ -87,7 +87,7 @@ reference-minus-input follower output at every rising CLK edge, refers it to the
 input followers' gain, and finds the last edge at which any trip is more than 0.5 mV from where it
 ends the 524 ns record.
 
-| Figure (schematic) | ss_cold | ff_hot | Limit |
+| Figure (schematic slices, `signoff sim` of commit 1c77c88) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
 | Enable to first correct code (ns) | 53.8 | 53.9 | 150 at ss_cold |
 | Enable to every trip within 0.5 mV (ns) | 61.3 | 61.4 | 150 at ss_cold |
