@@ -113,7 +113,8 @@ h(u) = Vsg0 + gamma * (sqrt(2 phi + u) - sqrt(2 phi))
 Here y is the reference follower's source, L and F are the ladder's and the string's taps, and h is
 the follower's source-gate voltage against its well-to-source reverse bias u. h is the body-effect form
 of equation A.12 in "Digitally-Calibrated Reconfigurable Analog-to-Digital Converters" (Appendix A.1.2),
-with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). At tt the sweep gives
+with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). In one trim run at tt
+without mismatch (`signoff sim signoff/rhotrim.toml trim --corner tt --samples 0`, 2026-12-20) the sweep gave
 h(0) = 0.531 V, gamma = 0.354 V^0.5 and 2 phi = 0.916 V, with the fit within 2 uV of the sweep, so
 h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
 
