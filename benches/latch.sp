@@ -56,6 +56,8 @@ setplot const
 * The kickback of one decision is still on the follower outputs at the next, so the trip depends on
 * the decision before it. Each trip is found by bisection after a decision the other way, forced by
 * 2 mV at the first conversion. A larger step would not settle through the input follower in time.
+* Twelve steps over +-16 mV find it to 8 uV. The decision is read just before the second falling
+* clock edge, where the SR latch has held it for at least 0.8 ns.
 let trip_rise = 0
 let trip_fall = 0
 let low_side = 0
@@ -64,10 +66,10 @@ let middle = 0
 let prime = 0
 let side = 0
 while side < 2
-  let low_side = 0.176
-  let high_side = 0.224
+  let low_side = 0.184
+  let high_side = 0.216
   let count = 0
-  while count < 14
+  while count < 12
     let middle = (low_side + high_side) / 2
     if side = 0
       let prime = middle - 0.002
@@ -78,8 +80,8 @@ while side < 2
     alterparam second = $&middle
     alterparam third = $&middle
     reset
-    tran 10p 12.4n
-    meas tran decision find v(q) at=12.3n
+    tran 10p 9.95n
+    meas tran decision find v(q) at=9.9n
     if decision > $half
       let high_side = middle
     else

@@ -7,9 +7,10 @@
 .param vin_step=-2m
 
 * The trips are read to 0.1 mV on follower outputs near 0.85 V, so the sign-off's reltol of 1e-4
-* stays. The record runs 524 ns past EN, then the input steps away from the trip to give the
-* input followers' gain.
-.param t_step={t_enable+524.5n}
+* stays. The record runs record_ns past EN, then the input steps away from the trip to give the
+* input followers' gain. The trips' settling is judged only on a record of at least 500 ns.
+.param record_ns=524.5
+.param t_step={t_enable+record_ns*1n}
 .param t_end={t_step+14n}
 .csparam t_end={t_end}
 
@@ -43,6 +44,9 @@ xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code
 .control
 save v(CLK) v(vin_source) v(VIN) v(EN) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(xdut.xcore.pf) v(xdut.xcore.nt) v(xdut.xcore.l24) v(xdut.xcore.f16) v(xdut.xcore.f0) v(xdut.xcore.xslice1.xcore.ref_shift) v(xdut.xcore.xslice1.xcore.in_shift) v(xdut.xcore.xslice1.xcore.well) v(xdut.xcore.xslice2.xcore.ref_shift) v(xdut.xcore.xslice2.xcore.in_shift) v(xdut.xcore.xslice2.xcore.well) v(xdut.xcore.xslice3.xcore.ref_shift) v(xdut.xcore.xslice3.xcore.in_shift) v(xdut.xcore.xslice3.xcore.well) v(xdut.xcore.xslice4.xcore.ref_shift) v(xdut.xcore.xslice4.xcore.in_shift) v(xdut.xcore.xslice4.xcore.well) v(xdut.xcore.xslice5.xcore.ref_shift) v(xdut.xcore.xslice5.xcore.in_shift) v(xdut.xcore.xslice5.xcore.well) v(xdut.xcore.xslice6.xcore.ref_shift) v(xdut.xcore.xslice6.xcore.in_shift) v(xdut.xcore.xslice6.xcore.well) v(xdut.xcore.xslice7.xcore.ref_shift) v(xdut.xcore.xslice7.xcore.in_shift) v(xdut.xcore.xslice7.xcore.well)
 * The clock's edges bound the step, so the cap is one period. A 0.5 ns cap gave the same figures.
+* Trapezoidal integration took 18.5 CPU-minutes at ss_cold against 26 under the sign-off's gear, with
+* the same first code, trip settling and well bias to 0.1 ns and 0.1 mV.
+option method=trap
 tran 50p $&t_end 0 5n uic
 set wr_singlescale
 set wr_vecnames

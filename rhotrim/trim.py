@@ -17,12 +17,18 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
-# bisection sets, 15 conversions in all, both ending at 0.125 mV
-BEFORE_BRACKET, BEFORE_STEPS = 0.016, 8
-AFTER_BRACKET, AFTER_STEPS = 0.008, 7
+# Bisection sets, 13 conversions in all, both ending at 0.25 mV. The trips are taken at the middle
+# of their last bracket, within 0.125 mV, against a trim limit of 3 mV and fine steps near 0.7 mV.
+BEFORE_BRACKET, BEFORE_STEPS = 0.016, 7
+AFTER_BRACKET, AFTER_STEPS = 0.008, 6
 
 # conversions made again after ngspice stalled, within the 20 of a run
 RETRIES = 3
+
+# Trapezoidal integration takes a fifth fewer Newton iterations a conversion than the sign-off's gear.
+# One trip set at the default codes, bisected to 8 uV under both, differed by at most 31 uV at
+# ss_cold and not at all at ff_hot. A conversion made again after a stall uses gear.
+METHOD, FALLBACK = "trap", "gear"
 
 # well sweep around the follower's source
 SWEEP_SPAN = 0.175
@@ -134,6 +140,7 @@ class Harness:
         self.unresolved = 0
         self.retries = 0
         self.temperature = None
+        self.method = None
         self.pf = None
         self.ladder = self.string = None
 
@@ -191,9 +198,12 @@ class Harness:
         # rising edges at 1 ns + n periods, falling edges half a period later
         return FIRST_EDGE + conversion * PERIOD + PERIOD / 2 - 0.1e-9
 
-    def restart(self, codes, cal, inputs):
+    def restart(self, codes, cal, inputs, method=METHOD):
         self.conversion = 0
         commands = self._codes(codes) + self._set("vcal", self.vdd if cal else 0.0) + self._inputs(inputs)
+        if method != self.method:
+            commands.append(f"option method={method}")
+            self.method = method
         # old plots are freed, because every restart adds one
         text = self.session.run(*commands, "destroy all", *self._saves(), f"stop when time > {self._pause(0):.6g}",
                                 f"tran 20p {RECORD:.6g} 0 0.5n")
@@ -223,13 +233,15 @@ class Harness:
                 return self.next(inputs)
             except Failed as error:
                 # A latch held on its balance point can stall ngspice's time step. The conversion is made
-                # again from a fresh operating point, whose other history moves the trip off that point.
+                # again from a fresh operating point, whose other history moves the trip off that point,
+                # and the rest of the set runs under gear.
                 if "timestep too small" not in str(error).lower() or self.retries >= RETRIES:
                     raise
                 self.retries += 1
                 self.conversions += 1
-                print(f"conversion {self.conversions} stopped with a time step too small, made again after a restart")
-                return self.restart(codes, False, inputs)
+                print(f"conversion {self.conversions} stopped with a time step too small, made again after a restart "
+                      f"under {FALLBACK}")
+                return self.restart(codes, False, inputs, FALLBACK)
 
         found, held = bisect_trips(decide, [c - bracket for c in centre], [c + bracket for c in centre], steps,
                                    check_ends=False)

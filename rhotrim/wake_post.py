@@ -91,8 +91,10 @@ def main():
         raise ValueError(f"EN rises {len(enable)} times in the record, once expected")
     enable = enable[0]
     step = input_step(times, table["v(vin_source)"])
-    if step - enable < SHORTEST_RECORD:
+    if step - enable < SHORTEST_SETTLED:
         raise ValueError(f"the record before the input step is {(step - enable) * 1e9:.1f} ns long")
+    # A shorter record serves the well bias and the first code alone.
+    full = step - enable >= SHORTEST_RECORD
     edges = [edge for edge in crossings(times, table["v(clk)"], vddd / 2, True) if edge > enable]
     record = [edge for edge in edges if edge < step]
     after = [edge for edge in edges if edge >= step + GAIN_WAIT]
@@ -113,13 +115,17 @@ def main():
                                                           sampled(times, table[node(k, "in_shift")], record))]
         for k in SLICES
     ]
-    settled, slowest = trip_settle(record, differences, gain)
-    if record[-1] - settled < SHORTEST_SETTLED:
-        raise ValueError(f"slice {slowest + 1} is still settling {(record[-1] - settled) * 1e9:.1f} ns before the step")
-    level = value_at(times, table["v(vin)"], record[-1])
-    for number, values in zip(SLICES, differences):
-        trip = level + values[-1] / gain
-        print(f"follower_trip{number}_mv = {(trip - TRIPS[number - 1]) * 1e3:.3f}")
+    if full:
+        settled, slowest = trip_settle(record, differences, gain)
+        if record[-1] - settled < SHORTEST_SETTLED:
+            raise ValueError(f"slice {slowest + 1} is still settling {(record[-1] - settled) * 1e9:.1f} ns before the step")
+        level = value_at(times, table["v(vin)"], record[-1])
+        for number, values in zip(SLICES, differences):
+            trip = level + values[-1] / gain
+            print(f"follower_trip{number}_mv = {(trip - TRIPS[number - 1]) * 1e3:.3f}")
+    else:
+        print(f"trip settling not judged: the record is {(step - enable) * 1e9:.1f} ns, "
+              f"at least {SHORTEST_RECORD * 1e9:.0f} ns needed")
 
     # reference followers' wells, from the enable edge on
     sources = [table[node(k, "ref_shift")] for k in SLICES]
@@ -133,8 +139,9 @@ def main():
         print(f"settle_{name}_ns = {(settled_line - enable) * 1e9:.2f}")
     print(f"follower_gain = {gain:.5f}")
     print(f"first_code_ns = {(results[first][1] - enable) * 1e9:.2f}")
-    print(f"trip_settle_slice = {slowest + 1}")
-    print(f"trip_settle_ns = {(settled - enable) * 1e9:.2f}")
+    if full:
+        print(f"trip_settle_slice = {slowest + 1}")
+        print(f"trip_settle_ns = {(settled - enable) * 1e9:.2f}")
     if follower is not None:
         print(f"well_forward_slice = {follower + 1}")
         print(f"well_forward_at_ns = {(forward_at - enable) * 1e9:.2f}")

@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from rhotrim.ngspice import Failed, Session, inline, subcircuits
+from rhotrim import trim
 from rhotrim.trim import Harness, read_decisions
 
 CASES = "tests/cases"
@@ -137,9 +138,11 @@ class StallingHarness(Harness):
     def __init__(self, trips, stalls):
         super().__init__(Recorder(), 1.2)
         self.true_trips, self.stalls, self.calls, self.restarts = trips, set(stalls), 0, 0
+        self.methods = []
 
-    def restart(self, codes, cal, inputs):
+    def restart(self, codes, cal, inputs, method=trim.METHOD):
         self.restarts += 1
+        self.methods.append(method)
         return self._decide(inputs)
 
     def next(self, inputs):
@@ -159,6 +162,11 @@ def test_a_stalled_conversion_is_made_again_after_a_restart():
     found = harness.trips([(6, 8)] * 2, [0.184, 0.2], 0.016, 8)
     assert found == pytest.approx(trips, abs=0.07e-3)
     assert harness.retries == 1 and harness.restarts == 2 and harness.conversions == 9
+    # the set starts under the harness's method and goes on under gear after the stall
+    assert harness.methods == ["trap", "gear"]
+    # the next set starts under trap again
+    harness.trips([(6, 8)] * 2, [0.184, 0.2], 0.008, 7)
+    assert harness.methods == ["trap", "gear", "trap"]
 
 
 def test_stalls_past_the_budget_or_other_errors_fail():
@@ -172,3 +180,25 @@ def test_stalls_past_the_budget_or_other_errors_fail():
 
     with pytest.raises(Failed):
         Broken([0.2], stalls=()).trips([(6, 8)], [0.2], 0.016, 8)
+
+
+class Answering(Recorder):
+    """A session that answers every probe with a settled, biased core at the first pause."""
+
+    def values(self, expressions):
+        if len(expressions) == len(Harness.SAVED) + 1:
+            return [0.0] * 7 + [0.5, 0.6, Harness._pause(0)]
+        return [0.2] * len(expressions)
+
+
+def test_restart_sets_the_integration_method_once():
+    session = Answering()
+    harness = Harness(session, 1.2)
+    harness.restart([(6, 8)] * 7, False, [0.2] * 7)
+    harness.restart([(6, 9)] * 7, False, [0.2] * 7)
+    assert session.commands.count("option method=trap") == 1
+    harness.restart([(6, 9)] * 7, False, [0.2] * 7, "gear")
+    # the option comes before the analysis that it is meant for
+    last_tran = max(i for i, command in enumerate(session.commands) if command.startswith("tran "))
+    assert session.commands.index("option method=gear") < last_tran
+    assert session.commands.index("option method=trap") < session.commands.index("option method=gear")

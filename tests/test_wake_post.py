@@ -82,7 +82,7 @@ def test_follower_gain_and_input_step():
         input_step(times, [0.2] * 5)
 
 
-def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forward_slice=6):
+def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forward_slice=6, step_at=STEP):
     """A wake record with known figures: each trip decays to its last value with 20 ns."""
     names = ["time", "v(clk)", "v(vin_source)", "v(vin)", "v(en)"] + [f"v(therm{k})" for k in range(7)]
     names += [f"v(xdut.xcore.{n})" for n in ["pf", "nt", "l24", "f16", "f0"]]
@@ -92,12 +92,12 @@ def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forwa
     start = 0.5e-3 * GAIN * math.exp((settle - ENABLE) / TAU)
     rows = []
     step = 0.125e-9
-    for n in range(int(END / step) + 1):
+    for n in range(int((END - STEP + step_at) / step) + 1):
         t = n * step
         phase = t % PERIOD
         clk = VDD if PERIOD / 2 + 50e-12 <= phase < PERIOD - 50e-12 else 0.0
         en = VDD if t > ENABLE + 50e-12 else 0.0
-        level = LEVEL + (JUMP if t > STEP else 0.0)
+        level = LEVEL + (JUMP if t > step_at else 0.0)
         code = expected(level) if t > first_right - PERIOD / 2 else (0,) * 7
         row = [t, clk, level, level, en] + [VDD * bit for bit in code]
         row += [0.55, 0.49, 0.248, 0.81, 0.73]
@@ -161,6 +161,21 @@ def test_post_fails_on_a_short_record(tmp_path):
     synthetic_record(tmp_path / "wake.txt")
     lines = (tmp_path / "wake.txt").read_text().splitlines()
     (tmp_path / "wake.txt").write_text("\n".join(lines[:3000]) + "\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_a_record_under_500_ns_gives_the_well_bias_and_first_code_alone(tmp_path):
+    synthetic_record(tmp_path / "wake.txt", step_at=ENABLE + 200.5e-9)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert any(line.startswith("trip settling not judged: the record is 200.") for line in lines)
+    values = figures("\n".join(line for line in lines if "=" in line))
+    assert "trip_settle_ns" not in values and "follower_trip5_mv" not in values
+    assert values["first_code_ns"] == pytest.approx(140 - 21, abs=0.2)
+    assert values["well_forward_mv"] == pytest.approx(90, abs=0.01)
+    # under 100 ns nothing is judged
+    synthetic_record(tmp_path / "wake.txt", step_at=ENABLE + 90e-9)
     assert run_post(tmp_path).returncode != 0
 
 
