@@ -214,6 +214,40 @@ set rows {
         {trim_p211 pmos {1 0.13 1} {n1_3 S2B n2_1 VDDA}}
         {trim_p301 pmos {1 0.13 1} {n2_1 S3B well VDDA}}
     }
+    {
+        {trim_n000 nmos {0.5 0.13 1} {F0 S0B n0_0 VSSA}}
+        {trim_n001 nmos {0.5 0.13 1} {F1 S0 n0_0 VSSA}}
+        {trim_n010 nmos {0.5 0.13 1} {F2 S0B n0_1 VSSA}}
+        {trim_n011 nmos {0.5 0.13 1} {F3 S0 n0_1 VSSA}}
+        {trim_n020 nmos {0.5 0.13 1} {F4 S0B n0_2 VSSA}}
+        {trim_n021 nmos {0.5 0.13 1} {F5 S0 n0_2 VSSA}}
+        {trim_n030 nmos {0.5 0.13 1} {F6 S0B n0_3 VSSA}}
+        {trim_n031 nmos {0.5 0.13 1} {F7 S0 n0_3 VSSA}}
+        {trim_n100 nmos {0.5 0.13 1} {n0_0 S1B n1_0 VSSA}}
+        {trim_n101 nmos {0.5 0.13 1} {n0_1 S1 n1_0 VSSA}}
+        {trim_n110 nmos {0.5 0.13 1} {n0_2 S1B n1_1 VSSA}}
+        {trim_n111 nmos {0.5 0.13 1} {n0_3 S1 n1_1 VSSA}}
+        {trim_n200 nmos {0.5 0.13 1} {n1_0 S2B n2_0 VSSA}}
+        {trim_n201 nmos {0.5 0.13 1} {n1_1 S2 n2_0 VSSA}}
+        {trim_n300 nmos {0.5 0.13 1} {n2_0 S3B well VSSA}}
+    }
+    {
+        {trim_n040 nmos {0.5 0.13 1} {F8 S0B n0_4 VSSA}}
+        {trim_n041 nmos {0.5 0.13 1} {F9 S0 n0_4 VSSA}}
+        {trim_n050 nmos {0.5 0.13 1} {F10 S0B n0_5 VSSA}}
+        {trim_n051 nmos {0.5 0.13 1} {F11 S0 n0_5 VSSA}}
+        {trim_n060 nmos {0.5 0.13 1} {F12 S0B n0_6 VSSA}}
+        {trim_n061 nmos {0.5 0.13 1} {F13 S0 n0_6 VSSA}}
+        {trim_n070 nmos {0.5 0.13 1} {F14 S0B n0_7 VSSA}}
+        {trim_n071 nmos {0.5 0.13 1} {F15 S0 n0_7 VSSA}}
+        {trim_n120 nmos {0.5 0.13 1} {n0_4 S1B n1_2 VSSA}}
+        {trim_n121 nmos {0.5 0.13 1} {n0_5 S1 n1_2 VSSA}}
+        {trim_n130 nmos {0.5 0.13 1} {n0_6 S1B n1_3 VSSA}}
+        {trim_n131 nmos {0.5 0.13 1} {n0_7 S1 n1_3 VSSA}}
+        {trim_n210 nmos {0.5 0.13 1} {n1_2 S2B n2_1 VSSA}}
+        {trim_n211 nmos {0.5 0.13 1} {n1_3 S2 n2_1 VSSA}}
+        {trim_n301 nmos {0.5 0.13 1} {n2_1 S3 well VSSA}}
+    }
 }
 
 set ports {VDDA VSSA INP REF PF NT CLK S0 S1 S2 S3 S0B S1B S2B S3B
