@@ -128,7 +128,8 @@ saved or another input, and the changed plan was read by one more reader with no
      - serious
      - The trim bench takes the body-effect curve from a DC simulation of one follower and the taps from
        the core's own operating point, fits only each slice's offset to the trips at the default codes,
-       searches on the model, and bisects the trips at the picked codes without bracket checks.
+       searches on the model, and bisects the trips at the picked codes without bracket checks, 13
+       conversions in all. The trim harness and the wake deck integrate with the trapezoidal rule.
      - ``conversions`` printed by every ``trim`` and ``trimtemp`` run (at most 20), the model's predicted
        trip beside each measured one, core-minutes of one whole ``.ci/run`` in the README
    * - DR14
@@ -144,8 +145,8 @@ saved or another input, and the changed plan was read by one more reader with no
        followers' wells sat 189 mV forward of their sources for about 8 ns.
      - serious
      - The three-point charge of DR14.
-     - ``wake`` bench: ``well_forward_mv`` (project row ``wake_well_forward``, at most 150 at ss_cold and
-       ff_hot)
+     - ``wake`` bench: ``well_forward_mv``, at most 150 at ss_cold on the full record (project row
+       ``wake_well_forward``) and at ff_hot on a 200 ns record (``wake_well_forward_fast``)
    * - DR16
      - The drawn comparator's own bench with fixed currents would miss the 9% drop of I_L at ss_cold.
      - minor

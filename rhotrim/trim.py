@@ -17,10 +17,14 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
-# Bisection sets, 13 conversions in all, both ending at 0.25 mV. The trips are taken at the middle
-# of their last bracket, within 0.125 mV, against a trim limit of 3 mV and fine steps near 0.7 mV.
+# Bisection sets of 12 or 13 conversions in all, each ending at 0.25 mV. A trip is taken at the middle of
+# its last bracket, within 0.125 mV, against a trim limit of 3 mV and fine steps near 0.7 mV.
 BEFORE_BRACKET, BEFORE_STEPS = 0.016, 7
 AFTER_BRACKET, AFTER_STEPS = 0.008, 6
+
+# After a trim at the corner's own temperature the set is centred on the model's predicted trips,
+# which have come within 0.6 mV of the measured ones, so +-4 mV and 5 steps reach the same 0.25 mV.
+PREDICTED_BRACKET, PREDICTED_STEPS = 0.004, 5
 
 # conversions made again after ngspice stalled, within the 20 of a run
 RETRIES = 3
@@ -285,6 +289,8 @@ def main():
     deck.write_text(deck_text(Path.cwd(), header, netlist))
     session = Session(deck, folder)
     try:
+        # Plain Newton never reaches the core's operating point, so go straight to gmin stepping.
+        session.run("option noopiter")
         harness = Harness(session, vdd)
         if options.calibrate_at is not None:
             harness.set_temperature(calibration)
@@ -311,9 +317,11 @@ def main():
                   f"coarse gain {model.coarse_gain(k, coarse, fine):.4f}, "
                   f"fine step {model.fine_step(k, coarse, min(fine, 14)) * 1e3:.3f} mV")
 
-        if options.calibrate_at is not None:
+        if options.calibrate_at is None:
+            after = harness.trips(codes, predicted, PREDICTED_BRACKET, PREDICTED_STEPS)
+        else:
             harness.set_temperature(temperature)
-        after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
+            after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
         report("after trim", after, predicted)
     finally:
         session.close()

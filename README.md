@@ -94,11 +94,13 @@ in a small deck with the real bias, ref_drive, ladder, string and replicas, and 
 curve to the sweep. It then bisects the seven trips on the whole core at the default codes and reads
 this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
 fits one offset to each slice, and the search runs on it with the logic's rules. Last, the trips are
-bisected again at the codes that the search picked. The two trip sets take 13 conversions (7 steps over
-+-16 mV and 6 steps over +-8 mV, both 0.25 mV in the end, so each trip is known within 0.125 mV). No
-conversion is spent on bracket checks, so a trip that ends within one resolution of its bracket's edge
-fails the run. The harness integrates with the trapezoidal rule, which takes a fifth fewer iterations
-than gear, and falls back to gear for a conversion made again after a stall.
+bisected again at the codes that the search picked. The first set takes 7 steps over +-16 mV around the
+ideal trips. The second takes 5 steps over +-4 mV around the model's predicted trips, or in `trimtemp`,
+whose model belongs to 27 C, 6 steps over +-8 mV around the ideal ones. Every set ends at 0.25 mV, so
+each trip is known within 0.125 mV, and a run takes 12 conversions (13 in `trimtemp`). No conversion is
+spent on bracket checks, so a trip that ends within one resolution of its bracket's edge fails the run.
+The harness integrates with the trapezoidal rule, which takes a fifth fewer iterations than gear, and
+falls back to gear for a conversion made again after a stall.
 
 ngspice has no noise, so a bisection step can put an input within microvolts of a trip. The latch then
 may still rest between the rails at the capture edge, or stall ngspice's time step. The first is taken

@@ -31,6 +31,10 @@ Each comparator has a coarse code of 0 to 12 and a fine code of 0 to 15.
 | COARSE | reference tap, 4 mV a code on the ladder | about 3.3 mV | codes 0 to 12, +-24 mV of taps |
 | FINE | n-well of the reference follower, 5 mV a code on the string | 0.69 to 0.93 mV | 15 steps, 10.3 to 13.9 mV |
 
+The trim mux is a binary tree of transmission gates. The string taps lie between 0.63 V at ff_hot and
+0.81 V at ss_cold, where the PMOS halves do the work. In power-down the string falls to 0 V and only the
+NMOS halves conduct, so they hold every well on the string until the next wake-up.
+
 A tap 4 mV up moves the reference follower's source by only about 4/(1 + eta) mV, because its well stays
 on the string while its source moves, and the kit's PMOS gives eta of 0.17 to 0.20. The outer comparators
 therefore trip about 3 to 4 mV inside their ideal points with centred codes, and the default codes

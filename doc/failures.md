@@ -56,6 +56,16 @@ made it worse. Settling is set by the string's 1.5 pF, which one replica's 20 uA
 to 15 kOhm, and wider switches only add junction capacitance. The switches were kept small (PMOS 1 um,
 NMOS 0.5 um), and three replica followers in parallel hold F8.
 
+## PMOS-only trim mux left the wells floating
+
+The trim mux's NMOS halves see at most 0.27 V of Vgs at ss_cold while the macro runs, so a PMOS-only tree
+was drawn to save 30 devices a slice (5560 against 7636 um2 for the drawn comparator, and about a sixth
+of the device evaluations of every whole-core transient). Its comparator sign-off passed with the same
+decision times and hysteresis. The wake bench at ss_cold then gave 143.8 mV of well forward bias at the
+EN edge, against 94.4 mV before, because in power-down the string sits at 0 V, where a PMOS switch does
+not conduct, and each reference follower's well floated below its source. The transmission gates were
+restored. Only their NMOS halves hold the wells on the string in power-down.
+
 ## SR latch hysteresis
 
 In the first SR latch the NMOS driven by SB or RB sat at the top of each NAND stack, so its channel
