@@ -22,8 +22,9 @@ RECORD = 2e-6
 BEFORE_BRACKET, BEFORE_STEPS = 0.016, 7
 AFTER_BRACKET, AFTER_STEPS = 0.008, 6
 
-# After a trim at the corner's own temperature the set is centred on the model's predicted trips,
-# which have come within 0.6 mV of the measured ones, so +-4 mV and 5 steps reach the same 0.25 mV.
+# After a trim at the corner's own temperature the set is centred on the model's predicted trips. Over
+# every corner and sample they have come within 1.4 mV of the measured ones, so +-4 mV and 5 steps
+# reach the same 0.25 mV with room to spare.
 PREDICTED_BRACKET, PREDICTED_STEPS = 0.004, 5
 
 # conversions made again after ngspice stalled, within the 20 of a run

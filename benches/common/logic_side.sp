@@ -1,4 +1,4 @@
-* logic side of a macro bench: VDDD supply, clock driver, tie cells, THERM loads
+* logic side of a macro bench: VDDD supply, clock driver, tie cells, THERM capture
 vvddd VDDD 0 {vddd}
 
 * clock through two kit inverters on VDDD, edges of a real gate
@@ -10,14 +10,12 @@ xclk_inv2 CLK clk_mid VDDD 0 sg13g2_inv_4
 xtie_hi code_hi VDDD 0 sg13g2_tiehi
 xtie_lo code_lo VDDD 0 sg13g2_tielo
 
-* THERM loads
-* Each bit drives one kit inverter, the load of the logic's capture latch, whose D input is one
-* inverter of about this size. The latches themselves held a ninth of the devices of a macro bench
-* and nothing read their outputs.
-xload0 load0 THERM0 VDDD 0 sg13g2_inv_1
-xload1 load1 THERM1 VDDD 0 sg13g2_inv_1
-xload2 load2 THERM2 VDDD 0 sg13g2_inv_1
-xload3 load3 THERM3 VDDD 0 sg13g2_inv_1
-xload4 load4 THERM4 VDDD 0 sg13g2_inv_1
-xload5 load5 THERM5 VDDD 0 sg13g2_inv_1
-xload6 load6 THERM6 VDDD 0 sg13g2_inv_1
+* each THERM bit into a kit latch, transparent while CLK is low
+xclk_b CLK_B CLK VDDD 0 sg13g2_inv_1
+xcapture0 capture0 THERM0 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture1 capture1 THERM1 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture2 capture2 THERM2 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture3 capture3 THERM3 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture4 capture4 THERM4 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture5 capture5 THERM5 CLK_B VDDD 0 sg13g2_dlhq_1
+xcapture6 capture6 THERM6 CLK_B VDDD 0 sg13g2_dlhq_1
