@@ -31,7 +31,7 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit 2ecd730 made by `.ci/run` in a
+Every row of both configurations, from the whole sign-off run of commit a07b327 made by `.ci/run` in a
 clean clone on 2026-12-20 (verdicts `SIGNOFF OPEN` for `rhotrim` and `SIGNOFF PASS` for `comparator`).
 Every bench that holds a slice simulated the C-only extraction of the drawn comparator core, and the
 other blocks (ladder, ref_drive, bias, string, muxes, replicas, kit cells) as schematics, at the corners
@@ -45,11 +45,11 @@ samples.
 | `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | extracted comparator | met |
 | `staircase` | at most 0 codes | 0 codes | all four corners, fclk_mhz=200 | extracted comparator | met |
 | `staircase_400` | at most 0 codes | 14 codes | ss_cold and ss_hot, fclk_mhz=400 | extracted comparator | missed (stretch) |
-| `trim_error` | at most 3 mV | 1.3125 mV | ss_hot samples 2 and 5 | extracted comparator | met |
-| `trim_offset` | none | 9.3125 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
-| `trim_temperature` | at most 4 mV | 2.3125 mV | tt temp=105 sample 3 | extracted comparator | met (stretch) |
+| `trim_error` | at most 3 mV | 1.1905 mV | ss_hot sample 2 | extracted comparator | met |
+| `trim_offset` | none | 9.125 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 2.375 mV | tt temp=105 sample 3 | extracted comparator | met (stretch) |
 | `noise` | at most 0.6 mV | 0.396 mV | ss_hot | extracted comparator | met |
-| `latch` | at most 2.5 ns | 1.273 ns | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `latch` | at most 2.5 ns | 1.272 ns | ss_cold overdrive_mv=0.5 | extracted comparator | met |
 | `wake` | at most 150 ns | 58.81 ns | ss_cold | extracted comparator | met |
 | `active_power` | at most 2 mW | 1.383 mW | tt fclk_mhz=200 | extracted comparator | met |
 | `powerdown_current` | at most 5 uA | 2.568 uA | ff_hot | extracted comparator | met |
@@ -63,8 +63,9 @@ samples.
 | `flow_hold_slack` | at least 0 ns | - | - | - | pending, not built yet |
 | `flow_violations` | at most 0 violations | - | - | - | pending, not built yet |
 | `wake_trip_settle` (project) | at most 150 ns | 66.3 ns | ss_cold | extracted comparator | met |
-| `wake_well_forward` (project) | at most 150 mV | 94.42 mV | ss_cold (74.69 at ff_hot) | extracted comparator | met |
-| `comparator_latch` | at most 2.5 ns | 1.211 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
+| `wake_well_forward` (project) | at most 150 mV | 94.39 mV | ss_cold | extracted comparator | met |
+| `wake_well_forward_fast` (project) | at most 150 mV | 74.61 mV | ff_hot record_ns=200 | extracted comparator | met |
+| `comparator_latch` | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
 
@@ -80,7 +81,9 @@ Notes on the table:
 - The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
   layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row.
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
-  the ideal trip of slice 7, which settles last.
+  the ideal trip of slice 7, which settles last. At ss_cold it records 524 ns after EN. At ff_hot, where
+  only the well bias is judged, it records 200 ns, since the bias lines, the string ends and every trip
+  settle there within 125 ns of EN.
 
 A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything
@@ -193,31 +196,31 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit 2ecd730 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-20) took 49 min 40 s of wall time and 236.8 core-minutes (14164 s user and 44 s
-system), against the budget of 180 core-minutes, so the budget is missed. The largest process of the
-run peaked at 406 MB of resident memory. From the run folders' file times, the benches took about:
+The whole run of commit a07b327 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-20) took 32 min 34 s of wall time and 154.7 core-minutes (9246 s user and 35 s
+system), within the budget of 180 core-minutes. The largest process of the run peaked at 409 MB of
+resident memory. Each run of a bench is one single-threaded ngspice, so its wall time from the run
+folder's file times is its CPU time:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trim | 20 | 89 |
-| wake | 2 | 53 |
-| staircase (200 and 400 MS/s) | 8 | 36 |
-| trimtemp | 6 | 27 |
-| latch, powerdown, startup, noise, stability | 11 | 17 |
-| faults, the comparator's own sign-off, netlists, layout and pytest | | about 15 |
+| trim | 20 | 51.8 |
+| staircase (200 and 400 MS/s) | 8 | 37.2 |
+| wake (ss_cold 524 ns, ff_hot 200 ns) | 2 | 23.6 |
+| trimtemp | 6 | 16.7 |
+| comparator_latch (the comparator's own sign-off) | 4 | 9.3 |
+| latch | 1 | 5.3 |
+| powerdown | 1 | 4.5 |
+| startup, stability, noise | 9 | 3.3 |
+| faults, netlists, layout, DRC, LVS, extraction and pytest | | about 3 |
 
-Every trim and trimtemp run took 15 conversions (8 steps over +-16 mV before trim, 7 over +-8 mV
-after), with no conversion made again, against the limit of 20. One trim run at ss_cold without
-mismatch on the extracted comparator (`signoff sim signoff/rhotrim.toml trim --corner ss_cold
---samples 0`, made just before commit 8b95568 cut the conversions from 17 to 15) took 326 CPU-seconds and peaked at 126 MB of resident memory,
-against 3 GB before the harness saved only the nodes that it reads.
+Every trim run took 12 conversions and every trimtemp run 13, against the limit of 20, and no
+conversion was made again. Their ngspice processes took 129 to 189 CPU-seconds each and peaked at 124 MB
+of resident memory, against 3 GB before the harness saved only the nodes that it reads.
 
-The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, with 56 to 59 conversions
-a trim run. The wake bench now runs 524 ns at reltol 1e-4 at two corners, 26 minutes each, and is the
-next place to look, together with the cost of one trim conversion (about 15 CPU-seconds on the whole
-core).
-
-The harness stays at reltol 1e-4. One trip set at the default codes, bisected to 8 uV at reltol 1e-4
-and 1e-3 in the same sample, differed by up to 0.375 mV at ss_cold and 0.203 mV at ff_hot, against
-the 0.05 mV that a looser tolerance must meet.
+The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
+2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
+in doc/failures.md. The harness and the wake deck integrate with the trapezoidal rule, which one trip
+set at the default codes, bisected to 8 uV under both rules, moved by at most 31 uV at ss_cold and not
+at all at ff_hot. The harness stays at reltol 1e-4, since under the trapezoidal rule reltol 3e-4 moved a
+trip by up to 0.125 mV and 1e-3 by up to 1.8 mV, against the 0.05 mV that a looser tolerance must meet.

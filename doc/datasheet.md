@@ -97,8 +97,9 @@ ends the 524 ns record.
 | Enable to every trip within 0.5 mV (ns) | 61.3 | 61.4 | 150 at ss_cold |
 | Worst forward bias of a well against its source (mV) | 57.3 | 79.3 | 150 |
 
-In the sign-off run of commit 2ecd730, with the drawn comparator in every slice, the same figures were
-58.8 ns, 66.3 ns and 94.4 mV at ss_cold, and 74.7 mV of well forward bias at ff_hot.
+In the sign-off run of commit a07b327, with the drawn comparator in every slice, the same figures were
+58.8 ns, 66.3 ns and 94.4 mV at ss_cold, and 74.6 mV of well forward bias at ff_hot. At ff_hot the bench
+records only 200 ns, since the bias lines, the string ends and every trip settle there within 125 ns.
 
 Before the boost started loop B, the string reached its gradient only after about 300 ns at ss_cold,
 and the wells ran up to 0.19 V forward of their sources just after the boost ended.
@@ -164,7 +165,7 @@ the two crossings where the string or the bias lines are fastest against the wel
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit 2ecd730 made by `.ci/run` on 2026-12-20. Every
+All figures are from the whole sign-off run of commit a07b327 made by `.ci/run` on 2026-12-20. Every
 slice holds the C-only extraction of the drawn comparator, and the other blocks are schematics. Trim
 figures cover five fixed-seed mismatch samples at each corner.
 
@@ -174,14 +175,14 @@ figures cover five fixed-seed mismatch samples at each corner.
 | Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 |
 | Active power at 200 MS/s (mW) | 1.38 | 1.03 | 1.11 | 1.83 | 2.0 at tt |
 | Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | |
-| Worst trip error after trim (mV) | 0.81 | 0.94 | 1.31 | 1.31 | 3.0 |
-| Worst trip offset before trim, default codes (mV) | 5.2 to 8.2 | 3.9 to 8.2 | 5.3 to 8.2 | 6.3 to 9.3 | reported only |
-| Body-effect slope h'(0), fitted in each trim run | 0.185 | 0.171 | | 0.204 | |
+| Worst trip error after trim (mV) | 0.89 | 0.97 | 1.19 | 1.11 | 3.0 |
+| Worst trip offset before trim, default codes (mV) | 5.1 to 8.1 | 3.9 to 8.1 | 5.1 to 8.1 | 6.4 to 9.1 | reported only |
+| Body-effect slope h'(0), fitted in each trim run | 0.185 | 0.171 | 0.196 | 0.204 | |
 | Input noise, estimate from .noise (mV rms) | | | 0.40 | | 0.6 at ss_hot |
 | Decision time, 0.5 mV overdrive (ns) | | 1.27 | | | 2.5 at ss_cold |
 | Enable to first correct code (ns) | | 58.8 | | | 150 at ss_cold |
 | Enable to every trip within 0.5 mV (ns) | | 66.3 | | | 150 at ss_cold |
-| Worst well forward bias at wake-up (mV) | | 94.4 | | 74.7 | 150 |
+| Worst well forward bias at wake-up (mV) | | 94.4 | | 74.6 | 150 |
 | Power-down current, VDDA and VREF (uA) | | | | 2.57 | 5 at ff_hot |
 | Loop phase margin, worst of A and B (deg) | 76.9 | 79.3 | 78.9 | 73.0 | 60 |
 | Bias start-up from an EN edge (ns) | 23.2 | 46.6 | 63.1 | 34.1 | 100 |
@@ -189,10 +190,11 @@ figures cover five fixed-seed mismatch samples at each corner.
 | Drawn comparator alone, decision time at 0.5 mV (ns) | 0.49 | 1.21 | 0.96 | 0.33 | 2.5 |
 | Drawn comparator alone, hysteresis (mV) | 0.68 | 0.92 | 0.87 | 0.37 | |
 
-The slopes h'(0) come from the well sweeps of single trim runs without mismatch on 2026-12-20 (ss_cold on
-commit 3be84ac). The sweep deck holds one follower pair on the reference environment, so it is the same
-whether the slices are drawn or not. A fine step is 0.78 mV at tt. With codes
-found at 27 C, the trips stayed within 2.31 mV of ideal at -40 C and 105 C (three samples, stretch row).
+The slopes h'(0) come from the well sweeps of the trim runs, and the five samples of each corner agree
+within 0.0002. The sweep deck holds one follower pair on the reference environment, so it is the same
+whether the slices are drawn or not. A fine step is 0.78 mV at tt. With codes found at 27 C, the trips
+stayed within 2.38 mV of ideal at -40 C and 105 C (three samples, stretch row). The trips after trim are
+bisected to 0.25 mV, so each lies within 0.125 mV of the figure given.
 
 ## Plots
 

@@ -199,13 +199,35 @@ a fresh operating point, at most three times a run and within the 20 conversions
 ## Staircase at 400 MS/s on the drawn comparator (open)
 
 With the extracted comparator in every slice, the stretch staircase at 400 MS/s gave 14 wrong codes at
-ss_cold and at ss_hot in the sign-off run of commit 2ecd730, and none at tt and ff_hot. The drawn core
-decides 0.5 mV in 1.27 ns at ss_cold against 0.72 ns on the schematic, because of its wiring load, and
-the half period at 400 MHz is 1.25 ns. The row is a stretch row and stays listed in `signoff/pending`.
+ss_cold and at ss_hot in the sign-off runs of commits 2ecd730 and a07b327, and none at tt and ff_hot.
+The drawn core decides 0.5 mV in 1.27 ns at ss_cold against 0.72 ns on the schematic, because of its
+wiring load, and the half period at 400 MHz is 1.25 ns. The row is a stretch row and stays listed in `signoff/pending`.
 
-## Whole sign-off over its CPU budget (open)
+## Whole sign-off over its CPU budget
 
 With the trim bench at 15 conversions, the whole `.ci/run` of commit 2ecd730 still took 236.8
 core-minutes against 180. The trim runs took 89, the two wake runs 53 (524 ns of the whole macro at
-reltol 1e-4 each), the staircases 36 and the trimtemp runs 27. The wall time of 49 min 40 s on 8 cores
-is within 60 minutes, but on two cores the run would take about two hours.
+reltol 1e-4 each), the staircases 36, the trimtemp runs 27 and the two latch benches about 25. Device
+evaluation dominates every run, so the fixes cut the time points, the conversions and the records:
+
+- The trim harness integrates with the trapezoidal rule. One trip set at the default codes, bisected
+  to 8 uV under gear and under trap in the same deck, differed by at most 31 uV at ss_cold and not at
+  all at ff_hot, and took 181 and 141 CPU-seconds against 229 and 173. A conversion made again after a
+  stall falls back to gear.
+- The trim sets end at 0.25 mV instead of 0.125 mV, and the set after trim is centred on the model's
+  predicted trips with +-4 mV, so a trim run takes 12 conversions and a trimtemp run 13. ngspice goes
+  straight to gmin stepping for the operating point, since plain Newton never reached it.
+- The wake deck integrates with the trapezoidal rule. At ss_cold it took 18.5 CPU-minutes against 26
+  and gave the same first code, trip settling and well bias (58.8 ns, 66.3 ns, 94.4 mV).
+- The well row at ff_hot runs the wake deck on a 200 ns record, which gave 74.6 mV against 74.7 mV on
+  the 524 ns record, in 8.6 CPU-minutes.
+- The latch benches bisect 12 steps over +-16 mV instead of 14 over +-24 or +-50 mV, and read each step
+  before the falling clock edge, which cut both by about 36%.
+
+Tried and not kept: reltol 3e-4 and trtol 14 in the harness moved single trips by up to 125 uV and
+94 uV, and reltol 1e-3 by 1.8 mV at ff_hot. The trapezoidal rule in the staircase saved only 3 to 10%.
+KLU was not faster on the trim deck. Inverter loads on THERM in place of the kit latches made the
+400 MS/s staircase at ss_cold stop with a time step too small on VREF, and the PMOS-only trim mux
+(above) left the wells floating in power-down.
+
+The whole `.ci/run` of commit a07b327 then took 154.7 core-minutes and 32 min 34 s on 8 cores.
