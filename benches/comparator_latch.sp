@@ -131,7 +131,7 @@ setplot const
 * the decision before it. Each trip is found by bisection after a decision the other way, forced by
 * 2 mV at the first conversion. A larger step would not settle through the input follower in time.
 * Twelve steps over +-16 mV find it to 8 uV. The decision is read just before the second falling
-* clock edge, where the SR latch has held it for at least 0.8 ns.
+* clock edge, by when a decision on 0.5 mV has been held for at least 0.8 ns at ss_cold.
 let trip_rise = 0
 let trip_fall = 0
 let low_side = 0
