@@ -110,12 +110,12 @@ def main():
     # trips, referred to the input through the followers' own gain
     shifts = [table[node(k, "in_shift")] for k in SLICES]
     gain = follower_gain(times, table["v(vin)"], shifts, record[-1], after[-1])
-    differences = [
-        [reference - signal for reference, signal in zip(sampled(times, table[node(k, "ref_shift")], record),
-                                                          sampled(times, table[node(k, "in_shift")], record))]
-        for k in SLICES
-    ]
     if full:
+        differences = [
+            [reference - signal for reference, signal in zip(sampled(times, table[node(k, "ref_shift")], record),
+                                                              sampled(times, table[node(k, "in_shift")], record))]
+            for k in SLICES
+        ]
         settled, slowest = trip_settle(record, differences, gain)
         if record[-1] - settled < SHORTEST_SETTLED:
             raise ValueError(f"slice {slowest + 1} is still settling {(record[-1] - settled) * 1e9:.1f} ns before the step")

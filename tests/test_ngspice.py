@@ -85,8 +85,6 @@ def test_only_read_nodes_are_saved():
 
 
 def test_trim_budget_and_brackets():
-    from rhotrim import trim
-
     assert trim.BEFORE_STEPS + trim.AFTER_STEPS + trim.RETRIES <= 20
     assert trim.BEFORE_STEPS + trim.PREDICTED_STEPS + trim.RETRIES <= 20
     assert trim.BEFORE_BRACKET >= 0.016 and trim.AFTER_BRACKET >= 0.006 and trim.PREDICTED_BRACKET >= 0.004
