@@ -40,6 +40,7 @@ module rhotrim_logic #(
     localparam int VOTES = 16;
     localparam logic [3:0] COARSE_TOP = 4'd12;
     localparam logic [3:0] FINE_TOP = 4'd15;
+    localparam int TIMER_BITS = $clog2(WAKE + WAIT + 1);
 
     // default codes, {coarse, fine} from the lowest trip (bits 7:0) up
     localparam logic [8*SLICES-1:0] DEFAULT_CODES = {
@@ -55,7 +56,7 @@ module rhotrim_logic #(
     state_t state;
     logic fine_pass;
     logic [3:0] step;
-    logic [7:0] timer;
+    logic [TIMER_BITS-1:0] timer, awake_clocks, awake_clocks_next;
     logic [3:0] vote_clock;
     logic [SLICES-1:0] active;
     logic [SLICES-1:0] first_pass, last_miss;
@@ -70,6 +71,13 @@ module rhotrim_logic #(
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) en <= 1'b0;
         else en <= enable || busy;
+    end
+
+    // rising edges since EN rose, up to WAKE
+    assign awake_clocks_next = !en ? '0 : awake_clocks < TIMER_BITS'(WAKE) ? awake_clocks + 1'b1 : awake_clocks;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) awake_clocks <= '0;
+        else awake_clocks <= awake_clocks_next;
     end
 
     // THERM capture, half a period after the decision edge
@@ -163,8 +171,9 @@ module rhotrim_logic #(
                             coarse_code[k] <= '0;
                             fine_code[k] <= '0;
                         end
-                        // a macro that was powered down must wake before it is asked
-                        timer <= en ? 8'(WAIT) : 8'(WAKE + WAIT);
+                        // A macro that was powered down, or was enabled only a few clocks ago, must finish
+                        // waking before it is asked, so the rest of WAKE is added to the first wait.
+                        timer <= TIMER_BITS'(WAKE + WAIT) - awake_clocks_next;
                         state <= SETTLE;
                     end
                 end
@@ -208,7 +217,7 @@ module rhotrim_logic #(
                             fine_pass <= 1'b1;
                             step <= '0;
                             active <= '1;
-                            timer <= 8'(WAIT);
+                            timer <= TIMER_BITS'(WAIT);
                             state <= SETTLE;
                         end
                     end else begin
@@ -219,7 +228,7 @@ module rhotrim_logic #(
                             end
                         end
                         step <= step + 1'b1;
-                        timer <= 8'(WAIT);
+                        timer <= TIMER_BITS'(WAIT);
                         state <= SETTLE;
                     end
                 end
