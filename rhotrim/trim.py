@@ -4,8 +4,10 @@ import argparse
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
+from rhotrim import logic
 from rhotrim.bisect import bisect_trips
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
@@ -266,6 +268,30 @@ def report(name, trips, predicted=None):
         print(line)
 
 
+def search_in_icarus(model, folder):
+    """Codes that rhotrim_logic picks in Icarus on the model, checked against the Python search.
+
+    ngspice's devices are silent in a transient, so the model votes without noise as well.
+    """
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+    try:
+        result = logic.search_in_icarus(model, folder)
+    except logic.Failed as error:
+        raise Failed(f"search in Icarus: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    inputs = model.calibration_inputs()
+    reference = search(lambda codes: model.decide(codes, inputs), SLICES)
+    found = (result.coarse, result.fine, result.first_code_pass, result.last_code_miss)
+    if found != (reference.coarse, reference.fine, reference.first_code_pass, reference.last_code_miss):
+        raise Failed(f"the logic in Icarus picked coarse {result.coarse} and fine {result.fine}, "
+                     f"the Python search coarse {reference.coarse} and fine {reference.fine}")
+    print(f"search in Icarus: {time.monotonic() - started:.1f} s, {cpu:.1f} CPU-seconds, "
+          f"the same codes and flags as the Python search")
+    return {"result": result, "cpu": cpu}
+
+
 def worst_mv(values, references):
     return max(abs(value - reference) for value, reference in zip(values, references)) * 1e3
 
@@ -304,12 +330,11 @@ def main():
         print("ladder taps L0, L12, L24: " + ", ".join(f"{harness.ladder[n]:.5f}" for n in (0, 12, 24))
               + " V; string taps F0, F8, F16: " + ", ".join(f"{harness.string[n]:.5f}" for n in (0, 8, 16)) + " V")
 
-        # model of this sample, and the search on it
+        # model of this sample, and the logic's search on it in Icarus
         model = Model(body, harness.ladder, harness.string)
         model.fit_offsets(DEFAULT_CODES, before)
-        # ngspice's devices are silent in a transient, so the model votes without noise as well
-        inputs = model.calibration_inputs()
-        result = search(lambda codes: model.decide(codes, inputs), SLICES)
+        icarus = search_in_icarus(model, folder / "logic")
+        result = icarus["result"]
         codes = list(zip(result.coarse, result.fine))
         predicted = model.trips(codes)
         for k, (coarse, fine) in enumerate(codes):
@@ -330,7 +355,8 @@ def main():
     # With --calibrate-at the offsets and the model are those of the calibration temperature, so
     # offset_mv is taken there and model_error_mv includes the drift to the corner's temperature.
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
+    print(f"ngspice took {usage.ru_utime + usage.ru_stime - icarus['cpu']:.1f} CPU-seconds, "
+          f"at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print(f"conversions = {harness.conversions}")
     print(f"unresolved_decisions = {harness.unresolved}")
     print(f"retried_conversions = {harness.retries}")
