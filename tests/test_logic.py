@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from rhotrim.dies import NEAR, bench_dies, placed_die, read_corners
@@ -15,6 +17,18 @@ def test_icarus_search_matches_the_python_search(tmp_path):
     reference = search(lambda codes: model.decide(codes, inputs), 7)
     assert (found.coarse, found.fine) == (reference.coarse, reference.fine)
     assert found.first_code_pass == reference.first_code_pass and found.last_code_miss == reference.last_code_miss
+
+
+def test_planted_fault_fails_the_bench(tmp_path):
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    (copy / "rhotrim_logic.sv").write_text(SOURCE.read_text())
+    patch = ROOT / "tests" / "faults" / "search_step_back.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    dies = [placed_die("crossings", CORNERS["tt"], [(c, 2, NEAR) for c in range(2, 9)])]
+    _, clean = calibrate(dies, tmp_path / "clean")
+    _, planted = calibrate(dies, tmp_path / "planted", source=copy / "rhotrim_logic.sv")
+    assert clean == [] and len(planted) >= 7
 
 
 def test_compile_error_fails(tmp_path):
