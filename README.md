@@ -57,8 +57,8 @@ samples.
 | `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
 | `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
 | `model_agreement` | at most 1 mV | - | - | - | pending, not built yet |
-| `logic_bench` | at most 0 checks | - | - | - | pending, not built yet |
-| `logic_reset` | at most 0 outputs | - | - | - | pending, not built yet |
+| `logic_bench` | at most 0 checks | 0 checks | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
+| `logic_reset` | at most 0 outputs | 0 outputs | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
 | `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
 | `flow_hold_slack` | at least 0 ns | - | - | - | pending, not built yet |
 | `flow_violations` | at most 0 violations | - | - | - | pending, not built yet |
@@ -69,8 +69,10 @@ samples.
 
 Notes on the table:
 
-- The trim codes are picked by the search on the model, and the trips are bisected on the whole core.
-  The search is not yet the logic's own in Icarus, which stays open under `logic` in `signoff/pending`.
+- The trim codes in that run were picked by the Python copy of the search on the model, and the trips
+  were bisected on the whole core. The trim bench now runs the logic's own search in Icarus (see the
+  calibration logic below). The two rows of the logic come from `signoff sim signoff/rhotrim.toml logic`
+  and `... reset` on 2026-12-20, outside a whole run.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 - `latch` and `comparator_latch` time each decision from the trip of its own direction, because the
   drawn comparator has 0.37 to 0.92 mV of hysteresis (datasheet, drawn comparator). The hysteresis is
@@ -96,8 +98,9 @@ sweeps the n-well of one reference follower from about 0.15 V forward to 0.15 V 
 in a small deck with the real bias, ref_drive, ladder, string and replicas, and fits the body-effect
 curve to the sweep. It then bisects the seven trips on the whole core at the default codes and reads
 this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
-fits one offset to each slice, and the search runs on it with the logic's rules. Last, the trips are
-bisected again at the codes that the search picked. The first set takes 7 steps over +-16 mV around the
+fits one offset to each slice, and `rhotrim_logic` runs its search on the model in Icarus. The bench
+fails unless the Python copy of the search (`rhotrim/search.py`) picks the same codes and flags on the
+same model. Last, the trips are bisected again at the codes that the logic picked. The first set takes 7 steps over +-16 mV around the
 ideal trips. The second takes 5 steps over +-4 mV around the model's predicted trips, or in `trimtemp`,
 whose model belongs to 27 C, 6 steps over +-8 mV around the ideal ones. Every set ends at 0.25 mV, so
 each trip is known within 0.125 mV, and a run takes 12 conversions (13 in `trimtemp`). No conversion is
@@ -147,6 +150,41 @@ which the model does not have (see the drawn comparator in the datasheet).
 THERM is captured by the logic on the falling edge of CLK. The code inputs come from the retention
 register at the VDDA level.
 
+## Calibration logic
+
+`rtl/rhotrim_logic.sv` holds the retention register, the calibration search and the thermometer
+encoder, and resets to the default codes. A request on `calibrate` raises CAL and EN, sets every code to
+0, and then counts 16 decisions a step, each count after a wait of WAIT clocks. When EN was low, or rose
+fewer than WAKE clocks before the request, the first wait also covers the rest of WAKE. A search takes
+at most 29 steps of WAIT + 17 clocks. Reset is asynchronous and EN falls with it, so the controller
+asserts reset while CLK is low or while the macro is already off.
+
+| Address | Read | Write (idle only) |
+|---|---|---|
+| 0 to 6 | coarse code (bits 7:4) and fine code (bits 3:0) of slice 1 to 7 | the same |
+| 8 | first-code pass flags, bit k for slice k + 1 | - |
+| 9 | last-code miss flags, bit k for slice k + 1 | - |
+| 10 | busy (bit 0) | - |
+
+The logic bench (`rhotrim/logic.py`, whose cocotb side is `rhotrim/logic_bench.py`) drives THERM from
+the trip model, one decision a slice 1 ns after each rising edge, and unknown from the edge until then.
+Its dies are built from the trim printouts typed into `tests/cases/logic_corners.toml`. They are the four
+corners as printed, three mismatch samples at each (4.4 mV rms, fixed seed) and one more with 0.4 mV rms
+of decision noise, the ends of both codes, crossings 0.02 mV above and below a code with and without
+noise, and slices whose votes are scripted at 8 or 9 of 16. Until the codes have stood WAIT clocks a
+slice gives its old codes' decision, and while the macro is off or within WAKE clocks of EN rising every
+slice votes, so a count taken too early changes the codes. Each search is checked against the Python
+search with the same votes and against the model's own codes. At the pins, CAL and EN must stay high
+through the search, FINE must stay at 0 while COARSE moves, codes must step up by one with at most one
+final step back and stop at 12 and 15, and code launches must leave room for WAIT clocks and 16
+decisions. The encoder is checked on every clock, and EN must change only while CLK is low. The whole
+set runs at the logic's own WAIT and again at WAIT 2, below WAKE. One run of 28 dies took 20 s, of which
+12.5 CPU-seconds were Icarus.
+
+The reset test (`benches/logic/reset_tb.sv`, run by `rhotrim/reset.py`) holds every input at a known
+level and reads every output on both halves of each clock, from reset at power-up, through idle register
+reads, and after a second reset in the middle of a calibration.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -154,8 +192,9 @@ register at the VDDA level.
 | `xschem/` | leaf cells: `ref_drive`, `ladder`, `bias`, `follower`, `trim_string`, `trim_mux`, `coarse_mux`, `preamp`, `strongarm`, `srlatch` |
 | `spice/` | hand-written levels above them: `comparator`, `slice`, `rhotrim_analog` (with `rhotrim_core`, whose slices have their own inputs) |
 | `layout/` | Magic script that draws the comparator core, the KLayout pass that adds EXTBlock over its resistors, and its picture |
-| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, and the crossed-corner configuration |
-| `rhotrim/` | Python of the benches: trip model, trim harness and calibration search, trip bisection, code checks |
+| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, the crossed-corner configuration, and the logic's reset testbench |
+| `rtl/` | calibration logic `rhotrim_logic` (SystemVerilog) |
+| `rhotrim/` | Python of the benches: trip model, trim harness and calibration search, trip bisection, code checks, logic bench and reset test |
 | `signoff/` | sign-off configurations of the macro and of the drawn comparator, the locked limits and the pending list |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, plots |
@@ -169,7 +208,9 @@ The project needs these tools, which the machine image provides:
 - Magic 8.3 and netgen 1.5 with the kit's technology files, and KLayout 0.30 with its Python module
 - the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`)
 - `signoff`, the project's sign-off command (`signoff help`)
-- Python 3.11 with numpy, scipy, matplotlib, klayout and pytest (installed by `make setup` from `requirements.txt`)
+- Icarus Verilog 13 (`iverilog` and `vvp`)
+- Python 3.11 with numpy, scipy, matplotlib, klayout, pytest and cocotb 2.1 (installed by `make setup` from
+  `requirements.txt`)
 
 ## Running
 
