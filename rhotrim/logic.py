@@ -29,7 +29,10 @@ class Failed(Exception):
 
 def run(job, folder, source=SOURCE, parameters=None):
     """Build the logic and run the cocotb bench on the job's dies; the bench's own record comes back."""
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise Failed(f"cocotb is not installed ({error}); make setup installs it") from error
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,4 @@
-"""cocotb bench of rhotrim_logic: the model's comparators on THERM, every search checked against its rules."""
+"""cocotb side of the logic bench: the model's comparators on THERM, and the pin-level checks of every search."""
 
 import json
 import os
