@@ -14,8 +14,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+# a sparse core, which the detailed router clears in fewer passes
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 
 # The Liberty fanout limit of 8 binds the clock tree as well.
 export CTS_CLUSTER_SIZE = 8

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -96,6 +97,9 @@ def main():
         violations[f"slew {corner}"] = int(figures["slew_violations"])
         violations[f"capacitance {corner}"] = int(figures["capacitance_violations"])
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"the flow and timing took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, "
+          f"at most {usage.ru_maxrss / 1024:.0f} MB resident")
     print("violations by kind: " + ", ".join(f"{kind} {count}" for kind, count in violations.items()))
     print(f"setup_slack_ns = {min(setup):.4f}")
     print(f"hold_slack_ns = {min(hold):.4f}")
