@@ -11,8 +11,9 @@ DESIGN = "rhotrim_logic"
 PLATFORM = "ihp-sg13g2"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
-# The bench shares the machine with the ngspice benches of the same sign-off, so the router gets two threads.
-THREADS = 2
+# One thread: the bench shares the machine with the ngspice benches of the same sign-off, and the router
+# spent a fifth more CPU time on two threads than on one.
+THREADS = 1
 
 
 class Failed(Exception):
