@@ -112,13 +112,20 @@ class Model:
     shifts its input by h(0), so the slice trips at T = y - h(0) + offset.
     """
 
-    def __init__(self, body, ladder, string, offsets=None):
+    def __init__(self, body, ladder, string, offsets=None, noise=0.0, memory=0.0):
         self.body = body
         self.ladder = _voltages(ladder, LADDER_TAPS, "the ladder")
         self.string = _voltages(string, STRING_TAPS, "the trim string")
         self.offsets = [0.0] * SLICES if offsets is None else list(offsets)
         if len(self.offsets) != SLICES:
             raise ValueError(f"the model needs {SLICES} offsets")
+        if not (np.isfinite(noise) and noise >= 0):
+            raise ValueError("the input noise must be a number of at least 0")
+        if not (np.isfinite(memory) and 0 <= memory < 1):
+            raise ValueError("the input memory must lie in 0..1")
+        self.noise = float(noise)
+        self.memory = float(memory)
+        self._table = None
 
     def tap(self, slice_index, coarse):
         if not 0 <= coarse <= COARSE_MAX:
@@ -168,6 +175,40 @@ class Model:
         self.offsets = [0.0] * SLICES
         self.offsets = [trip - model for trip, model in zip(trips, self.trips(codes))]
         return self.offsets
+
+    def table(self):
+        """Trips without offsets of every slice at every coarse and fine code, [slice, coarse, fine]."""
+        if self._table is None:
+            table = np.empty((SLICES, COARSE_MAX + 1, FINE_MAX + 1))
+            for k in range(SLICES):
+                for coarse in range(COARSE_MAX + 1):
+                    for fine in range(FINE_MAX + 1):
+                        table[k, coarse, fine] = self.source(self.tap(k, coarse), self.well(fine))
+            self._table = table - self.body(0.0)
+        return self._table
+
+    def effective(self, levels):
+        """Input that each conversion decides on: its own level, less the share of the step from the one before.
+
+        The follower and preamp settle each new input only partly in the half period before the
+        clock edge, so a decision still sees `memory` of the previous input.
+        """
+        levels = np.asarray(levels, dtype=float)
+        if levels.ndim != 1 or levels.size == 0 or not np.all(np.isfinite(levels)):
+            raise ValueError("the input needs one level a conversion, all numbers")
+        previous = np.concatenate([levels[:1], levels[:-1]])
+        return levels - self.memory * (levels - previous)
+
+    def convert(self, levels, codes, generator):
+        """Output codes 0..7 of a run of conversions: the count of slices whose trip the input passes.
+
+        Each decision gets its own Gaussian input noise. A bubble in the thermometer code is counted
+        as the encoder's majority vote would count it, which for trips 8 mV apart is the count of ones.
+        """
+        trips = np.asarray(self.trips(codes))
+        effective = self.effective(levels)
+        noise = generator.normal(0.0, self.noise, (effective.size, SLICES)) if self.noise > 0 else 0.0
+        return np.sum(effective[:, None] + noise > trips[None, :], axis=1)
 
     def calibration_inputs(self):
         """Each comparator input while CAL is raised: the slice's own nominal tap."""

@@ -193,3 +193,45 @@ def test_search_on_the_model_lands_on_each_tap():
     for k, (coarse, fine) in enumerate(zip(result.coarse, result.fine)):
         below = inputs[k] - model.trip(k, coarse, fine)
         assert 0 <= below < model.fine_step(k, coarse, fine)
+
+
+def test_table_matches_trip():
+    model = known_model([0.001, -0.002, 0, 0, 0, 0, 0.003])
+    table = model.table()
+    assert table.shape == (7, 13, 16)
+    for k, coarse, fine in [(0, 0, 0), (3, 6, 8), (6, 12, 15), (1, 7, 3)]:
+        assert table[k, coarse, fine] + model.offsets[k] == pytest.approx(model.trip(k, coarse, fine), abs=1e-12)
+
+
+def test_memory_takes_a_share_of_the_step_before():
+    model = Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, memory=0.2)
+    effective = model.effective([0.20, 0.21, 0.21, 0.19])
+    # the first conversion starts settled
+    assert effective == pytest.approx([0.20, 0.208, 0.21, 0.194])
+
+
+@pytest.mark.parametrize("keyword", [{"memory": 1.0}, {"memory": -0.1}, {"noise": -1e-3}, {"noise": float("nan")}])
+def test_bad_parameters_fail(keyword):
+    with pytest.raises(ValueError):
+        Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, **keyword)
+
+
+def test_convert_counts_trips_below_the_input():
+    model = known_model()
+    codes = [(6, 8)] * 7
+    trips = model.trips(codes)
+    levels = [trips[0] - 1e-3, trips[2] + 1e-4, trips[6] + 1e-3]
+    assert list(model.convert(levels, codes, np.random.default_rng(1))) == [0, 3, 7]
+
+
+def test_convert_noise_spreads_decisions_at_a_trip():
+    model = Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, noise=0.5e-3)
+    codes = [(6, 8)] * 7
+    trip = model.trips(codes)[3]
+    result = model.convert(np.full(20000, trip), codes, np.random.default_rng(2))
+    # half the conversions land on each side of trip 4, with a spread of sqrt(N)/2 about 71
+    assert set(result) == {3, 4}
+    assert abs(np.mean(result == 4) - 0.5) < 0.02
+    # one sigma above the trip, 84% decide high
+    result = model.convert(np.full(20000, trip + 0.5e-3), codes, np.random.default_rng(3))
+    assert np.mean(result == 4) == pytest.approx(0.841, abs=0.02)
