@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff check staircase crossed layout layout_png clean
+.PHONY: all setup netlist test signoff check staircase crossed layout layout_png model_trips model_longrun clean
 
 all: netlist
 
@@ -66,6 +66,21 @@ layout_png: build/layout/comparator.gds layout/plot.py
 crossed: setup netlist layout
 	signoff sim -j $(shell nproc) benches/crossed.toml latch noise powerdown stability startup staircase trim --out build/crossed
 	signoff sim -j $(shell nproc) benches/crossed.toml wake --corner ff_hot_lv,ss_cold_fastpass --out build/crossed_wake
+
+# Model against transistors at tt, and its plot of trip against fine code, outside CI
+model_trips: setup netlist layout
+	signoff sim signoff/rhotrim.toml model --corner tt --out build/model_trips
+	$(PYTHON) -m rhotrim.plot_model --command "make model_trips" trips \
+		build/model_trips/spec/model/tt/points.json doc/model_trips.png
+
+# Code histograms, DNL and INL, and calibration statistics over 1000 dies on the model of each
+# corner, outside CI. The table records failures too.
+LONGRUN := build/model_longrun/spec/longrun
+model_longrun: setup netlist layout
+	signoff sim -j 2 benches/model.toml longrun --out build/model_longrun | tee build/model_longrun.log
+	$(PYTHON) -m rhotrim.plot_model --command "make model_longrun" longrun \
+		$(LONGRUN)/tt $(LONGRUN)/ss_cold $(LONGRUN)/ss_hot $(LONGRUN)/ff_hot \
+		--table doc/model_longrun.md --linearity doc/model_linearity.png --calibration doc/model_calibration.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,114 @@
+"""Long runs on the model at one corner: code histograms and calibration statistics over many dies."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rhotrim.agreement import OFFSET_BRACKET, OFFSET_STEPS, bisect_set
+from rhotrim.blocks import input_memory, input_noise, reference_sweep
+from rhotrim.calibration import TRIM_LIMIT, calibrate, histograms, population, summary
+from rhotrim.defaults import DEFAULT_CODES
+from rhotrim.histogram import worst
+from rhotrim.model import Model
+from rhotrim.ngspice import Failed, Session
+from rhotrim.trim import Harness, deck_text
+
+SEED = 20261220
+
+
+def parameters(folder, header, netlist, vdd, temperature):
+    """The model of this corner from block simulations and one trip set on the core at the default codes."""
+    body, ladder, string = reference_sweep(folder, header, netlist, vdd, temperature)
+    memory = input_memory(folder, header, netlist)
+    noise, gain = input_noise(folder, header, netlist)
+
+    deck = folder / "longrun.sp"
+    deck.write_text(deck_text(Path.cwd(), header, netlist))
+    session = Session(deck, folder)
+    try:
+        session.run("option noopiter")
+        harness = Harness(session, vdd)
+        found = bisect_set(harness, DEFAULT_CODES, Model(body, ladder, string).trips(DEFAULT_CODES), OFFSET_BRACKET,
+                           OFFSET_STEPS, memory)
+        if not all(found.inside):
+            raise Failed("a trip at the default codes lies beyond the bracket around the model without offsets")
+    finally:
+        session.close()
+    model = Model(body, harness.ladder, harness.string, noise=noise, memory=memory)
+    model.fit_offsets(DEFAULT_CODES, found.trips)
+    return model, gain
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dies", type=int, default=1000)
+    parser.add_argument("--offset-sigma-mv", type=float, required=True,
+                        help="spread of each slice's offset from die to die, one sigma")
+    options = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    model, gain = parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temperature)
+    steps = np.diff(model.table(), axis=2)
+    print(f"model at {corner}: h'(0) = {model.body.slope(0.0):.4f}, fine step {steps.min() * 1e3:.3f} to "
+          f"{steps.max() * 1e3:.3f} mV, noise {model.noise * 1e3:.3f} mV rms (an estimate from .noise), "
+          f"memory {model.memory:.3f}, offsets " + ", ".join(f"{offset * 1e3:+.3f}" for offset in model.offsets) + " mV")
+
+    generator = np.random.default_rng(SEED)
+
+    # the die without mismatch, trimmed by the search, and its long records
+    nominal = calibrate(model, model.offsets, generator)
+    records = histograms(model, nominal.codes, generator)
+
+    # calibration over many dies
+    dies = population(model, options.dies, options.offset_sigma_mv * 1e-3, generator)
+    statistics = summary(dies)
+    failures = [{"die": number, "offsets_mv": [o * 1e3 for o in die.offsets], "codes": die.codes,
+                 "errors_mv": [e * 1e3 for e in die.errors], "first_code_pass": die.first_code_pass,
+                 "last_code_miss": die.last_code_miss}
+                for number, die in enumerate(dies) if die.worst > TRIM_LIMIT or die.flagged]
+    errors = np.array([die.errors for die in dies]) * 1e3
+
+    result = {
+        "corner": corner, "seed": SEED, "offset_sigma_mv": options.offset_sigma_mv,
+        "model": {"h0_v": model.body(0.0), "gamma": model.body.gamma, "two_phi_v": 2 * model.body.phi,
+                  "noise_mv": model.noise * 1e3, "preamp_gain": gain, "memory": model.memory,
+                  "offsets_mv": [o * 1e3 for o in model.offsets],
+                  "fine_step_min_mv": float(steps.min() * 1e3), "fine_step_max_mv": float(steps.max() * 1e3)},
+        "nominal": {"codes": nominal.codes, "errors_mv": [e * 1e3 for e in nominal.errors]},
+        "histograms": records,
+        "calibration": statistics,
+        "error_histogram_mv": np.histogram(errors, bins=np.linspace(-3, 3, 61))[0].tolist(),
+        "worst_histogram_mv": np.histogram([die.worst * 1e3 for die in dies], bins=np.linspace(0, 3, 31))[0].tolist(),
+        "failures": failures,
+    }
+    (folder / "longrun.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, at most {usage.ru_maxrss / 1024:.0f} MB resident")
+    for name in ("ramp", "sine"):
+        _, dnl_worst = worst(records[name]["dnl_lsb"])
+        _, inl_worst = worst(records[name]["inl_lsb"])
+        print(f"{name}_dnl_lsb = {abs(dnl_worst):.4f}")
+        print(f"{name}_inl_lsb = {abs(inl_worst):.4f}")
+    print(f"dies = {statistics['dies']}")
+    print(f"yield = {statistics['yield']:.4f}")
+    print(f"failed_dies = {statistics['failures']}")
+    print(f"flagged_dies = {statistics['flagged']}")
+    print(f"error_rms_mv = {statistics['error_rms_mv']:.4f}")
+    print(f"error_worst_mv = {statistics['error_worst_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failed, KeyError, OSError, ValueError) as error:
+        print(f"long run failed: {error}", file=sys.stderr)
+        sys.exit(1)
