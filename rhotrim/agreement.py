@@ -86,8 +86,8 @@ def bisect_set(harness, codes, centre, bracket, steps, memory):
         high = [m if up else b for b, m, up in zip(high, middle, above)]
         low = [a if up else m for a, m, up in zip(low, middle, above)]
     resolution = 2 * bracket / 2 ** steps
-    found = [(a + b) / 2 for a, b in zip(low, high)]
-    inside = [c - bracket + resolution < trip < c + bracket - resolution for trip, c in zip(found, centre)]
+    found = [float((a + b) / 2) for a, b in zip(low, high)]
+    inside = [bool(c - bracket + resolution < trip < c + bracket - resolution) for trip, c in zip(found, centre)]
     return Bisected(found, inside, resolution)
 
 
@@ -156,8 +156,8 @@ def main():
             found = bisect_set(harness, codes, predicted, POINT_BRACKET, POINT_STEPS, memory)
             for k, ((coarse, fine), model_trip, trip, inside) in enumerate(zip(codes, predicted, found.trips,
                                                                                found.inside)):
-                record.append({"slice": k + 1, "coarse": coarse, "fine": fine, "model": model_trip,
-                               "transistors": trip if inside else None, "inside": inside})
+                record.append({"slice": k + 1, "coarse": coarse, "fine": fine, "model": float(model_trip),
+                               "transistors": float(trip) if inside else None, "inside": bool(inside)})
                 label = f"{name}, slice {k + 1} coarse {coarse:2d} fine {fine:2d}: model {(model_trip - VREF) * 1e3:+8.3f} mV"
                 if inside:
                     points[(k, coarse, fine)] = trip
@@ -189,7 +189,7 @@ def main():
     curves = model.table()[np.arange(SLICES), COARSE, :] + np.asarray(model.offsets)[:, None]
     (folder / "points.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER"), "resolution": found.resolution, "offset_set": [
-            {"slice": k + 1, "coarse": c, "fine": f, "transistors": trip}
+            {"slice": k + 1, "coarse": c, "fine": f, "transistors": float(trip)}
             for k, ((c, f), trip) in enumerate(zip(DEFAULT_CODES, offset_set.trips))],
         "points": record, "default_coarse_curves": curves.tolist()}, indent=1) + "\n")
 
