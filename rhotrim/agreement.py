@@ -17,8 +17,9 @@ from rhotrim.ngspice import Failed, Session
 from rhotrim.trim import FALLBACK, RETRIES, Harness, deck_text
 
 # Offsets are fitted from one set at the default codes, centred on the model without offsets. Without
-# mismatch those offsets have stayed well inside 1 mV, so +-2 mV in 4 steps ends at 0.25 mV.
-OFFSET_BRACKET, OFFSET_STEPS = 0.002, 4
+# mismatch those offsets have stayed within 0.5 mV at every corner. The set ends at the same resolution
+# as the code points, because a fourth step would cost a sixth of the bench.
+OFFSET_BRACKET, OFFSET_STEPS = 0.0015, 3
 
 # Code points are bisected around the model's prediction. A trip that ends next to an edge lies at
 # least the bracket less one resolution from the prediction, 1.125 mV here, which fails the 1 mV row.
