@@ -170,6 +170,12 @@ def main():
                     beyond.append(k)
                     print(f"{label}, transistors {side} the bracket, at least "
                           f"{(POINT_BRACKET - found.resolution) * 1e3:.3f} mV from the model")
+            # The row has failed once a trip lies beyond its bracket, so the sets left are not run.
+            if beyond:
+                left = [set_name for set_name, _ in POINT_SETS[len(record) // SLICES:]]
+                if left:
+                    print(f"sets not run after a trip beyond its bracket: {', '.join(left)}")
+                break
     finally:
         session.close()
 

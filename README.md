@@ -127,8 +127,54 @@ h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
 
 The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
-predicts. The model's error against the measured trips comes mostly from the comparator's hysteresis,
-which the model does not have (see the drawn comparator in the datasheet).
+predicts. The model's error against the trips that the trim bench measures comes mostly from the input
+memory described below, because the trim bench's first set moves its inputs by up to 8 mV a step.
+
+## Model bench and long runs
+
+The model's parameters at a corner all come from block simulations that the bench itself runs at that
+corner, and nothing is carried from one bench to another:
+
+| Parameter | Block simulation |
+|---|---|
+| body-effect curve h(u) | DC sweep of one reference follower's well on the core's reference environment |
+| ladder and string taps | the core at its first conversion (the environment's operating point for the first set) |
+| offset of each slice | one trip set on the core at the default codes |
+| input memory | a 4 mV step on one slice's input, clock held low, on the reference environment |
+| input noise (long runs) | the noise bench's own deck, an estimate from .noise |
+
+**Input memory.** The input follower and the preamplifier settle a new input only partly in the 2.6 ns
+between an input change and the next rising clock edge, so a decision still sees part of the input
+before it. On the drawn core at the default codes, with the input held 4 mV below the trip for one
+conversion before each bisection step, the trips lay 0.61 to 0.83 mV above those found from a fresh
+operating point at every conversion at tt, and 0.73 to 0.96 mV above at ss_cold. Held 4 mV above, they
+lay as far below (0.61 to 0.83 and 0.73 to 0.96 mV). Every conversion made twice at the same input gave
+the trips of the fresh operating points within 0.1 mV. The trip thus follows the previous input, by
+about a fifth of its distance, and not the previous decision. This is what the comparator's own bench reads as 0.37 to
+0.92 mV of hysteresis with its 2 mV priming step. The model carries it as `memory`, the share of a step
+still missing at the preamp output 2.7 ns after it, and a conversion decides on its input less `memory`
+times the step from the input before it.
+
+**Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
+slice at another code point. The first set, at the default codes, is centred on the model without
+offsets and fits each slice's offset. Three more sets measure 21 code points around the model's
+predictions: fine codes 0 to 6 and 9 to 15 at each slice's default coarse code, and coarse codes 0, 6 and
+12 at fine codes 0, 7, 8 and 15. Together they cover every fine code, both ends and the centre of the
+coarse code, and ladder taps L0 to L24. Every set takes 3 steps over +-1.5 mV, so each trip and offset is
+known within 0.19 mV. Each input after the first of a set is placed beyond the middle of its bracket by
+memory/(1 - memory) of its move, so that the decision is taken on the middle itself. Without this, a set
+at tt put two trips 0.34 mV off. A trip that ends next to its bracket's edge lies at least 1.125 mV from
+the model, and the bench then prints that bound as `agreement_mv` and says so. The bench also prints
+the fine step of each slice over its widest span of fine codes at its default coarse code, and the fine
+range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds the largest step to 1 mV at
+every corner.
+
+**Long runs.** `make model_longrun` runs the command bench `longrun` of `benches/model.toml` at each
+corner. It makes the model from that corner's block simulations and one trip set on the core, trims the
+die without mismatch with the search, converts a ramp and a sine of 2^20 samples each for the code
+histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
+rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
+model-bench run at tt. Their results are in `doc/model_longrun.md` and the plots below.
 
 ## Ports of rhotrim_analog
 
