@@ -28,10 +28,10 @@ def _read(path):
 
 
 def plot_trips(points_path, picture, command):
-    """Trip against fine code at each slice's default coarse code, model curves and transistor points."""
+    """Trip against fine code at each slice's default coarse code, and the model's error at every point."""
     data = _read(points_path)
     curves = np.array(data["default_coarse_curves"])
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, (axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=100, height_ratios=[3, 2], sharex=True)
     fines = np.arange(curves.shape[1])
     for k, curve in enumerate(curves):
         coarse = DEFAULT_CODES[k][0]
@@ -42,11 +42,24 @@ def plot_trips(points_path, picture, command):
         if measured:
             x, y = zip(*measured)
             axis.plot(x, (np.array(y) - VREF) * 1e3, "o", color=COLOURS[k], markersize=4)
-    axis.set_xlabel("fine code")
+    for point in data["points"]:
+        if point["transistors"] is None:
+            continue
+        marker = "o" if point["coarse"] == DEFAULT_CODES[point["slice"] - 1][0] else "s"
+        error_axis.plot(point["fine"], (point["model"] - point["transistors"]) * 1e3, marker,
+                        color=COLOURS[point["slice"] - 1], markersize=4)
+    for limit in (-1, 1):
+        error_axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axis.set_ylabel("trip from VREF (mV)")
     axis.set_title(f"Trip against fine code at {data['corner']}: model (lines), transistors (dots)", fontsize=9)
-    axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
+    error_axis.set_xlabel("fine code")
+    error_axis.set_ylabel("model less transistors (mV)")
+    error_axis.set_ylim(-1.5, 1.5)
+    error_axis.set_title(f"every code point (squares at coarse 0, 6, 12), each within "
+                         f"{data['resolution'] / 2 * 1e3:.2f} mV; dashed: the 1 mV limit", fontsize=8)
+    for each in (axis, error_axis):
+        each.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(picture, metadata={"Source": command})
 

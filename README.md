@@ -56,7 +56,7 @@ samples.
 | `loop_stability` | at least 60 deg | 73.01 deg | ff_hot | schematic | met |
 | `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
 | `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
-| `model_agreement` | at most 1 mV | - | - | - | pending, not built yet |
+| `model_agreement` | at most 1 mV | 0.5625 mV | every corner (model bench alone) | extracted comparator | met |
 | `logic_bench` | at most 0 checks | - | - | - | pending, not built yet |
 | `logic_reset` | at most 0 outputs | - | - | - | pending, not built yet |
 | `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
@@ -65,9 +65,14 @@ samples.
 | `wake_trip_settle` (project) | at most 150 ns | 66.3 ns | ss_cold | extracted comparator | met |
 | `wake_well_forward` (project) | at most 150 mV | 94.39 mV | ss_cold | extracted comparator | met |
 | `wake_well_forward_fast` (project) | at most 150 mV | 74.61 mV | ff_hot record_ns=200 | extracted comparator | met |
+| `model_fine_step` (project) | at most 1 mV | 0.9286 mV | ss_hot (model bench alone) | extracted comparator | met |
 | `comparator_latch` | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
+
+- The two model rows come from runs of the model bench alone at each corner
+  (`signoff sim signoff/rhotrim.toml model --corner X`), not from the whole sign-off run. Each figure
+  there is a difference of two values known within 0.19 mV each.
 
 - The trim codes are picked by the search on the model, and the trips are bisected on the whole core.
   The search is not yet the logic's own in Icarus, which stays open under `logic` in `signoff/pending`.
