@@ -84,7 +84,10 @@ Notes on the table:
   comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
   `signoff/pending`.
 - The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
-  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row.
+  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row. The planted
+  `fine_bits` fault (the slice's two lowest fine bits exchanged) put a trip beyond its bracket in the
+  model bench at ff_hot, so `agreement_mv` was the lower bound 1.125 mV and `model_agreement` failed
+  (model bench alone on a patched copy, not yet in a whole run).
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
   the ideal trip of slice 7, which settles last. At ss_cold it records 524 ns after EN. At ff_hot, where
   only the well bias is judged, it records 200 ns, since the bias lines, the string ends and every trip
@@ -179,7 +182,20 @@ corner. It makes the model from that corner's block simulations and one trip set
 die without mismatch with the search, converts a ramp and a sine of 2^20 samples each for the code
 histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
 rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
-model-bench run at tt. Their results are in `doc/model_longrun.md` and the plots below.
+model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
+`doc/model_longrun.md`. In the run of 2026-12-20 every one of the 1000 dies of each corner trimmed
+within 0.93 mV of ideal on the model, and the histograms gave DNL within 0.076 LSB and INL within
+0.082 LSB. Between 87 and 168 dies a corner were flagged, none of them beyond 3 mV. Most flags are a
+first-code pass of the fine pass. That pass starts at the coarse code that just failed, and where that
+code's trip lies within the noise of the input, its 16 votes can pass as well. The rest are last-code
+misses of the coarse pass on an outer slice, which the fine code then covered. These statistics hold
+the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.
+
+![Trip against fine code at tt](doc/model_trips.png)
+
+![DNL and INL on the model](doc/model_linearity.png)
+
+![Calibration statistics on the model](doc/model_calibration.png)
 
 ## Ports of rhotrim_analog
 
@@ -268,6 +284,11 @@ folder's file times is its CPU time:
 Every trim run took 12 conversions and every trimtemp run 13, against the limit of 20, and no
 conversion was made again. Their ngspice processes took 129 to 189 CPU-seconds each and peaked at 124 MB
 of resident memory, against 3 GB before the harness saved only the nodes that it reads.
+
+The model bench, run alone at each corner while the machine carried other jobs, took 176 (tt), 209
+(ss_cold), 145 (ss_hot) and 157 (ff_hot) CPU-seconds of ngspice for 12 conversions each, and peaked at
+124 MB. Its planted fault stops after two of the three point sets (104 CPU-seconds at ff_hot). Both
+together should add about 19 core-minutes to a whole run, which has not been measured yet.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
