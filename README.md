@@ -255,8 +255,9 @@ verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
 make check
 ```
 
-`make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/, and
-`make crossed` runs the crossed corners of the datasheet outside CI.
+`make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
+`make crossed` runs the crossed corners of the datasheet outside CI, and `make model_trips` and
+`make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.
