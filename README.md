@@ -56,7 +56,7 @@ samples.
 | `loop_stability` | at least 60 deg | 73.01 deg | ff_hot | schematic | met |
 | `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
 | `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
-| `model_agreement` | at most 1 mV | - | - | - | pending, not built yet |
+| `model_agreement` | at most 1 mV | 0.5625 mV | every corner (model bench alone) | extracted comparator | met in single bench runs, not yet in a whole run |
 | `logic_bench` | at most 0 checks | 0 checks | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
 | `logic_reset` | at most 0 outputs | 0 outputs | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
 | `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
@@ -65,6 +65,7 @@ samples.
 | `wake_trip_settle` (project) | at most 150 ns | 66.3 ns | ss_cold | extracted comparator | met |
 | `wake_well_forward` (project) | at most 150 mV | 94.39 mV | ss_cold | extracted comparator | met |
 | `wake_well_forward_fast` (project) | at most 150 mV | 74.61 mV | ff_hot record_ns=200 | extracted comparator | met |
+| `model_fine_step` (project) | at most 1 mV | 0.9286 mV | ss_hot (model bench alone) | extracted comparator | met |
 | `comparator_latch` | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
@@ -73,6 +74,9 @@ Notes on the table:
   were bisected on the whole core. The trim bench now runs the logic's own search in Icarus (see the
   calibration logic below). The two rows of the logic come from `signoff sim signoff/rhotrim.toml logic`
   and `... reset` on 2026-12-20, outside a whole run.
+- The two model rows come from runs of the model bench alone at each corner
+  (`signoff sim signoff/rhotrim.toml model --corner X`), not from the whole sign-off run. Each figure
+  there is a difference of two values known within 0.19 mV each.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 - `latch` and `comparator_latch` time each decision from the trip of its own direction, because the
   drawn comparator has 0.37 to 0.92 mV of hysteresis (datasheet, drawn comparator). The hysteresis is
@@ -81,7 +85,10 @@ Notes on the table:
   comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
   `signoff/pending`.
 - The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
-  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row.
+  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row. The planted
+  `fine_bits` fault (the slice's two lowest fine bits exchanged) put a trip beyond its bracket in the
+  model bench at ff_hot, so `agreement_mv` was the lower bound 1.125 mV and `model_agreement` failed
+  (model bench alone on a patched copy, not yet in a whole run).
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
   the ideal trip of slice 7, which settles last. At ss_cold it records 524 ns after EN. At ff_hot, where
   only the well bias is judged, it records 200 ns, since the bias lines, the string ends and every trip
@@ -130,8 +137,67 @@ h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
 
 The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
-predicts. The model's error against the measured trips comes mostly from the comparator's hysteresis,
-which the model does not have (see the drawn comparator in the datasheet).
+predicts. The model's error against the trips that the trim bench measures comes mostly from the input
+memory described below, because the trim bench's first set moves its inputs by up to 8 mV a step.
+
+## Model bench and long runs
+
+The model's parameters at a corner all come from block simulations that the bench itself runs at that
+corner, and nothing is carried from one bench to another:
+
+| Parameter | Block simulation |
+|---|---|
+| body-effect curve h(u) | DC sweep of one reference follower's well on the core's reference environment |
+| ladder and string taps | the core at its first conversion (the environment's operating point for the first set) |
+| offset of each slice | one trip set on the core at the default codes |
+| input memory | a 4 mV step on one slice's input, clock held low, on the reference environment |
+| input noise (long runs) | the noise bench's own deck, an estimate from .noise |
+
+**Input memory.** The input follower and the preamplifier settle a new input only partly in the 2.6 ns
+between an input change and the next rising clock edge, so a decision still sees part of the input
+before it. On the drawn core at the default codes, with the input held 4 mV below the trip for one
+conversion before each bisection step, the trips lay 0.61 to 0.83 mV above those found from a fresh
+operating point at every conversion at tt, and 0.73 to 0.96 mV above at ss_cold. Held 4 mV above, they
+lay as far below (0.61 to 0.83 and 0.73 to 0.96 mV). Every conversion made twice at the same input gave
+the trips of the fresh operating points within 0.1 mV. The trip thus follows the previous input, by
+about a fifth of its distance, and not the previous decision. This is what the comparator's own bench reads as 0.37 to
+0.92 mV of hysteresis with its 2 mV priming step. The model carries it as `memory`, the share of a step
+still missing at the preamp output 2.7 ns after it, and a conversion decides on its input less `memory`
+times the step from the input before it.
+
+**Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
+slice at another code point. The first set, at the default codes, is centred on the model without
+offsets and fits each slice's offset. Three more sets measure 21 code points around the model's
+predictions: fine codes 0 to 6 and 9 to 15 at each slice's default coarse code, and coarse codes 0, 6 and
+12 at fine codes 0, 7, 8 and 15. Together they cover every fine code, both ends and the centre of the
+coarse code, and ladder taps L0 to L24. Every set takes 3 steps over +-1.5 mV, so each trip and offset is
+known within 0.19 mV. Each input after the first of a set is placed beyond the middle of its bracket by
+memory/(1 - memory) of its move, so that the decision is taken on the middle itself. Without this, a set
+at tt put two trips 0.34 mV off. A trip that ends next to its bracket's edge lies at least 1.125 mV from
+the model, and the bench then prints that bound as `agreement_mv` and says so. The bench also prints
+the fine step of each slice over its widest span of fine codes at its default coarse code, and the fine
+range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds the largest step to 1 mV at
+every corner.
+
+**Long runs.** `make model_longrun` runs the command bench `longrun` of `benches/model.toml` at each
+corner. It makes the model from that corner's block simulations and one trip set on the core, trims the
+die without mismatch with the search, converts a ramp and a sine of 2^20 samples each for the code
+histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
+rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
+model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
+`doc/model_longrun.md`. In the run of 2026-12-20 every one of the 1000 dies of each corner trimmed
+within 0.93 mV of ideal on the model, and the histograms gave DNL within 0.076 LSB and INL within
+0.082 LSB. Between 87 and 168 dies a corner were flagged, none of them beyond 3 mV. Most flags are a
+first-code pass of the fine pass. That pass starts at the coarse code that just failed, and where that
+code's trip lies within the noise of the input, its 16 votes can pass as well. The rest are last-code
+misses of the coarse pass on an outer slice, which the fine code then covered. These statistics hold
+the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.
+
+![Trip against fine code at tt](doc/model_trips.png)
+
+![DNL and INL on the model](doc/model_linearity.png)
+
+![Calibration statistics on the model](doc/model_calibration.png)
 
 ## Ports of rhotrim_analog
 
@@ -229,8 +295,9 @@ verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
 make check
 ```
 
-`make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/, and
-`make crossed` runs the crossed corners of the datasheet outside CI.
+`make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
+`make crossed` runs the crossed corners of the datasheet outside CI, and `make model_trips` and
+`make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.
@@ -258,6 +325,11 @@ folder's file times is its CPU time:
 Every trim run took 12 conversions and every trimtemp run 13, against the limit of 20, and no
 conversion was made again. Their ngspice processes took 129 to 189 CPU-seconds each and peaked at 124 MB
 of resident memory, against 3 GB before the harness saved only the nodes that it reads.
+
+The model bench, run alone at each corner while the machine carried other jobs, took 176 (tt), 209
+(ss_cold), 145 (ss_hot) and 157 (ff_hot) CPU-seconds of ngspice for 12 conversions each, and peaked at
+124 MB. Its planted fault stops after two of the three point sets (104 CPU-seconds at ff_hot). Both
+together should add about 19 core-minutes to a whole run, which has not been measured yet.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
