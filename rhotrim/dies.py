@@ -117,15 +117,15 @@ def rules_on_trips(trip, level):
     coarse code less one, then the last fine code that does not pass, since an all-or-none vote ties.
     """
     coarse_pass = next((c for c in range(COARSE_MAX + 1) if trip(c, 0) > level), None)
-    first = coarse_pass == 0
-    miss = coarse_pass is None
-    coarse = COARSE_MAX if miss else max(coarse_pass - 1, 0)
+    coarse = COARSE_MAX if coarse_pass is None else max(coarse_pass - 1, 0)
     fine_pass = next((f for f in range(FINE_MAX + 1) if trip(coarse, f) > level), None)
+
+    # flags only at the ends of the whole range, where no code places the trip
     if fine_pass is None:
-        return Expected(coarse, FINE_MAX, first, True)
+        return Expected(coarse, FINE_MAX, False, coarse == COARSE_MAX)
     if fine_pass == 0:
-        return Expected(coarse, 0, True, miss)
-    return Expected(coarse, fine_pass - 1, first, miss)
+        return Expected(coarse, 0, coarse == 0, False)
+    return Expected(coarse, fine_pass - 1, False, False)
 
 
 @dataclass

@@ -56,8 +56,13 @@ def search(decide, count=7, total=VOTES):
 
     The coarse code steps back one from the first passing code. The fine code keeps
     whichever of the two codes around its crossing has its vote count nearer half of
-    `total`; on a tie the lower code is kept. Both codes saturate, and a comparator
-    that passes on its first code or never passes on its last one is flagged.
+    `total`; on a tie the lower code is kept. Both codes saturate. A comparator is flagged
+    when its fine pass passes on the first code of the whole range (coarse 0, fine 0) or
+    never passes on the last one (coarse 12, fine 15), where no code can place its trip.
+    An end of one pass alone is not flagged, because the other code still reaches the
+    crossing: the coarse pass often fails at 12 on an outer slice whose fine code then
+    trims it, and a fine pass that starts on the coarse code that just failed can pass
+    there on noisy votes.
     """
     codes = [[0, 0] for _ in range(count)]
     first, miss = [False] * count, [False] * count
@@ -65,9 +70,9 @@ def search(decide, count=7, total=VOTES):
     crossing, _, coarse_steps = _pass_up(decide, codes, 0, COARSE_MAX, total)
     for k in range(count):
         if crossing[k] is None:
-            codes[k][0], miss[k] = COARSE_MAX, True
+            codes[k][0] = COARSE_MAX
         elif crossing[k] == 0:
-            codes[k][0], first[k] = 0, True
+            codes[k][0] = 0
         else:
             codes[k][0] = crossing[k] - 1
         codes[k][1] = 0
@@ -75,9 +80,9 @@ def search(decide, count=7, total=VOTES):
     crossing, history, fine_steps = _pass_up(decide, codes, 1, FINE_MAX, total)
     for k in range(count):
         if crossing[k] is None:
-            codes[k][1], miss[k] = FINE_MAX, True
+            codes[k][1], miss[k] = FINE_MAX, codes[k][0] == COARSE_MAX
         elif crossing[k] == 0:
-            codes[k][1], first[k] = 0, True
+            codes[k][1], first[k] = 0, codes[k][0] == 0
         else:
             above, below = history[k][crossing[k]], history[k][crossing[k] - 1]
             nearer_above = abs(2 * above - total) < abs(2 * below - total)

@@ -198,11 +198,14 @@ module rhotrim_logic #(
                 DECIDE: begin
                     for (int k = 0; k < SLICES; k++) begin
                         if (active[k]) begin
+                            // Only the ends of the whole range are flagged: an outer slice often misses
+                            // at COARSE 12 and is then trimmed by FINE, and noisy votes can pass FINE 0
+                            // on the coarse code that has just failed.
                             if (passed[k]) begin
-                                if (step == 0) first_pass[k] <= 1'b1;
+                                if (fine_pass && step == 0 && coarse_code[k] == 4'd0) first_pass[k] <= 1'b1;
                                 if (!fine_pass) coarse_code[k] <= step == 0 ? 4'd0 : step - 1'b1;
                                 else if (step != 0 && !nearer_above[k]) fine_code[k] <= step - 1'b1;
-                            end else if (at_top) begin
+                            end else if (at_top && fine_pass && coarse_code[k] == COARSE_TOP) begin
                                 last_miss[k] <= 1'b1;
                             end
                             votes_below[k] <= votes[k];
