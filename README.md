@@ -185,12 +185,11 @@ die without mismatch with the search, converts a ramp and a sine of 2^20 samples
 histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
 rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
 model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
-`doc/model_longrun.md`. In the run of 2026-12-20 every one of the 1000 dies of each corner trimmed
-within 0.93 mV of ideal on the model, and the histograms gave DNL within 0.076 LSB and INL within
-0.082 LSB. Between 87 and 168 dies a corner were flagged, none of them beyond 3 mV. Most flags are a
-first-code pass of the fine pass. That pass starts at the coarse code that just failed, and where that
-code's trip lies within the noise of the input, its 16 votes can pass as well. The rest are last-code
-misses of the coarse pass on an outer slice, which the fine code then covered. These statistics hold
+`doc/model_longrun.md`. In the run of 2026-12-20 (after the change of the range flags below) every one of
+the 1000 dies of each corner trimmed within 0.93 mV of ideal on the model, no die was flagged, and the
+histograms gave DNL within 0.076 LSB and INL within 0.082 LSB. An earlier run, whose search flagged the
+end of either pass, flagged 87 to 168 dies a corner with none beyond 3 mV, so the logic now flags only
+the ends of the whole trim range. These statistics hold
 the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.
 
 ![Trip against fine code at tt](doc/model_trips.png)
