@@ -4,7 +4,6 @@ import json
 import os
 import resource
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,7 @@ from rhotrim.codes import VREF
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.model import SLICES, Model
 from rhotrim.ngspice import Failed, Session
-from rhotrim.trim import FALLBACK, RETRIES, Harness, deck_text
+from rhotrim.trim import Harness, bisect_set, deck_text
 
 # Offsets are fitted from one set at the default codes, centred on the model without offsets. Without
 # mismatch those offsets have stayed within 0.5 mV at every corner. The set ends at the same resolution
@@ -36,60 +35,16 @@ def _point_sets():
     """
     low = [0, 1, 3, 2, 4, 6, 5]
     high = [15, 14, 13, 12, 11, 10, 9]
+    # The upper fine codes go first: a slip in the fine bits shows most there, and the bench stops at the
+    # first set with a trip beyond its bracket.
     return [
-        ("fine 0..6", [(COARSE[k], low[k]) for k in range(SLICES)]),
         ("fine 9..15", [(COARSE[k], high[k]) for k in range(SLICES)]),
+        ("fine 0..6", [(COARSE[k], low[k]) for k in range(SLICES)]),
         ("coarse 0, 6, 12", [(0, 0), (0, 15), (6, 7), (6, 8), (12, 8), (12, 0), (12, 15)]),
     ]
 
 
 POINT_SETS = _point_sets()
-
-
-@dataclass
-class Bisected:
-    trips: list
-    inside: list
-    resolution: float
-
-
-def bisect_set(harness, codes, centre, bracket, steps, memory):
-    """Bisect seven trips at once around centre within +-bracket.
-
-    A decision still sees `memory` of the input before it, so each input after the first is set
-    beyond the middle of its bracket by that share of its move, and the decision is taken on the
-    middle itself. The first conversion after a restart starts settled.
-    """
-    low = [c - bracket for c in centre]
-    high = [c + bracket for c in centre]
-    previous = None
-    for _ in range(steps):
-        middle = [(a + b) / 2 for a, b in zip(low, high)]
-        if previous is None:
-            inputs = middle
-            above = harness.restart(codes, False, inputs)
-        else:
-            inputs = [m + memory / (1 - memory) * (m - p) for m, p in zip(middle, previous)]
-            try:
-                above = harness.next(inputs)
-            except Failed as error:
-                # A latch held on its balance point can stall ngspice's time step. The conversion is made
-                # again from a fresh operating point, where it starts settled on the middle.
-                if "timestep too small" not in str(error).lower() or harness.retries >= RETRIES:
-                    raise
-                harness.retries += 1
-                harness.conversions += 1
-                print(f"conversion {harness.conversions} stopped with a time step too small, made again after a "
-                      f"restart under {FALLBACK}")
-                inputs = middle
-                above = harness.restart(codes, False, inputs, FALLBACK)
-        previous = inputs
-        high = [m if up else b for b, m, up in zip(high, middle, above)]
-        low = [a if up else m for a, m, up in zip(low, middle, above)]
-    resolution = 2 * bracket / 2 ** steps
-    found = [float((a + b) / 2) for a, b in zip(low, high)]
-    inside = [bool(c - bracket + resolution < trip < c + bracket - resolution) for trip, c in zip(found, centre)]
-    return Bisected(found, inside, resolution)
 
 
 def fine_steps(points):

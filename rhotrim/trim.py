@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from rhotrim import logic
@@ -24,10 +25,11 @@ RECORD = 2e-6
 BEFORE_BRACKET, BEFORE_STEPS = 0.016, 7
 AFTER_BRACKET, AFTER_STEPS = 0.008, 6
 
-# After a trim at the corner's own temperature the set is centred on the model's predicted trips. Over
-# every corner and sample they have come within 1.4 mV of the measured ones, so +-4 mV and 5 steps
-# reach the same 0.25 mV with room to spare.
-PREDICTED_BRACKET, PREDICTED_STEPS = 0.004, 5
+# After a trim at the corner's own temperature the set is centred on the model's predicted trips and
+# bisected with the input memory taken out, as the model bench does. It ends at 0.375 mV, so a trip is
+# known within 0.19 mV, and a trip beyond 2.6 mV of its prediction fails the run. Before the memory was
+# taken out of both sets the predictions came within 1.4 mV over every corner and sample.
+PREDICTED_BRACKET, PREDICTED_STEPS = 0.003, 4
 
 # conversions made again after ngspice stalled, within the 20 of a run
 RETRIES = 3
@@ -260,6 +262,61 @@ class Harness:
         return found
 
 
+@dataclass
+class Bisected:
+    trips: list
+    inside: list
+    resolution: float
+
+
+def bisect_set(harness, codes, centre, bracket, steps, memory):
+    """Bisect seven trips at once around centre within +-bracket.
+
+    A decision still sees `memory` of the input before it, so each input after the first is set
+    beyond the middle of its bracket by that share of its move, and the decision is taken on the
+    middle itself. The first conversion after a restart starts settled.
+    """
+    low = [c - bracket for c in centre]
+    high = [c + bracket for c in centre]
+    previous = None
+    for _ in range(steps):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        if previous is None:
+            inputs = middle
+            above = harness.restart(codes, False, inputs)
+        else:
+            inputs = [m + memory / (1 - memory) * (m - p) for m, p in zip(middle, previous)]
+            try:
+                above = harness.next(inputs)
+            except Failed as error:
+                # A latch held on its balance point can stall ngspice's time step. The conversion is made
+                # again from a fresh operating point, where it starts settled on the middle.
+                if "timestep too small" not in str(error).lower() or harness.retries >= RETRIES:
+                    raise
+                harness.retries += 1
+                harness.conversions += 1
+                print(f"conversion {harness.conversions} stopped with a time step too small, made again after a "
+                      f"restart under {FALLBACK}")
+                inputs = middle
+                above = harness.restart(codes, False, inputs, FALLBACK)
+        previous = inputs
+        high = [m if up else b for b, m, up in zip(high, middle, above)]
+        low = [a if up else m for a, m, up in zip(low, middle, above)]
+    resolution = 2 * bracket / 2 ** steps
+    found = [float((a + b) / 2) for a, b in zip(low, high)]
+    inside = [bool(c - bracket + resolution < trip < c + bracket - resolution) for trip, c in zip(found, centre)]
+    return Bisected(found, inside, resolution)
+
+
+def inside_or_fail(found, bracket):
+    """Trips of a bisected set, failing where one ended within a resolution of its bracket's edge."""
+    if not all(found.inside):
+        missing = [k + 1 for k, inside in enumerate(found.inside) if not inside]
+        raise Failed(f"trips of slices {missing} ended within {found.resolution * 1e3:.3f} mV of the edge of their "
+                     f"+-{bracket * 1e3:.1f} mV bracket")
+    return found.trips
+
+
 def report(name, trips, predicted=None):
     for k, trip in enumerate(trips):
         line = f"{name} slice {k + 1}: {(trip - VREF) * 1e3:+.3f} mV from VREF, {(trip - TRIPS[k]) * 1e3:+.3f} mV from ideal"
@@ -312,6 +369,14 @@ def main():
     print(f"body effect at {calibration:g} C: h(0) = {body(0.0):.4f} V, gamma = {body.gamma:.4f} V^0.5, "
           f"2 phi = {2 * body.phi:.4f} V, h'(0) = {body.slope(0.0):.4f}, fit within {body.residual * 1e6:.1f} uV")
 
+    # The trim at the corner's own temperature bisects with the input memory taken out. trimtemp keeps the
+    # plain bisection, since its sets run at two temperatures and the memory is measured at one.
+    memory = None
+    if options.calibrate_at is None:
+        from rhotrim.blocks import input_memory
+        memory = input_memory(folder, header, netlist)
+        print(f"input memory: a decision sees {memory:.3f} of the step from the input before it")
+
     deck = folder / "trim.sp"
     deck.write_text(deck_text(Path.cwd(), header, netlist))
     session = Session(deck, folder)
@@ -323,7 +388,11 @@ def main():
             harness.set_temperature(calibration)
 
         # trips at the default codes, and this sample's taps from the first conversion
-        before = harness.trips(DEFAULT_CODES, TRIPS, BEFORE_BRACKET, BEFORE_STEPS)
+        if memory is None:
+            before = harness.trips(DEFAULT_CODES, TRIPS, BEFORE_BRACKET, BEFORE_STEPS)
+        else:
+            before = inside_or_fail(bisect_set(harness, DEFAULT_CODES, TRIPS, BEFORE_BRACKET, BEFORE_STEPS, memory),
+                                    BEFORE_BRACKET)
         report("before trim", before)
         print(f"PF {harness.pf:.4f} V in the core, {sweep_pf:.4f} V in the well sweep; "
               f"F8 {harness.string[8]:.4f} V in the core, {sweep_f8:.4f} V in the well sweep")
@@ -344,7 +413,8 @@ def main():
                   f"fine step {model.fine_step(k, coarse, min(fine, 14)) * 1e3:.3f} mV")
 
         if options.calibrate_at is None:
-            after = harness.trips(codes, predicted, PREDICTED_BRACKET, PREDICTED_STEPS)
+            after = inside_or_fail(bisect_set(harness, codes, predicted, PREDICTED_BRACKET, PREDICTED_STEPS, memory),
+                                   PREDICTED_BRACKET)
         else:
             harness.set_temperature(temperature)
             after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
@@ -360,6 +430,8 @@ def main():
     print(f"conversions = {harness.conversions}")
     print(f"unresolved_decisions = {harness.unresolved}")
     print(f"retried_conversions = {harness.retries}")
+    if memory is not None:
+        print(f"memory = {memory:.4f}")
     print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
     print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
     print(f"model_error_mv = {worst_mv(after, predicted):.4f}")
