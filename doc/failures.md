@@ -173,13 +173,45 @@ reported 10.3 ns. Both latch benches now bisect one trip for each direction of t
 it, primed by a 2 mV step, and time each decision from its own trip. A 50 mV priming step did not
 settle through the input follower in 2.3 ns and faked 30 mV of hysteresis.
 
-## Hysteresis of the drawn comparator (open)
+## Hysteresis of the drawn comparator (explained as input memory)
 
-On the extracted core the trip after a low decision lies 0.37 to 0.92 mV above the trip after a high
+On the extracted core the trip after a low decision lay 0.37 to 0.92 mV above the trip after a high
 one, against about 0.1 mV on the schematic. Removing every coupling capacitor of the extraction left
-0.72 mV at tt and removing all wiring capacitance left 0.34 mV, so it is the extra load on many nodes
-that keeps one decision's kickback on the follower outputs at the next. The preamp outputs, the latch
-nodes and the follower outputs each account for 0.1 to 0.15 mV. It stays open in `signoff/pending`.
+0.72 mV at tt and removing all wiring capacitance left 0.34 mV, so we first took it for one decision's
+kickback kept on the follower outputs at the next by the extra wiring load.
+
+The model bench's runs showed that the trip follows the previous input, not the previous decision.
+With the input held 4 mV below its trip before each bisection step the trips came out 0.61 to 0.83 mV
+higher at tt, with it held 4 mV above they came out lower by about as much, and every conversion made
+twice at the same input matched trips from a fresh operating point within 0.1 mV. With CLK held low and
+a 4 mV step on one slice's input, 19 to 26% of the step is still missing at the preamp output when the
+comparator decides 2.5 ns later (0.189 at tt, 0.247 at ss_cold, 0.263 at ss_hot, 0.186 at ff_hot, runs
+of the model bench on 2026-12-20). That is an input path with a time constant near 1.5 ns, about
+100 MHz of bandwidth, and the extraction's wiring load on the followers and preamp outputs is what
+slowed it. The bisection benches step the input half a period before each decision, which turns this
+bandwidth into an apparent hysteresis.
+
+Fix: the model carries the share as `memory`, and the model and trim benches place each input so that
+the memory cancels and every decision is taken on the middle of its bracket. The comparator benches,
+which time each decision from the trip of its own direction, are unchanged. The row left
+`signoff/pending`, since no static trip depends on the decision before it.
+
+## Range flags on good dies
+
+The first model long runs flagged 87 to 168 of 1000 dies a corner although no die ended beyond 3 mV.
+The search flagged the ends of each pass. An outer slice often fails at COARSE 12 and is then trimmed by
+FINE, and the fine pass starts on the coarse code that has just failed, so with noisy votes it can pass
+at FINE 0. Fix: the logic and the Python search flag only the ends of the whole range (COARSE 0 with
+FINE 0 passing, COARSE 12 with FINE 15 missing), where no code can place the trip. The long runs then
+flagged no die, with the same errors.
+
+## Router passes of the logic
+
+At 40% utilisation the stock flow's detailed router started rhotrim_logic with 527 violations, mostly
+shorts and spacing on Metal2 next to the cell pins, and needed five passes and 9:43 CPU-minutes. At 25%
+utilisation and a placement density of 0.45 it needed 7:15 on two threads, and the whole flow took 10
+CPU-minutes on one thread against 12 on two. The platform's own tracks, which miss the cells' grid, made
+global routing alone take over 10 CPU-minutes, so the flow keeps tracks on the cells' pitches.
 
 ## Noise bench named schematic resistors
 
