@@ -25,7 +25,13 @@ rvref vref_source VREF 20
 ven en_source 0 pwl(0 {vddd} {t_off} {vddd} {t_off+100p} 0)
 xen_buf EN en_source VDDD 0 sg13g2_buf_1
 
+* sampling clock
+vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 .include common/logic_side.sp
+
+* static codes
+xtie_hi code_hi VDDD 0 sg13g2_tiehi
+xtie_lo code_lo VDDD 0 sg13g2_tielo
 
 vin vin_source 0 {vref+2m}
 rin vin_source VIN 1k

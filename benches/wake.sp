@@ -25,7 +25,13 @@ rvref vref_source VREF 20
 ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vddd})
 xen_buf EN en_source VDDD 0 sg13g2_buf_1
 
+* sampling clock
+vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 .include common/logic_side.sp
+
+* static codes
+xtie_hi code_hi VDDD 0 sg13g2_tiehi
+xtie_lo code_lo VDDD 0 sg13g2_tielo
 
 * The input moved while the macro was off. Every node starts discharged, but the SR latches hold
 * code 0000000 from before power-down. The input sits 2 mV below the ideal trip of slice 7, whose

@@ -1,14 +1,9 @@
-* logic side of a macro bench: VDDD supply, clock driver, tie cells, THERM capture
+* logic side of a macro bench: VDDD supply, clock driver, THERM capture
 vvddd VDDD 0 {vddd}
 
-* clock through two kit inverters on VDDD, edges of a real gate
-vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
+* the bench's clock_source through two kit inverters on VDDD, edges of a real gate
 xclk_inv1 clk_mid clk_source VDDD 0 sg13g2_inv_2
 xclk_inv2 CLK clk_mid VDDD 0 sg13g2_inv_4
-
-* static codes from tie cells
-xtie_hi code_hi VDDD 0 sg13g2_tiehi
-xtie_lo code_lo VDDD 0 sg13g2_tielo
 
 * each THERM bit into a kit latch, transparent while CLK is low
 xclk_b CLK_B CLK VDDD 0 sg13g2_inv_1
