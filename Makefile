@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test signoff check staircase crossed layout layout_png clean
+.PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png clean
 
 all: netlist
 
@@ -15,13 +15,28 @@ all: netlist
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) cosim
 
 # xschem needs a ~/.xschem folder, and its undo files clash when several start at once
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# calibration logic for d_cosim in the macro benches, and its pins' reset state for the operating point
+COSIM_SOURCES := benches/common/logic_cosim.sv rtl/rhotrim_logic.sv
+
+cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/register_reset.sp
+
+build/logic/rhotrim_logic_cosim.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/logic
+	iverilog -g2012 -s rhotrim_logic_cosim -o $@ $^
+
+build/logic/register_reset.sp: benches/common/logic_cosim_reset.sv $(COSIM_SOURCES)
+	@mkdir -p build/logic
+	iverilog -g2012 -s logic_cosim_reset -o build/logic/logic_cosim_reset.vvp $^
+	vvp -n build/logic/logic_cosim_reset.vvp +out=$@.part
+	mv $@.part $@
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests

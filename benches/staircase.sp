@@ -45,9 +45,10 @@ xen_tie EN VDDD 0 sg13g2_tiehi
 vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 .include common/logic_side.sp
 
-* static codes
-xtie_hi code_hi VDDD 0 sg13g2_tiehi
-xtie_lo code_lo VDDD 0 sg13g2_tielo
+* The calibration logic drives CAL and the codes from its retention register, and its encoder
+* gives the 3-bit code. Its enable request is held high, as EN is.
+xrequest_tie enable_request VDDD 0 sg13g2_tiehi
+.include common/logic_cosim.sp
 
 * input staircase through 1 kOhm with 100 ps edges, changing just after each falling edge
 vin vin_source 0 pwl(0 {vref+lv0} {t_start+2*period+0.55*period} {vref+lv0} {t_start+2*period+0.55*period+100p} {vref+lv1} {t_start+4*period+0.55*period} {vref+lv1} {t_start+4*period+0.55*period+100p} {vref+lv2} {t_start+6*period+0.55*period} {vref+lv2} {t_start+6*period+0.55*period+100p} {vref+lv3} {t_start+8*period+0.55*period} {vref+lv3} {t_start+8*period+0.55*period+100p} {vref+lv4} {t_start+10*period+0.55*period} {vref+lv4} {t_start+10*period+0.55*period+100p} {vref+lv5} {t_start+12*period+0.55*period} {vref+lv5} {t_start+12*period+0.55*period+100p} {vref+lv6} {t_start+14*period+0.55*period} {vref+lv6} {t_start+14*period+0.55*period+100p} {vref+lv7} {t_start+16*period+0.55*period} {vref+lv7} {t_start+16*period+0.55*period+100p} {vref+lv8} {t_start+18*period+0.55*period} {vref+lv8} {t_start+18*period+0.55*period+100p} {vref+lv9} {t_start+20*period+0.55*period} {vref+lv9} {t_start+20*period+0.55*period+100p} {vref+lv10} {t_start+22*period+0.55*period} {vref+lv10} {t_start+22*period+0.55*period+100p} {vref+lv11} {t_start+24*period+0.55*period} {vref+lv11} {t_start+24*period+0.55*period+100p} {vref+lv12} {t_start+26*period+0.55*period} {vref+lv12} {t_start+26*period+0.55*period+100p} {vref+lv13} {t_start+28*period+0.55*period} {vref+lv13} {t_start+28*period+0.55*period+100p} {vref+lv14} {t_start+30*period+0.55*period} {vref+lv14} {t_start+30*period+0.55*period+100p} {vref+lv15})
@@ -57,10 +58,10 @@ rin vin_source VIN 1k
 vwindow window 0 pwl(0 0 {t_start-period/4} 0 {t_start-period/4+10p} 1)
 rwindow window 0 1meg
 
-xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+xdut VDDA 0 VREF VIN CLK EN cal coarse1_0 coarse1_1 coarse1_2 coarse1_3 fine1_0 fine1_1 fine1_2 fine1_3 coarse2_0 coarse2_1 coarse2_2 coarse2_3 fine2_0 fine2_1 fine2_2 fine2_3 coarse3_0 coarse3_1 coarse3_2 coarse3_3 fine3_0 fine3_1 fine3_2 fine3_3 coarse4_0 coarse4_1 coarse4_2 coarse4_3 fine4_0 fine4_1 fine4_2 fine4_3 coarse5_0 coarse5_1 coarse5_2 coarse5_3 fine5_0 fine5_1 fine5_2 fine5_3 coarse6_0 coarse6_1 coarse6_2 coarse6_3 fine6_0 fine6_1 fine6_2 fine6_3 coarse7_0 coarse7_1 coarse7_2 coarse7_3 fine7_0 fine7_1 fine7_2 fine7_3 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
 
 .control
-save v(CLK) v(vin_source) v(window) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) i(vvdda) i(vvref) v(xdut.xcore.xslice4.xcore.pre_p) v(xdut.xcore.xslice4.xcore.pre_n)
+save v(CLK) v(vin_source) v(window) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(code0) v(code1) v(code2) i(vvdda) i(vvref) v(xdut.xcore.xslice4.xcore.pre_p) v(xdut.xcore.xslice4.xcore.pre_n)
 tran 50p $&t_end 0 0.5n
 meas tran idda avg i(vvdda) from=$&t_start to=$&t_end
 meas tran iref avg i(vvref) from=$&t_start to=$&t_end
@@ -73,6 +74,6 @@ echo "preamp_cm_v = $&preamp_cm_v"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata staircase.txt v(clk) v(vin_source) v(window) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
+wrdata staircase.txt v(clk) v(vin_source) v(window) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(code0) v(code1) v(code2)
 .endc
 .end

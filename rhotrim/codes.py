@@ -89,11 +89,52 @@ def check(columns, vdd, clock="v(clk)", level="v(vin_source)", window="v(window)
     return results, wrong
 
 
-def first_lasting(results):
-    """Index of the first conversion from which every later one is right, or None."""
+def thermometer_count(bits):
+    """Ones of a thermometer code after each bit takes the majority of itself and its neighbours.
+
+    Below the lowest bit the code counts as 1 and above the highest as 0, so a lone bubble is removed.
+    """
+    padded = [1, *bits, 0]
+    return sum(padded[k] + padded[k + 1] + padded[k + 2] >= 2 for k in range(len(bits)))
+
+
+def encoder_check(columns, results, vdd, clock="v(clk)", bits="v(code{})"):
+    """The logic's 3-bit code for each conversion, and the conversions whose code disagrees with THERM.
+
+    The encoder registers THERM on the falling edge that reads a conversion and gives its code from
+    the next rising edge on, so the code is read a quarter period after that edge and compared with
+    the thermometer count of THERM. A code bit between 10% and 90% of vdd reads as None and disagrees.
+    A conversion with an undecided THERM bit is not judged, since check() already counts it wrong.
+    """
+    times = columns["time"]
+    rises = crossings(times, columns[clock], vdd / 2, True)
+    if len(rises) < 2:
+        raise ValueError("the clock rises fewer than twice, so it has no period")
+    quarter = (rises[-1] - rises[0]) / (len(rises) - 1) / 4
+    codes, wrong = [], []
+    for start, end, _, got in results:
+        following = next((rise for rise in rises if rise > end), None)
+        if following is None or following + quarter > times[-1]:
+            raise ValueError(f"the record ends before the code of the conversion at {start * 1e9:.2f} ns")
+        code = []
+        for k in range(3):
+            volts = value_at(times, columns[bits.format(k)], following + quarter)
+            code.append(1 if volts > 0.9 * vdd else 0 if volts < 0.1 * vdd else None)
+        value = None if None in code else code[0] + 2 * code[1] + 4 * code[2]
+        codes.append((start, value))
+        if None not in got and value != thermometer_count(got):
+            wrong.append((start, value, thermometer_count(got)))
+    return codes, wrong
+
+
+def first_lasting(results, also_wrong=()):
+    """Index of the first conversion from which every later one is right, or None.
+
+    also_wrong holds the start times of conversions that are wrong for another reason.
+    """
     index = None
-    for number, (_, _, want, got) in enumerate(results):
-        if want != got:
+    for number, (start, _, want, got) in enumerate(results):
+        if want != got or start in also_wrong:
             index = None
         elif index is None:
             index = number

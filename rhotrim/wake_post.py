@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rhotrim.codes import TRIPS, check, crossings, first_lasting, read_table, settle_time, value_at
+from rhotrim.codes import TRIPS, check, crossings, encoder_check, first_lasting, read_table, settle_time, value_at
 
 SETTLING = {"pf": 0.005, "nt": 0.005, "l24": 0.0005, "f16": 0.001, "f0": 0.001}
 SLICES = range(1, 8)
@@ -101,9 +101,10 @@ def main():
     if not record or not after:
         raise ValueError("the record needs clock edges both before and after the input step")
 
-    # first lasting correct code
+    # first lasting correct code, on THERM and on the logic's code
     results, _ = check(table, vdd, window="v(en)", window_level=vddd / 2)
-    first = first_lasting(results)
+    _, disagreeing = encoder_check(table, results, vddd)
+    first = first_lasting(results, {start for start, *_ in disagreeing})
     if first is None or first == len(results) - 1:
         raise ValueError("no lasting correct code before the end of the record")
 
@@ -138,6 +139,7 @@ def main():
         settled_line = settle_time(times[:kept], table[f"v(xdut.xcore.{name})"][:kept], band)
         print(f"settle_{name}_ns = {(settled_line - enable) * 1e9:.2f}")
     print(f"follower_gain = {gain:.5f}")
+    print(f"wrong_encoder_codes = {len(disagreeing)}")
     print(f"first_code_ns = {(results[first][1] - enable) * 1e9:.2f}")
     if full:
         print(f"trip_settle_slice = {slowest + 1}")

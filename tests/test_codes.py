@@ -93,3 +93,74 @@ def test_settle_time_both_directions():
     assert settle_time(times, rising, 0.05) == 3
     assert settle_time(times, falling, 0.05) == 3
     assert settle_time(times, rising, 0.2) == 2
+
+
+def test_thermometer_count_removes_a_lone_bubble():
+    from rhotrim.codes import thermometer_count
+    assert thermometer_count((1, 1, 1, 0, 0, 0, 0)) == 3
+    assert thermometer_count((1, 1, 0, 1, 0, 0, 0)) == 3
+    assert thermometer_count((0, 0, 0, 0, 1, 0, 0)) == 0
+    assert thermometer_count((1, 1, 1, 1, 1, 0, 1)) == 6
+    assert thermometer_count((0,) * 7) == 0 and thermometer_count((1,) * 7) == 7
+
+
+def encoded_record(levels, codes, encoded, vdd=1.2, period=5e-9):
+    """clock_record with one more period, and the logic's code of conversion n from the rise of n + 1 on."""
+    columns = clock_record(levels + levels[-1:], codes + codes[-1:], period, vdd)
+    step = period / 10
+    columns["v(window)"] = [1.0 if t < len(levels) * period else 0.0 for t in columns["time"]]
+    for k in range(3):
+        column = []
+        for t in columns["time"]:
+            # the rise of period n lies half a step in, and the code follows it by a step
+            shown = round((t - step) // period) - 1
+            value = encoded[shown] if 0 <= shown < len(encoded) else 0
+            column.append(vdd * (value >> k & 1))
+        columns[f"v(code{k})"] = column
+    return columns
+
+
+def test_encoder_codes_read_after_the_next_rising_edge():
+    from rhotrim.codes import encoder_check
+    levels = [0.180, 0.196, 0.204, 0.212, 0.228]
+    codes = [expected(level) for level in levels]
+    counts = [sum(code) for code in codes]
+    columns = encoded_record(levels, codes, counts)
+    results, wrong = check(columns, 1.2)
+    assert wrong == []
+    read, disagreeing = encoder_check(columns, results, 1.2)
+    assert [value for _, value in read] == [1, 3, 4, 5, 7]
+    assert disagreeing == []
+    # a code read one edge early would be the one before, so a late encoder shows as a disagreement
+    late = encoded_record(levels, codes, [0] + counts[:-1])
+    _, disagreeing = encoder_check(late, check(late, 1.2)[0], 1.2)
+    assert [count for *_, count in disagreeing] == [1, 3, 4, 5, 7]
+
+
+def test_one_wrong_encoder_code_and_an_unknown_bit():
+    from rhotrim.codes import encoder_check
+    levels = [0.196, 0.204, 0.212]
+    codes = [expected(level) for level in levels]
+    columns = encoded_record(levels, codes, [3, 2, 5])
+    results, _ = check(columns, 1.2)
+    _, disagreeing = encoder_check(columns, results, 1.2)
+    assert [(value, count) for _, value, count in disagreeing] == [(2, 4)]
+    columns["v(code1)"] = [0.6] * len(columns["time"])
+    read, disagreeing = encoder_check(columns, results, 1.2)
+    assert [value for _, value in read] == [None] * 3 and len(disagreeing) == 3
+
+
+def test_encoder_check_fails_on_a_short_record_or_a_missing_code():
+    from rhotrim.codes import encoder_check
+    levels = [0.196, 0.204]
+    codes = [expected(level) for level in levels]
+    columns = clock_record(levels, codes)
+    for k in range(3):
+        columns[f"v(code{k})"] = [0.0] * len(columns["time"])
+    results, _ = check(columns, 1.2)
+    with pytest.raises(ValueError):
+        encoder_check(columns, results, 1.2)
+    columns = encoded_record(levels, codes, [3, 4])
+    del columns["v(code2)"]
+    with pytest.raises(KeyError):
+        encoder_check(columns, check(columns, 1.2)[0], 1.2)

@@ -5,16 +5,36 @@ import pytest
 
 from rhotrim.defaults import DEFAULT_CODES, code_nets
 
-DECKS = ["benches/staircase.sp", "benches/wake.sp", "benches/powerdown.sp"]
+TIED = ["benches/powerdown.sp"]
+FROM_REGISTER = ["benches/staircase.sp", "benches/wake.sp"]
 
 
-@pytest.mark.parametrize("deck", DECKS)
-def test_macro_benches_carry_the_default_codes(deck):
+def macro_pins(deck):
     line = next(line for line in Path(deck).read_text().splitlines() if line.startswith("xdut "))
-    nets = re.findall(r"code_(?:hi|lo)", line)
+    return line.split()[7:64]
+
+
+@pytest.mark.parametrize("deck", TIED)
+def test_tied_benches_carry_the_default_codes(deck):
+    nets = macro_pins(deck)
     # CAL comes first, tied low
     assert nets[0] == "code_lo"
     assert nets[1:] == code_nets()
+
+
+@pytest.mark.parametrize("deck", FROM_REGISTER)
+def test_register_drives_every_code_pin(deck):
+    pins = ["cal"] + [f"{kind}{k}_{bit}" for k in range(1, 8) for kind in ("coarse", "fine") for bit in range(4)]
+    assert macro_pins(deck) == pins
+
+
+def test_register_resets_to_the_default_codes():
+    text = Path("rtl/rhotrim_logic.sv").read_text()
+    block = re.search(r"DEFAULT_CODES\s*=\s*\{([^}]*)\}", text)
+    values = [int(value) for value in re.findall(r"4'd(\d+)", block[1])]
+    # listed from the highest trip down, coarse before fine
+    pairs = [(values[i], values[i + 1]) for i in range(0, len(values), 2)][::-1]
+    assert pairs == DEFAULT_CODES
 
 
 def test_code_nets_are_little_endian_and_per_slice():

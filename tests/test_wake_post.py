@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from rhotrim.codes import expected
+from rhotrim.codes import expected, thermometer_count
 from rhotrim.wake_post import follower_gain, input_step, trip_settle, well_forward
 
 PERIOD = 5e-9
@@ -82,9 +82,15 @@ def test_follower_gain_and_input_step():
         input_step(times, [0.2] * 5)
 
 
-def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forward_slice=6, step_at=STEP):
-    """A wake record with known figures: each trip decays to its last value with 20 ns."""
+def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forward_slice=6, step_at=STEP,
+                     encoder_miss=None):
+    """A wake record with known figures: each trip decays to its last value with 20 ns.
+
+    The logic's code counts the THERM of the conversion before, from 0.2 ns after each rising edge,
+    except that it is one too high for the conversion that starts near encoder_miss.
+    """
     names = ["time", "v(clk)", "v(vin_source)", "v(vin)", "v(en)"] + [f"v(therm{k})" for k in range(7)]
+    names += [f"v(code{k})" for k in range(3)]
     names += [f"v(xdut.xcore.{n})" for n in ["pf", "nt", "l24", "f16", "f0"]]
     for k in range(1, 8):
         names += [f"v(xdut.xcore.xslice{k}.xcore.{n})" for n in ["ref_shift", "in_shift", "well"]]
@@ -92,14 +98,23 @@ def synthetic_record(path, first_right=140e-9, settle=80e-9, forward=0.09, forwa
     start = 0.5e-3 * GAIN * math.exp((settle - ENABLE) / TAU)
     rows = []
     step = 0.125e-9
+    first_rise = PERIOD / 2 + step / 2
+
+    def therm(t):
+        return expected(LEVEL + (JUMP if t > step_at else 0.0)) if t > first_right - PERIOD / 2 else (0,) * 7
+
     for n in range(int((END - STEP + step_at) / step) + 1):
         t = n * step
         phase = t % PERIOD
         clk = VDD if PERIOD / 2 + 50e-12 <= phase < PERIOD - 50e-12 else 0.0
         en = VDD if t > ENABLE + 50e-12 else 0.0
         level = LEVEL + (JUMP if t > step_at else 0.0)
-        code = expected(level) if t > first_right - PERIOD / 2 else (0,) * 7
-        row = [t, clk, level, level, en] + [VDD * bit for bit in code]
+        code = therm(t)
+        before = first_rise + (math.floor((t - first_rise - 0.2e-9) / PERIOD) - 1) * PERIOD
+        count = thermometer_count(therm(before + PERIOD / 2 - 0.5e-9)) if before > 0 else 0
+        if encoder_miss is not None and abs(before - encoder_miss) < PERIOD / 2:
+            count += 1
+        row = [t, clk, level, level, en] + [VDD * bit for bit in code] + [VDD * (count >> k & 1) for k in range(3)]
         row += [0.55, 0.49, 0.248, 0.81, 0.73]
         since = max(t - ENABLE, 0.0)
         for k in range(1, 8):
@@ -129,6 +144,7 @@ def test_post_prints_known_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert values["wrong_encoder_codes"] == 0
     # EN crosses at about 21.06 ns, and the first right code is read at the falling edge near 140 ns
     assert values["first_code_ns"] == pytest.approx(140 - 21, abs=0.2)
     assert values["follower_gain"] == pytest.approx(GAIN, rel=1e-3)
@@ -137,6 +153,15 @@ def test_post_prints_known_figures(tmp_path):
     assert values["trip_settle_ns"] == pytest.approx(77.5 - 21, abs=0.2)
     assert values["well_forward_mv"] == pytest.approx(90, abs=0.01)
     assert values["well_forward_slice"] == 6
+
+
+def test_a_wrong_encoder_code_delays_the_first_code(tmp_path):
+    synthetic_record(tmp_path / "wake.txt", encoder_miss=157.5e-9)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wrong_encoder_codes"] == 1
+    assert values["first_code_ns"] == pytest.approx(165 - 21, abs=0.2)
 
 
 def test_post_fails_on_a_missing_column(tmp_path):
@@ -165,11 +190,11 @@ def test_post_fails_on_a_short_record(tmp_path):
 
 
 def test_a_record_under_500_ns_gives_the_well_bias_and_first_code_alone(tmp_path):
-    synthetic_record(tmp_path / "wake.txt", step_at=ENABLE + 200.5e-9)
+    synthetic_record(tmp_path / "wake.txt", step_at=ENABLE + 199.5e-9)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert any(line.startswith("trip settling not judged: the record is 200.") for line in lines)
+    assert any(line.startswith("trip settling not judged: the record is 199.") for line in lines)
     values = figures("\n".join(line for line in lines if "=" in line))
     assert "trip_settle_ns" not in values and "follower_trip5_mv" not in values
     assert values["first_code_ns"] == pytest.approx(140 - 21, abs=0.2)
