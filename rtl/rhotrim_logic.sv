@@ -10,8 +10,9 @@
 `timescale 1ns / 1ps
 
 module rhotrim_logic #(
-    // clocks of wait after each code step before the votes are counted
-    parameter int unsigned WAIT = 32,
+    // clocks of wait after each code step before the votes are counted, about twice the settling of
+    // a full fine step on all seven slices at ss_cold (codestep bench)
+    parameter int unsigned WAIT = 16,
     // clocks of wait after EN rises, before the first votes of a calibration
     parameter int unsigned WAKE = 32
 ) (

@@ -28,6 +28,14 @@ def test_register_drives_every_code_pin(deck):
     assert macro_pins(deck) == pins
 
 
+def test_codestep_steps_every_fine_pin_at_the_default_coarse_codes():
+    nets = macro_pins("benches/codestep.sp")
+    assert nets[0] == "code_lo"
+    for k, (coarse, _) in enumerate(DEFAULT_CODES):
+        assert nets[1 + 8 * k:5 + 8 * k] == code_nets([(coarse, 0)])[:4]
+        assert nets[5 + 8 * k:9 + 8 * k] == ["fine_code"] * 4
+
+
 def test_register_resets_to_the_default_codes():
     text = Path("rtl/rhotrim_logic.sv").read_text()
     block = re.search(r"DEFAULT_CODES\s*=\s*\{([^}]*)\}", text)
