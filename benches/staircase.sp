@@ -62,6 +62,9 @@ xdut VDDA 0 VREF VIN CLK EN cal coarse1_0 coarse1_1 coarse1_2 coarse1_3 fine1_0 
 
 .control
 save v(CLK) v(vin_source) v(window) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(code0) v(code1) v(code2) i(vvdda) i(vvref) v(xdut.xcore.xslice4.xcore.pre_p) v(xdut.xcore.xslice4.xcore.pre_n)
+* The logic's XSPICE bridges would make ngspice lower trtol from 7 to 1 for the whole circuit. The
+* analog part keeps 7, as it had with tie cells, and the logic's events set their own breakpoints.
+set xtrtol=7
 tran 50p $&t_end 0 0.5n
 meas tran idda avg i(vvdda) from=$&t_start to=$&t_end
 meas tran iref avg i(vvref) from=$&t_start to=$&t_end

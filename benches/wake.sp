@@ -52,6 +52,9 @@ save v(CLK) v(vin_source) v(VIN) v(EN) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v
 * Trapezoidal integration took 18.5 CPU-minutes at ss_cold against 26 under the sign-off's gear, with
 * the same first code, trip settling and well bias to 0.1 ns and 0.1 mV.
 option method=trap
+* The logic's XSPICE bridges would make ngspice lower trtol from 7 to 1 for the whole circuit. The
+* analog part keeps 7, as it had with tie cells, and the logic's events set their own breakpoints.
+set xtrtol=7
 tran 50p $&t_end 0 5n uic
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 * calibration logic in Icarus through d_cosim, driving CAL and the code pins of the macro
 
 * Reset pulse of the always-on logic, over before the first rising clock edge. The bench gives the
-* logic's enable request on node logic_enable and takes EN from en_drive where it uses it.
+* logic's enable request on node enable_request and takes EN from en_drive where it uses it.
 vlogic_reset logic_reset 0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 1.4n 0 1.5n {vddd})
 
 * digital side of the bridges
@@ -9,7 +9,7 @@ vlogic_reset logic_reset 0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 1.4n 0 1.5n {vddd})
 .model logic_outputs dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 .model rhotrim_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rhotrim_logic_cosim.vvp"] delay=100p
 
-alogic_inputs [CLK logic_reset logic_enable THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
+alogic_inputs [CLK logic_reset enable_request THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
 + hold_release] [d_clk d_rst_n d_enable d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1
 + d_therm0 d_released] logic_inputs
 alogic [d_clk d_rst_n d_enable d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
