@@ -157,7 +157,8 @@ saved or another input, and the changed plan was read by one more reader with no
        short.
      - minor
      - A ``codestep`` bench moves all seven fine codes together, and the search's wait covers it.
-     - not built yet: the calibration logic and its ``codestep`` bench are pending
+     - ``codestep`` bench: ``settle_ns`` at ss_cold (project row ``codestep_settle``), at most the
+       search's wait of 16 clocks (80 ns)
    * - DR18
      - Memory. The trim harness saved every node of the whole core and one ngspice grew to about 3 GB.
      - serious

@@ -84,6 +84,13 @@ Notes on the table:
   the ideal trip of slice 7, which settles last. At ss_cold it records 524 ns after EN. At ff_hot, where
   only the well bias is judged, it records 200 ns, since the bias lines, the string ends and every trip
   settle there within 125 ns of EN.
+- The staircase and wake rows above came from decks with tie cells on the code pins. Those decks now
+  carry the calibration logic in Icarus (see Logic in the macro benches). One staircase at tt and
+  fclk_mhz=200 then gave 0 wrong codes, 0 wrong encoder codes and 1.383 mW, and one wake at ss_cold gave
+  the first code at 59.58 ns, trip settling at 67.07 ns, 91.79 mV of well bias and 0 wrong encoder codes.
+  EN there follows the enable request on the next falling clock edge, 4 ns after the old deck's EN.
+- The project row `codestep_settle` (at most 80 ns) came after that run. Its bench gave 37.78 ns at
+  ss_cold.
 
 A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything
@@ -130,6 +137,65 @@ the lower one is kept. That leaves each trip up to one fine step below its tap, 
 predicts. The model's error against the measured trips comes mostly from the comparator's hysteresis,
 which the model does not have (see the drawn comparator in the datasheet).
 
+## Logic in the macro benches
+
+The staircase and wake benches run the calibration logic (`rtl/rhotrim_logic.sv`) in Icarus Verilog
+inside ngspice, through XSPICE's d_cosim. Its retention register drives CAL and the 56 code pins at its
+reset values, and its encoder's 3-bit code is written beside THERM. In the wake bench the controller
+asks for the macro at `t_enable`, and the logic launches EN on the next falling clock edge through a
+kit buffer. The staircase keeps EN on a kit tie cell, since it starts from an operating point.
+
+| Signal | Direction | Path |
+|---|---|---|
+| CLK, reset, enable request, THERM0..6 | into the logic | adc_bridge at half of VDDD, 10 ps |
+| CAL, COARSEk_3..0, FINEk_3..0 | to the macro | d_cosim 100 ps, hold latch, dac_bridge with 100 ps edges at VDDD levels, 2 kOhm |
+| EN | to the macro | d_cosim 100 ps, dac_bridge, kit buffer |
+| code[2:0] | to the post script | d_cosim 100 ps, dac_bridge |
+
+`make netlist` compiles the wrapper `benches/common/logic_cosim.sv` with the RTL into
+`build/logic/rhotrim_logic_cosim.vvp`. The decks name it through signoff's `$ROOT`, and signoff links it
+into each run folder. Three traps of d_cosim shaped the wrapper and `benches/common/logic_cosim.sp`:
+
+- The Icarus shim of ngspice 45 carries at most 32 bits a port, so the wrapper's outputs are three
+  ports of 28 coarse, 28 fine and 5 status bits, which d_cosim joins into its one output vector. The
+  first node of a d_cosim vector goes to the most significant bit of the first port.
+- d_cosim gives 0 on every output through the operating point. Each pin therefore passes an XSPICE
+  latch that holds the register's reset value until 2 ns, when the register has driven the same value
+  for over a nanosecond. The latches and their initial states are written at build time by
+  `benches/common/logic_cosim_reset.sv`, which resets the logic in Icarus and fails on an unknown pin.
+- With an XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole circuit. The
+  decks set `xtrtol` to 7, the tolerance that they had with tie cells.
+
+The post scripts read the code a quarter period after the rising edge that follows a conversion's
+capture edge, and compare it with the thermometer count of THERM after the encoder's three-input
+majority. A conversion is wrong when THERM or the code is wrong (`wrong_codes`), and the code's own
+misses are printed as `wrong_encoder_codes`. In the wake bench the first correct code must have a right
+code too.
+
+### Wait of the search
+
+After each code step the search waits WAIT = 16 clocks before it counts votes, because a well that moves
+to another string tap settles with the string, not with the mux. The `codestep` bench sets that wait. It
+starts from an operating point at ss_cold with the default coarse codes, CAL low and the input at
+VREF + 2 mV, steps the fine codes of all seven slices from 0 to 15 together on a rising clock edge, from
+a kit flop on VDDD through a kit buffer, and steps them back 160 ns later. Each trip is the reference
+follower's output minus the input follower's, divided by the input followers' gain, which a 2 mV step of
+the input at the end gives as in the wake bench. CAL stays low so that the input followers see that
+step. The search raises CAL, which moves only the input followers' gates to their taps.
+
+In one run (`signoff sim signoff/rhotrim.toml codestep --corner ss_cold`, 64 CPU-seconds) every trip
+moved by 11.0 to 11.2 mV over the fine range and came within 0.1 mV of its settled value 36.9 ns after
+the step up and 37.8 ns after the step down (`settle_ns` = 37.8). Sixteen clocks (80 ns) leave a margin
+of two, and 30 steps of 16 + 16 clocks take 4.8 us, under the 10 us planned for a calibration. The
+project row `codestep_settle` holds `settle_ns` under 80 ns at ss_cold, the slowest corner. The same
+deck gave 33.1 ns at ss_hot, 27.4 ns at tt and 19.4 ns at ff_hot. A settling time is trusted only when
+the trips then stay settled as long again, so the 160 ns hold judges up to 80 ns.
+
+The clock gives only the two edges that launch the steps, and each is also a decision. With the
+200 MHz clock running throughout, as in the search, the step down came within 0.1 mV about a clock
+later (near 42 ns), and a record long enough for both steps would take about 17 CPU-minutes (see
+doc/failures.md).
+
 ## Ports of rhotrim_analog
 
 | Port | Direction | Level | Function |
@@ -170,6 +236,7 @@ The project needs these tools, which the machine image provides:
 - the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`)
 - `signoff`, the project's sign-off command (`signoff help`)
 - Python 3.11 with numpy, scipy, matplotlib, klayout and pytest (installed by `make setup` from `requirements.txt`)
+- Icarus Verilog 13 (`iverilog`, `vvp`) and ngspice's `ivlng` library, through which XSPICE's d_cosim runs it
 
 ## Running
 
@@ -217,6 +284,10 @@ folder's file times is its CPU time:
 Every trim run took 12 conversions and every trimtemp run 13, against the limit of 20, and no
 conversion was made again. Their ngspice processes took 129 to 189 CPU-seconds each and peaked at 124 MB
 of resident memory, against 3 GB before the harness saved only the nodes that it reads.
+
+With the logic in Icarus, one staircase at tt took 269.6 CPU-seconds against 266.4 and 250.8 in two
+runs of the tie-cell deck, with 3.6% more time points, and one wake at ss_cold took 1169 against about
+1253. The codestep bench, added since, takes about a minute.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are

@@ -231,3 +231,30 @@ KLU was not faster on the trim deck. Inverter loads on THERM in place of the kit
 (above) left the wells floating in power-down.
 
 The whole `.ci/run` of commit a07b327 then took 154.7 core-minutes and 32 min 34 s on 8 cores.
+
+## Codestep deck with the clock running
+
+The first codestep deck ran the 200 MHz clock through its whole record, as the search does while it
+waits. At ss_cold a 164 ns record took 516 CPU-seconds, about 100 time points a clock period at 0.15
+CPU-seconds each, and a record long enough to judge the settled value of both steps would have taken
+about 17 CPU-minutes against a share of 4. The deck now gives only the two clock edges that launch the
+code steps, and it takes about a minute. Over the first 55 ns after each step the trips of the clocked
+run moved as those of the pulsed one within 0.25 mV at the first edge and 0.08 mV from the second on.
+Its step down came within 0.1 mV of the level before the steps about a clock later, near 42 ns, where
+the pulsed deck takes 37.8 ns to its own last value. The comparators' kickback in the clocked run
+shifted every trip by 0.1 to 0.2 mV, which does not enter a settling time.
+
+## Icarus ports wider than 32 bits
+
+A d_cosim test with one 40-bit output port put its bits on the wrong nodes, because the Icarus shim of
+ngspice 45 keeps the value of a port in one 32-bit word. The logic's wrapper for the macro benches splits
+its 61 outputs into ports of 28, 28 and 5 bits, which d_cosim joins into its one output vector.
+
+## Staircase slowed by the XSPICE bridges
+
+The first staircase at tt with the logic in d_cosim was still running after 450 CPU-seconds, against
+266 with tie cells. ngspice had lowered trtol from 7 to 1 for the whole circuit, as it does once an
+XSPICE device is in it, and that run also left the logic's enable input on a floating node. The
+staircase and wake decks now set xtrtol to 7, the tolerance of the tie-cell decks, and the logic's
+events still stop the time step through their own breakpoints. The staircase then took 270
+CPU-seconds with 3.6% more time points than with tie cells.
