@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png model_trips model_longrun clean
+.PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png model_trips model_longrun wake_png clean
 
 all: netlist
 
@@ -58,6 +58,12 @@ check: test layout
 staircase: setup netlist
 	signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200
 	$(PYTHON) -m rhotrim.plot_staircase build/signoff/rhotrim.sim.staircase/spec/staircase doc/staircase_tt.png
+
+# wake-up waveforms at ss_cold, committed with their generator
+wake_png: setup netlist layout
+	signoff sim signoff/rhotrim.toml wake --corner ss_cold --at record_ns=524.5 --out build/wake_png
+	$(PYTHON) -m rhotrim.plot_wake build/wake_png/spec/wake/ss_cold*/wake.txt doc/wake_ss_cold.png \
+		--title "wake at ss_cold (make wake_png)"
 
 # comparator core in Magic, with the EXTBlock that Magic leaves out of the GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -50,8 +50,10 @@ vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 xrequest_tie enable_request VDDD 0 sg13g2_tiehi
 .include common/logic_cosim.sp
 
-* input staircase through 1 kOhm with 100 ps edges, changing just after each falling edge
-vin vin_source 0 pwl(0 {vref+lv0} {t_start+2*period+0.55*period} {vref+lv0} {t_start+2*period+0.55*period+100p} {vref+lv1} {t_start+4*period+0.55*period} {vref+lv1} {t_start+4*period+0.55*period+100p} {vref+lv2} {t_start+6*period+0.55*period} {vref+lv2} {t_start+6*period+0.55*period+100p} {vref+lv3} {t_start+8*period+0.55*period} {vref+lv3} {t_start+8*period+0.55*period+100p} {vref+lv4} {t_start+10*period+0.55*period} {vref+lv4} {t_start+10*period+0.55*period+100p} {vref+lv5} {t_start+12*period+0.55*period} {vref+lv5} {t_start+12*period+0.55*period+100p} {vref+lv6} {t_start+14*period+0.55*period} {vref+lv6} {t_start+14*period+0.55*period+100p} {vref+lv7} {t_start+16*period+0.55*period} {vref+lv7} {t_start+16*period+0.55*period+100p} {vref+lv8} {t_start+18*period+0.55*period} {vref+lv8} {t_start+18*period+0.55*period+100p} {vref+lv9} {t_start+20*period+0.55*period} {vref+lv9} {t_start+20*period+0.55*period+100p} {vref+lv10} {t_start+22*period+0.55*period} {vref+lv10} {t_start+22*period+0.55*period+100p} {vref+lv11} {t_start+24*period+0.55*period} {vref+lv11} {t_start+24*period+0.55*period+100p} {vref+lv12} {t_start+26*period+0.55*period} {vref+lv12} {t_start+26*period+0.55*period+100p} {vref+lv13} {t_start+28*period+0.55*period} {vref+lv13} {t_start+28*period+0.55*period+100p} {vref+lv14} {t_start+30*period+0.55*period} {vref+lv14} {t_start+30*period+0.55*period+100p} {vref+lv15})
+* Input staircase through 1 kOhm with 100 ps edges. Each step comes 0.3 period after a rising clock edge,
+* once the latches have decided: a step 0.05 period after the edge crossed slice 7's trip while its latch
+* was still regenerating, and ngspice stopped there at ss_hot with a time step too small.
+vin vin_source 0 pwl(0 {vref+lv0} {t_start+2*period+0.8*period} {vref+lv0} {t_start+2*period+0.8*period+100p} {vref+lv1} {t_start+4*period+0.8*period} {vref+lv1} {t_start+4*period+0.8*period+100p} {vref+lv2} {t_start+6*period+0.8*period} {vref+lv2} {t_start+6*period+0.8*period+100p} {vref+lv3} {t_start+8*period+0.8*period} {vref+lv3} {t_start+8*period+0.8*period+100p} {vref+lv4} {t_start+10*period+0.8*period} {vref+lv4} {t_start+10*period+0.8*period+100p} {vref+lv5} {t_start+12*period+0.8*period} {vref+lv5} {t_start+12*period+0.8*period+100p} {vref+lv6} {t_start+14*period+0.8*period} {vref+lv6} {t_start+14*period+0.8*period+100p} {vref+lv7} {t_start+16*period+0.8*period} {vref+lv7} {t_start+16*period+0.8*period+100p} {vref+lv8} {t_start+18*period+0.8*period} {vref+lv8} {t_start+18*period+0.8*period+100p} {vref+lv9} {t_start+20*period+0.8*period} {vref+lv9} {t_start+20*period+0.8*period+100p} {vref+lv10} {t_start+22*period+0.8*period} {vref+lv10} {t_start+22*period+0.8*period+100p} {vref+lv11} {t_start+24*period+0.8*period} {vref+lv11} {t_start+24*period+0.8*period+100p} {vref+lv12} {t_start+26*period+0.8*period} {vref+lv12} {t_start+26*period+0.8*period+100p} {vref+lv13} {t_start+28*period+0.8*period} {vref+lv13} {t_start+28*period+0.8*period+100p} {vref+lv14} {t_start+30*period+0.8*period} {vref+lv14} {t_start+30*period+0.8*period+100p} {vref+lv15})
 rin vin_source VIN 1k
 
 * measurement window marker, not connected to the circuit

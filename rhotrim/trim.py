@@ -20,9 +20,10 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
-# Bisection sets of 12 or 13 conversions in all, each ending at 0.25 mV. A trip is taken at the middle of
-# its last bracket, within 0.125 mV, against a trim limit of 3 mV and fine steps near 0.7 mV.
-BEFORE_BRACKET, BEFORE_STEPS = 0.016, 7
+# A trip is taken at the middle of its last bracket. The set before trim only fits the offsets, which
+# are reported and feed the model, so it ends at 0.5 mV. trimtemp's set after trim ends at 0.25 mV, so
+# its trips are known within 0.125 mV against its 4 mV limit.
+BEFORE_BRACKET, BEFORE_STEPS = 0.016, 6
 AFTER_BRACKET, AFTER_STEPS = 0.008, 6
 
 # After a trim at the corner's own temperature the set is centred on the model's predicted trips and

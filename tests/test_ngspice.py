@@ -88,10 +88,9 @@ def test_trim_budget_and_brackets():
     assert trim.BEFORE_STEPS + trim.AFTER_STEPS + trim.RETRIES <= 20
     assert trim.BEFORE_STEPS + trim.PREDICTED_STEPS + trim.RETRIES <= 20
     assert trim.BEFORE_BRACKET >= 0.016 and trim.AFTER_BRACKET >= 0.006 and trim.PREDICTED_BRACKET >= 0.003
-    # the sets before trim end at 0.25 mV, the set after trim at 0.375 mV
-    resolutions = {2 * bracket / 2 ** steps for bracket, steps in [(trim.BEFORE_BRACKET, trim.BEFORE_STEPS),
-                   (trim.AFTER_BRACKET, trim.AFTER_STEPS)]}
-    assert resolutions == {0.00025}
+    # the offsets to 0.5 mV, trimtemp's trips after trim to 0.25 mV and trim's to 0.375 mV
+    assert 2 * trim.BEFORE_BRACKET / 2 ** trim.BEFORE_STEPS == 0.0005
+    assert 2 * trim.AFTER_BRACKET / 2 ** trim.AFTER_STEPS == 0.00025
     assert 2 * trim.PREDICTED_BRACKET / 2 ** trim.PREDICTED_STEPS == 0.000375
 
 
