@@ -45,21 +45,23 @@ names the bench or run in this project that covers the case. A bench that is lis
        value cannot reach one coarse step.
      - serious
      - FINE held at 0 during the coarse pass, saturating codes (COARSE 0 to 12, FINE 0 to 15), flags for a
-       first-code pass and a last-code miss.
-     - ``tests/test_search.py`` (both ends of both codes, noisy votes), ``trim`` bench
+       first-code pass and a last-code miss at the ends of the whole range.
+     - ``logic`` bench (cocotb on rhotrim_logic in Icarus: dies at both ends of both codes and with noisy
+       votes near a crossing, row ``logic_bench``), ``tests/test_search.py``, ``trim`` bench
    * - DR6
      - Search. Keeping the last code that did not pass leaves a one-sided error of up to a fine step.
      - minor
      - Keep whichever of the two codes around the crossing has its vote count nearer 8 of 16.
-     - ``tests/test_search.py`` (crossing just below and just above a code), ``trim`` bench
+     - ``logic`` bench (crossings 0.02 mV below and above a code, votes scripted at 8 and 9 of 16),
+       ``tests/test_search.py``, ``trim`` bench
    * - DR7
      - Fine step across corners. A string current from the constant-gm mirror varies the segment from 0.74
        to 1.62 times typical, and the fine range falls below one coarse step at ss_cold.
      - serious
      - The string current is I_T = VREF/R_tset through an rhigh replica (loop B), so a segment is 5 mV at
        every corner.
-     - ``trim`` bench (body-effect slope h'(0) fitted at each corner, from which the model's fine step
-       follows); the fine step and range on the transistors move to the ``model`` bench, which is pending
+     - ``model`` bench at every corner: trip against every fine code on the transistors beside the model
+       (row ``model_agreement``), the fine step (project row ``model_fine_step``) and the fine range
    * - DR8
      - Preamp at ss_hot. A tail from the constant-gm mirror rises 1.6 to 3 times over temperature and the
        StrongARM input common mode collapses.

@@ -114,13 +114,17 @@ curve to the sweep. It then bisects the seven trips on the whole core at the def
 this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
 fits one offset to each slice, and `rhotrim_logic` runs its search on the model in Icarus. The bench
 fails unless the Python copy of the search (`rhotrim/search.py`) picks the same codes and flags on the
-same model. Last, the trips are bisected again at the codes that the logic picked. The first set takes 7 steps over +-16 mV around the
-ideal trips. The second takes 5 steps over +-4 mV around the model's predicted trips, or in `trimtemp`,
-whose model belongs to 27 C, 6 steps over +-8 mV around the ideal ones. Every set ends at 0.25 mV, so
-each trip is known within 0.125 mV, and a run takes 12 conversions (13 in `trimtemp`). No conversion is
-spent on bracket checks, so a trip that ends within one resolution of its bracket's edge fails the run.
-The harness integrates with the trapezoidal rule, which takes a fifth fewer iterations than gear, and
-falls back to gear for a conversion made again after a stall.
+same model. Last, the trips are bisected again at the codes that the logic picked. The first set takes
+6 steps over +-16 mV around the ideal trips and ends at 0.5 mV, so each offset is known within 0.25 mV.
+The second takes 4 steps over +-3 mV around the model's predicted trips and ends at 0.375 mV, so a trip
+there is known within 0.19 mV. Both sets place each input so that the input memory (see the model bench
+below), measured at the start of the run on one slice, cancels, and a run takes 10 conversions. In
+`trimtemp`, whose model belongs to 27 C and whose sets run at two temperatures, the second set takes
+6 steps over +-8 mV around the ideal trips and ends at 0.25 mV, both sets are plain bisections, and a
+run takes 12 conversions. No conversion is spent on bracket
+checks, so a trip that ends within one resolution of its bracket's edge fails the run. The harness
+integrates with the trapezoidal rule, which takes a fifth fewer iterations than gear, and falls back to
+gear for a conversion made again after a stall.
 
 ngspice has no noise, so a bisection step can put an input within microvolts of a trip. The latch then
 may still rest between the rails at the capture edge, or stall ngspice's time step. The first is taken
@@ -144,8 +148,9 @@ h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
 
 The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
-predicts. The model's error against the trips that the trim bench measures comes mostly from the input
-memory described below, because the trim bench's first set moves its inputs by up to 8 mV a step.
+predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
+the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
+inputs by up to 8 mV a step.
 
 ## Model bench and long runs
 
@@ -293,8 +298,8 @@ asserts reset while CLK is low or while the macro is already off.
 | Address | Read | Write (idle only) |
 |---|---|---|
 | 0 to 6 | coarse code (bits 7:4) and fine code (bits 3:0) of slice 1 to 7 | the same |
-| 8 | first-code pass flags, bit k for slice k + 1 | - |
-| 9 | last-code miss flags, bit k for slice k + 1 | - |
+| 8 | low-end flags, bit k for slice k + 1: FINE 0 passed at COARSE 0 | - |
+| 9 | high-end flags, bit k for slice k + 1: FINE 15 missed at COARSE 12 | - |
 | 10 | busy (bit 0) | - |
 
 The logic bench (`rhotrim/logic.py`, whose cocotb side is `rhotrim/logic_bench.py`) drives THERM from

@@ -290,3 +290,15 @@ XSPICE device is in it, and that run also left the logic's enable input on a flo
 staircase and wake decks now set xtrtol to 7, the tolerance of the tie-cell decks, and the logic's
 events still stop the time step through their own breakpoints. The staircase then took 270
 CPU-seconds with 3.6% more time points than with tie cells.
+
+## Staircase stopped at ss_hot with the logic in the deck
+
+The whole sign-off of commit 4ab5676, the first with the calibration logic in the staircase through
+d_cosim, lost the 200 MS/s staircase at ss_hot: ngspice stopped 83.2 ns in with a time step too small.
+The input stepped 0.05 period after each rising clock edge, and this step took the input from 4 mV
+below slice 7's trip to 4 mV above it while that latch was still regenerating, so it hung near its
+balance point. The same step had passed in the tie-cell deck, whose operating point differs only in the
+last digits. Fix: the input steps 0.3 period after the rising edge, once the latches have decided, and
+settles for 0.7 period before the next one. All eight staircase runs then completed, with 0 wrong codes
+at 200 MS/s and 0, 14, 15 and 0 at 400 MS/s (tt, ss_cold, ss_hot, ff_hot).
+
