@@ -31,75 +31,69 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit a07b327 made by `.ci/run` in a
-clean clone on 2026-12-20 (verdicts `SIGNOFF OPEN` for `rhotrim` and `SIGNOFF PASS` for `comparator`).
-Every bench that holds a slice simulated the C-only extraction of the drawn comparator core, and the
-other blocks (ladder, ref_drive, bias, string, muxes, replicas, kit cells) as schematics, at the corners
-of the limits files. The trim rows used five fixed-seed mismatch samples and the temperature row three.
-signoff labels a row "met on the schematic" whenever any block of its netlist is a schematic, so the
-Netlist column below says which parts were extracted. Each worst value is the worst over corners and
-samples.
+Every row of both configurations, from the whole sign-off run of commit fae765c made by `.ci/run` in a
+clean clone on 2026-12-20. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
+simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
+bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
+rows used five fixed-seed mismatch samples and the temperature row three. signoff labels a row "met on
+the schematic" whenever any block of its netlist is a schematic, so the Netlist column below says which
+parts were extracted. Each worst value is the worst over corners and samples.
 
 | Row | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | extracted comparator | met |
-| `staircase` | at most 0 codes | 0 codes | all four corners, fclk_mhz=200 | extracted comparator | met |
-| `staircase_400` | at most 0 codes | 14 codes | ss_cold and ss_hot, fclk_mhz=400 | extracted comparator | missed (stretch) |
-| `trim_error` | at most 3 mV | 1.1905 mV | ss_hot sample 2 | extracted comparator | met |
-| `trim_offset` | none | 9.125 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
-| `trim_temperature` | at most 4 mV | 2.375 mV | tt temp=105 sample 3 | extracted comparator | met (stretch) |
-| `noise` | at most 0.6 mV | 0.396 mV | ss_hot | extracted comparator | met |
+| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
+| `staircase` | at most 0 codes | 0 codes | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
+| `staircase_400` | at most 0 codes | 15 codes | ss_hot fclk_mhz=400 (14 at ss_cold, 0 at tt and ff_hot) | extracted comparator, logic in d_cosim | missed (stretch) |
+| `trim_error` | at most 3 mV | 1.5656 mV | tt sample 2 | extracted comparator, search in Icarus | met |
+| `trim_offset` | none | 9.25 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 2.375 mV | tt temp=105 sample 3 | extracted comparator, search in Icarus | met (stretch) |
+| `noise` | at most 0.6 mV | 0.3963 mV | ss_hot | extracted comparator | met |
 | `latch` | at most 2.5 ns | 1.272 ns | ss_cold overdrive_mv=0.5 | extracted comparator | met |
-| `wake` | at most 150 ns | 58.81 ns | ss_cold | extracted comparator | met |
+| `wake` | at most 150 ns | 59.58 ns | ss_cold | extracted comparator, logic in d_cosim | met |
 | `active_power` | at most 2 mW | 1.383 mW | tt fclk_mhz=200 | extracted comparator | met |
 | `powerdown_current` | at most 5 uA | 2.568 uA | ff_hot | extracted comparator | met |
 | `loop_stability` | at least 60 deg | 73.01 deg | ff_hot | schematic | met |
 | `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
 | `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
-| `model_agreement` | at most 1 mV | 0.5625 mV | every corner (model bench alone) | extracted comparator | met in single bench runs, not yet in a whole run |
-| `logic_bench` | at most 0 checks | 0 checks | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
-| `logic_reset` | at most 0 outputs | 0 outputs | Icarus, no corners | RTL | met in one bench run, not yet in a whole run |
-| `flow_setup_slack` | at least 0 ns | - | - | - | pending, not built yet |
-| `flow_hold_slack` | at least 0 ns | - | - | - | pending, not built yet |
-| `flow_violations` | at most 0 violations | - | - | - | pending, not built yet |
-| `wake_trip_settle` (project) | at most 150 ns | 66.3 ns | ss_cold | extracted comparator | met |
-| `wake_well_forward` (project) | at most 150 mV | 94.39 mV | ss_cold | extracted comparator | met |
-| `wake_well_forward_fast` (project) | at most 150 mV | 74.61 mV | ff_hot record_ns=200 | extracted comparator | met |
-| `model_fine_step` (project) | at most 1 mV | 0.9286 mV | ss_hot (model bench alone) | extracted comparator | met |
-| `comparator_latch` | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
+| `model_agreement` | at most 1 mV | 0.5625 mV | every corner | extracted comparator against the model | met |
+| `logic_bench` | at most 0 checks | 0 checks | Icarus, no corners | RTL around the model | met |
+| `logic_reset` | at most 0 outputs | 0 outputs | Icarus, no corners | RTL | met |
+| `flow_setup_slack` | at least 0 ns | 0.2877 ns | slow and fast corners, 5% derate | routed logic | met |
+| `flow_hold_slack` | at least 0 ns | 0.0978 ns | slow and fast corners, 5% derate | routed logic | met |
+| `flow_violations` | at most 0 violations | 0 violations | routed logic | routed logic | met |
+| `wake_trip_settle` (project) | at most 150 ns | 67.07 ns | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward` (project) | at most 150 mV | 91.79 mV | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward_fast` (project) | at most 150 mV | 74.81 mV | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
+| `model_fine_step` (project) | at most 1 mV | 0.9286 mV | ss_hot | extracted comparator | met |
+| `codestep_settle` (project) | at most 80 ns | 37.78 ns | ss_cold | extracted comparator | met |
+| `comparator_latch` (comparator) | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
 
-- The trim codes in that run were picked by the Python copy of the search on the model, and the trips
-  were bisected on the whole core. The trim bench now runs the logic's own search in Icarus (see the
-  calibration logic below). The two rows of the logic come from `signoff sim signoff/rhotrim.toml logic`
-  and `... reset` on 2026-12-20, outside a whole run.
-- The two model rows come from runs of the model bench alone at each corner
-  (`signoff sim signoff/rhotrim.toml model --corner X`), not from the whole sign-off run. Each figure
-  there is a difference of two values known within 0.19 mV each.
+- The trim codes are picked by `rhotrim_logic` in Icarus on each sample's fitted model, and the trips
+  are bisected on the whole core.
+- `model_agreement` is the worst difference between the model's trip and the transistors' over every
+  fine code and coarse codes 0, 6 and 12, each side known within 0.19 mV, so 0.5625 mV may be up to
+  0.94 mV.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-- `latch` and `comparator_latch` time each decision from the trip of its own direction, because the
-  drawn comparator has 0.37 to 0.92 mV of hysteresis (datasheet, drawn comparator). The hysteresis is
-  open in `signoff/pending`.
+- `latch` and `comparator_latch` time each decision from the trip of its own direction. The drawn
+  comparator's input path leaves 19 to 26% of an input step unsettled at the next decision (see the
+  model bench below), which a bench that steps its input just before each decision reads as 0.37 to
+  0.92 mV between the two trips.
 - `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot. At ss_cold and ss_hot the extracted
   comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
   `signoff/pending`.
 - The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
-  layout fault (`follower_well`) fails LVS. The planted `bias_startup` fault fails its row. The planted
-  `fine_bits` fault (the slice's two lowest fine bits exchanged) put a trip beyond its bracket in the
-  model bench at ff_hot, so `agreement_mv` was the lower bound 1.125 mV and `model_agreement` failed
-  (model bench alone on a patched copy, not yet in a whole run).
+  layout fault (`follower_well`) fails LVS. The planted faults `bias_startup` (start-up injector on the
+  wrong gate line), `fine_bits` (the slice's two lowest fine bits exchanged, which puts a trip beyond
+  its bracket in the model bench, so `model_agreement` reads the lower bound 1.125 mV) and
+  `search_step_back` (the coarse pass keeps its first passing code) each failed their rows in that run.
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
-  the ideal trip of slice 7, which settles last. At ss_cold it records 524 ns after EN. At ff_hot, where
-  only the well bias is judged, it records 200 ns, since the bias lines, the string ends and every trip
-  settle there within 125 ns of EN.
-- The staircase and wake rows above came from decks with tie cells on the code pins. Those decks now
-  carry the calibration logic in Icarus (see Logic in the macro benches). One staircase at tt and
-  fclk_mhz=200 then gave 0 wrong codes, 0 wrong encoder codes and 1.383 mW, and one wake at ss_cold gave
-  the first code at 59.58 ns, trip settling at 67.07 ns, 91.79 mV of well bias and 0 wrong encoder codes.
-  EN there follows the enable request on the next falling clock edge, 4 ns after the old deck's EN.
-- The project row `codestep_settle` (at most 80 ns) came after that run. Its bench gave 37.78 ns at
-  ss_cold.
+  the ideal trip of slice 7, which settles last. The controller asks for conversions at 20 ns and the
+  logic launches EN on the next falling clock edge. At ss_cold the bench records 524 ns after EN. At
+  ff_hot, where only the well bias is judged, it records 200 ns, since the bias lines, the string ends
+  and every trip settle there within 125 ns of EN.
+- The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided.
 
 A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything
@@ -328,12 +322,13 @@ reads, and after a second reset in the middle of a calibration.
 | `xschem/` | leaf cells: `ref_drive`, `ladder`, `bias`, `follower`, `trim_string`, `trim_mux`, `coarse_mux`, `preamp`, `strongarm`, `srlatch` |
 | `spice/` | hand-written levels above them: `comparator`, `slice`, `rhotrim_analog` (with `rhotrim_core`, whose slices have their own inputs) |
 | `layout/` | Magic script that draws the comparator core, the KLayout pass that adds EXTBlock over its resistors, and its picture |
-| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, the crossed-corner configuration, and the logic's reset testbench |
+| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, the logic's d_cosim wrapper and reset testbench, and the crossed-corner and long-run model configurations |
 | `rtl/` | calibration logic `rhotrim_logic` (SystemVerilog) |
-| `rhotrim/` | Python of the benches: trip model, trim harness and calibration search, trip bisection, code checks, logic bench and reset test |
+| `flow/` | configuration, constraints and timing script of the stock OpenROAD flow for `rhotrim_logic` |
+| `rhotrim/` | Python of the benches: model of errors and noise, model bench and long runs, trim harness, calibration search, trip bisection, code and histogram checks, logic bench, reset test and flow bench |
 | `signoff/` | sign-off configurations of the macro and of the drawn comparator, the locked limits and the pending list |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, the model's long-run table, plots |
 
 ## Tools
 
@@ -375,36 +370,34 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit a07b327 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-20) took 32 min 34 s of wall time and 154.7 core-minutes (9246 s user and 35 s
-system), within the budget of 180 core-minutes. The largest process of the run peaked at 409 MB of
-resident memory. Each run of a bench is one single-threaded ngspice, so its wall time from the run
-folder's file times is its CPU time:
+The whole run of commit fae765c by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-20) took 35 min 46 s of wall time and 175.2 core-minutes (10450 s user and 62 s
+system), within the budget of 180 core-minutes. The largest process of the run peaked at 617 MB of
+resident memory, in the stock flow's router (the flow bench reports 603 MB for its own children); every
+ngspice process stayed under 130 MB. Each run of a bench is one single-threaded process, so its wall time
+from the run folder's file times is about its CPU time:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trim | 20 | 51.8 |
-| staircase (200 and 400 MS/s) | 8 | 37.2 |
-| wake (ss_cold 524 ns, ff_hot 200 ns) | 2 | 23.6 |
-| trimtemp | 6 | 16.7 |
-| comparator_latch (the comparator's own sign-off) | 4 | 9.3 |
-| latch | 1 | 5.3 |
-| powerdown | 1 | 4.5 |
-| startup, stability, noise | 9 | 3.3 |
-| faults, netlists, layout, DRC, LVS, extraction and pytest | | about 3 |
+| trim | 20 | 46.3 |
+| staircase (200 and 400 MS/s) | 8 | 36.3 |
+| wake (ss_cold 524 ns, ff_hot 200 ns) | 2 | 25.2 |
+| trimtemp | 6 | 14.7 |
+| model | 4 | 10.6 |
+| comparator_latch (the comparator's own sign-off) | 4 | 10.5 |
+| flow (one thread) | 1 | 8.6 |
+| planted faults of `rhotrim` (9 runs) | | 8.5 |
+| latch | 1 | 5.1 |
+| powerdown | 1 | 4.4 |
+| startup, codestep, stability, noise, logic, reset | 12 | 4.0 |
+| netlists, layout, DRC, LVS, extraction and pytest | | about 2 |
 
-Every trim run took 12 conversions and every trimtemp run 13, against the limit of 20, and no
-conversion was made again. Their ngspice processes took 129 to 189 CPU-seconds each and peaked at 124 MB
-of resident memory, against 3 GB before the harness saved only the nodes that it reads.
-
-The model bench, run alone at each corner while the machine carried other jobs, took 176 (tt), 209
-(ss_cold), 145 (ss_hot) and 157 (ff_hot) CPU-seconds of ngspice for 12 conversions each, and peaked at
-124 MB. Its planted fault stops after two of the three point sets (104 CPU-seconds at ff_hot). Both
-together should add about 19 core-minutes to a whole run, which has not been measured yet.
-
-With the logic in Icarus, one staircase at tt took 269.6 CPU-seconds against 266.4 and 250.8 in two
-runs of the tie-cell deck, with 3.6% more time points, and one wake at ss_cold took 1169 against about
-1253. The codestep bench, added since, takes about a minute.
+Every trim run took 10 conversions and every trimtemp run 12, against the limit of 20, and no
+conversion was made again. The trim bench's ngspice took 117 to 155 CPU-seconds a run and peaked at
+124 MB, against 3 GB before the harness saved only the nodes that it reads. The model bench's ngspice took
+153 to 185 CPU-seconds a corner. The run of commit 4ab5676 before it took 179.6 core-minutes with one
+staircase stopped early, and the cuts since then are the set before trim ending at 0.5 mV (10 conversions
+a trim run against 11, 12 a trimtemp run against 13).
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are

@@ -86,10 +86,18 @@ output, which sets its pole and its noise bandwidth.
 
 The input path of the drawn comparator settles with a time constant near 1.5 ns, about 100 MHz of
 bandwidth. A decision 2.5 ns after an input step still sees 19 to 26% of the step missing (0.189 at tt,
-0.247 at ss_cold, 0.263 at ss_hot, 0.186 at ff_hot, model bench in the run CIRUN). In a bisection that
+0.247 at ss_cold, 0.263 at ss_hot, 0.186 at ff_hot, model bench in the sign-off run of commit fae765c). In a bisection that
 steps the input half a period before each decision this looks like hysteresis of 0.37 to 0.92 mV, but
 no trip depends on the decision before it. The model and trim benches place each input so that this
 memory cancels.
+
+A large input step therefore needs one conversion to settle. In one run of the staircase bench at tt
+outside CI, with the levels changed so that the input jumped between -28 and +4 mV and between -4 and
++28 mV (`signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200 --at lv1=4m --at
+lv2=-28m --at lv3=4m --at lv4=-28m --at lv5=28m --at lv6=-4m`, commit fae765c), every 32 mV jump gave the
+right code at its first conversion. The one 56 mV jump, from -28 to +28 mV, left slice 7 low at its first
+conversion (code 6 for 7), and the second conversion was right. A converter's error input moves far
+more slowly than this in a closed control loop.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
 Loop A forces VREF on R_set (50 rppd units of 147 Ohm) and mirrors I_L = VREF/R_set into the top of the
@@ -105,7 +113,7 @@ Each comparator has a coarse code of 0 to 12 and a fine code of 0 to 15.
 | Code | Moves | Step at the trip | Range |
 |---|---|---|---|
 | COARSE | reference tap, 4 mV a code on the ladder | about 3.3 mV | codes 0 to 12, +-24 mV of taps |
-| FINE | n-well of the reference follower, 5 mV a code on the string | CIRUN_STEP mV on the transistors | 15 steps, CIRUN_RANGE mV |
+| FINE | n-well of the reference follower, 5 mV a code on the string | 0.72 to 0.93 mV on the transistors | 15 steps, 11.4 to 12.8 mV |
 
 The trim mux is a binary tree of transmission gates. The string taps lie between 0.63 V at ff_hot and
 0.81 V at ss_cold, where the PMOS halves do the work. In power-down the string falls to 0 V and only the
@@ -184,20 +192,22 @@ The bench samples each slice's reference-minus-input follower output at every ri
 to the input through the input followers' gain, and finds the last edge at which any trip is more than
 0.5 mV from where it ends the 524 ns record.
 
-| Figure (extracted comparator, run CIRUN) | ss_cold | ff_hot | Limit |
+| Figure (extracted comparator, sign-off run of commit fae765c) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
-| EN to first correct code, THERM and code[2:0] (ns) | CIRUN_WAKE | | 150 at ss_cold |
-| EN to every trip within 0.5 mV (ns) | CIRUN_SETTLE | | 150 at ss_cold |
-| Worst forward bias of a well against its source after EN (mV) | CIRUN_WELL | CIRUN_WELLFAST | 150 |
+| EN to first correct code, THERM and code[2:0] (ns) | 59.6 | 54.7 | 150 at ss_cold |
+| EN to every trip within 0.5 mV (ns) | 67.1 | | 150 at ss_cold |
+| Worst forward bias of a well against its source after EN (mV) | 91.8 | 74.8 | 150 |
 
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
-The plot shows the bias lines, the string ends and EN, and each reference follower's source less its
-well (forward bias positive). For about 30 ns after EN the wells lie up to 0.35 V reverse of their
-sources while the sources come down with PF. Reverse bias does the junction no harm, and the trims
-settle within the figures above. Before EN, while the deck's supplies come up from its zero state, one
-well sat 152 mV forward of its source for a moment at 5 ns, and in the steady power-down state the
-sources sit about 100 mV above their wells. The wake rows judge only the time after EN.
+The plot (`make wake_png` renews it, here drawn from the wake run of the sign-off of commit 4ab5676, whose
+wake deck is the same) shows
+the bias lines, the string ends and EN, and each reference follower's source less its well (forward
+bias positive). In power-down the sources sit up to 95 mV above their wells. From about 5 to 30 ns after
+EN the wells lie up to 0.34 V reverse of their sources while the sources come down with PF, which does
+the junctions no harm, and the trims settle within the figures above. While the deck's supplies come up
+from its zero state, 23 ns before EN, one well sat 137 mV forward of its source for a moment. The wake
+rows judge only the time after EN.
 
 ## Model
 
@@ -215,11 +225,11 @@ At each corner the model bench takes h from a DC sweep of one follower's well, t
 the offsets from one trip set at the default codes and the input memory from a step on one slice, and
 then bisects 21 more code points on the transistors: every fine code, and coarse codes 0, 6 and 12.
 
-| Figure (model bench, run CIRUN) | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Figure (model bench, sign-off run of commit fae765c) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Worst model less transistors over the trim range (mV) | CIRUN_A_tt | CIRUN_A_ss_cold | CIRUN_A_ss_hot | CIRUN_A_ff_hot | 1.0 |
-| Largest fine step on the transistors (mV) | CIRUN_S_tt | CIRUN_S_ss_cold | CIRUN_S_ss_hot | CIRUN_S_ff_hot | 1.0 |
-| Fine range of slice 1, fine 0 to 15 (mV) | CIRUN_R_tt | CIRUN_R_ss_cold | CIRUN_R_ss_hot | CIRUN_R_ff_hot | at least one coarse step |
+| Worst model less transistors over the trim range (mV) | 0.56 | 0.56 | 0.56 | 0.56 | 1.0 |
+| Largest fine step on the transistors (mV) | 0.83 | 0.76 | 0.93 | 0.88 | 1.0 |
+| Fine range of slice 1, fine 0 to 15 (mV) | 11.9 | 11.4 | 12.3 | 12.8 | at least one coarse step |
 
 Each transistor trip and each offset is known within 0.19 mV, so a difference of 0.56 mV may be up to
 0.94 mV.
@@ -298,10 +308,58 @@ the two crossings where the string or the bias lines are fastest against the wel
 
 ## Characteristics
 
-CIRUN_TABLE
+All figures are from the whole sign-off run of commit fae765c made by `.ci/run` in a clean clone on
+2026-12-20, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
+simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
+blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
+in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| Wrong codes, 200 MS/s staircase (THERM or code[2:0]) | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
+| Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 15 | 0 | 0 | extracted, RTL in d_cosim |
+| Active power at 200 MS/s (mW) | 1.38 | 1.03 | 1.11 | 1.83 | 2.0 at tt | extracted |
+| Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | | extracted |
+| Worst trip error after trim (mV) | 1.57 | 1.39 | 1.52 | 1.05 | 3.0 | extracted, codes from RTL on the model |
+| Worst trip offset before trim, default codes (mV) | 5.3 to 7.8 | 4.3 to 7.8 | 5.3 to 7.8 | 5.8 to 9.3 | reported only | extracted |
+| Model's predicted trips after trim, worst miss (mV) | 0.94 | 0.94 | 0.94 | 0.56 | | extracted and model |
+| Body-effect slope h'(0) | 0.185 | 0.171 | 0.196 | 0.204 | | schematic follower |
+| Input memory at the next decision | 0.189 | 0.247 | 0.263 | 0.186 | | extracted |
+| Model against transistors over the trim range (mV) | 0.56 | 0.56 | 0.56 | 0.56 | 1.0 | extracted and model |
+| Fine step on the transistors, smallest to largest (mV) | 0.75 to 0.83 | 0.72 to 0.76 | 0.82 to 0.93 | 0.81 to 0.88 | 1.0 | extracted |
+| Full fine-code step settled within 0.1 mV (ns) | | 37.8 | | | 80 at ss_cold | extracted |
+| Input noise, estimate from .noise (mV rms) | | | 0.40 | | 0.6 at ss_hot | extracted |
+| Decision time, 0.5 mV overdrive (ns) | | 1.27 | | | 2.5 at ss_cold | extracted |
+| Enable to first correct code (ns) | | 59.6 | | 54.7 | 150 at ss_cold | extracted, RTL in d_cosim |
+| Enable to every trip within 0.5 mV (ns) | | 67.1 | | | 150 at ss_cold | extracted, RTL in d_cosim |
+| Worst well forward bias at wake-up (mV) | | 91.8 | | 74.8 | 150 | extracted, RTL in d_cosim |
+| Power-down current, VDDA and VREF (uA) | | | | 2.57 | 5 at ff_hot | extracted |
+| Loop phase margin, worst of A and B (deg) | 76.9 | 79.3 | 78.9 | 73.0 | 60 | schematic |
+| Bias start-up from an EN edge (ns) | 23.2 | 46.6 | 63.1 | 34.1 | 100 | schematic |
+| Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 | schematic |
+| Drawn comparator alone, decision time at 0.5 mV (ns) | 0.49 | 1.21 | 0.96 | 0.33 | 2.5 | extracted layout |
+| Drawn comparator alone, rise less fall trip (mV) | 0.68 | 0.92 | 0.87 | 0.37 | | extracted layout |
+
+With codes found at 27 C, the trips stayed within 2.38 mV of ideal at -40 C and 105 C (tt, three
+samples, stretch row, limit 4 mV). The trips after trim are bisected to 0.375 mV, so each lies within
+0.19 mV of the figure given, and the model bench's differences are known within 0.38 mV.
+
+The logic has no corners of its own:
+
+| Parameter | Value | Limit | Netlist |
+|---|---|---|---|
+| Failed checks of the logic bench (28 model dies, twice) | 0 | 0 | RTL in Icarus, model |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Worst setup slack at 200 MHz, slow and fast corners, 5% derate (ns) | 0.288 | at least 0 | routed logic |
+| Worst hold slack, same corners (ns) | 0.098 | at least 0 | routed logic |
+| Routing, antenna, slew, capacitance and fanout violations | 0 | 0 | routed logic |
+| Cells after synthesis, cell area after routing | 1298, 22551 um2 (28% of the core) | | routed logic |
 
 ## Plots
 
 ![Staircase at tt](staircase_tt.png)
 
-CIRUN_PLOTS
+The staircase plot is drawn by `rhotrim/plot_staircase.py` from the staircase run at tt and 200 MS/s of
+the sign-off of commit fae765c (`make staircase` renews it). The model plots come from `make model_trips`
+and `make model_longrun` (2026-12-20), the wake plot from `make wake_png`'s script and the layout picture
+from `make layout_png`.

@@ -264,6 +264,14 @@ KLU was not faster on the trim deck. Inverter loads on THERM in place of the kit
 
 The whole `.ci/run` of commit a07b327 then took 154.7 core-minutes and 32 min 34 s on 8 cores.
 
+The model bench at four corners, its planted fault, the flow bench and the codestep bench then brought
+the run of commit 4ab5676 to 179.6 core-minutes, with one staircase stopped early. The trim bench took the
+input memory out of its sets, which let the set after trim end at 0.375 mV in 4 steps around the model's
+prediction, and the set before trim, which only fits the offsets, now ends at 0.5 mV. A trim run takes 10
+conversions and a trimtemp run 12, the model bench runs its upper fine codes first so that its planted
+fault stops after one point set, and the flow's router runs on one thread, which spent 10 CPU-minutes
+against 12 on two. The run of commit fae765c took 175.2 core-minutes.
+
 ## Codestep deck with the clock running
 
 The first codestep deck ran the 200 MHz clock through its whole record, as the search does while it
