@@ -200,10 +200,9 @@ to the input through the input followers' gain, and finds the last edge at which
 
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
-The plot (`make wake_png` renews it, here drawn from the wake run of the sign-off of commit 4ab5676, whose
-wake deck is the same) shows
-the bias lines, the string ends and EN, and each reference follower's source less its well (forward
-bias positive). In power-down the sources sit up to 95 mV above their wells. From about 5 to 30 ns after
+The plot shows the bias lines, the string ends and EN, and each reference follower's source less its
+well (forward bias positive). It is drawn from the wake run of the sign-off of commit 4ab5676, whose
+wake deck is the same, and `make wake_png` renews it. In power-down the sources sit up to 95 mV above their wells. From about 5 to 30 ns after
 EN the wells lie up to 0.34 V reverse of their sources while the sources come down with PF, which does
 the junctions no harm, and the trims settle within the figures above. While the deck's supplies come up
 from its zero state, 23 ns before EN, one well sat 137 mV forward of its source for a moment. The wake
