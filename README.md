@@ -362,8 +362,9 @@ make check
 ```
 
 `make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
-`make crossed` runs the crossed corners of the datasheet outside CI, and `make model_trips` and
-`make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores).
+`make crossed` runs the crossed corners of the datasheet outside CI, `make model_trips` and
+`make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores), and
+`make wake_png` renews the wake-up plot (about 20 CPU-minutes).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.

@@ -273,11 +273,9 @@ its own trip.
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at corners that cross the specification's ranges,
-by `make crossed` (the configuration `benches/crossed.toml`) on commit 8b95568 with the drawn comparator,
-on 2026-12-20. The trim bench ran without mismatch. Its runs at the three slow crossings first stopped on a latch that
-was still undecided at the capture edge. They were run again on commit c765d24 (ss_cold_fastpass and
-ss_hot_fastpass), which takes such a latch by its side of half the supply, and on commit 3be84ac
-(ss_cold_typ), which also makes a conversion again where ngspice stalls.
+by `make crossed` (the configuration `benches/crossed.toml`) on commit 04882c4, whose circuits and
+benches are those of the sign-off run of commit fae765c, on 2026-12-20. The trim bench ran without
+mismatch, and the staircase and wake carried the logic through d_cosim.
 
 | Case | Process, supply, temperature, passives |
 |---|---|
@@ -290,17 +288,18 @@ ss_hot_fastpass), which takes such a latch by its side of half the supply, and o
 | Bench, figure | ss_cold_typ | ff_hot_lv | ss_cold_fastpass | ss_hot_fastpass | ff_hot_slowpass | Limit |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes at 200 MS/s | 0 | 0 | 0 | 0 | 0 | 0 |
-| staircase, active power (mW) | 1.10 | 1.39 | 1.19 | 1.29 | 1.58 | 2.0 at tt |
-| trim, error after trim (mV) | 0.44 | 0.69 | 0.56 | 0.69 | 0.69 | 3.0 |
+| staircase, active power (mW) | 1.10 | 1.39 | 1.20 | 1.29 | 1.58 | 2.0 at tt |
+| trim, error after trim (mV) | 0.66 | 0.77 | 0.88 | 0.89 | 0.79 | 3.0 |
+| trim, input memory | 0.221 | 0.197 | 0.194 | 0.210 | 0.224 | |
 | latch, decision time at 0.5 mV (ns) | 1.25 | 0.66 | 1.26 | 1.13 | 0.45 | 2.5 |
 | noise, input estimate (mV rms) | 0.26 | 0.43 | 0.26 | 0.42 | 0.43 | 0.6 |
 | powerdown, current (uA) | 0.24 | 2.26 | 0.24 | 0.51 | 2.57 | 5 |
 | stability, worst phase margin (deg) | 76.8 | 72.7 | 73.7 | 73.2 | 79.1 | 60 |
 | startup, time from an EN edge (ns) | 40.5 | 56.1 | 31.8 | 69.5 | 20.6 | 100 |
 | startup, bias current (uA) | 7.19 | 15.9 | 8.38 | 15.2 | 13.0 | at least 1 |
-| wake, first correct code (ns) | | 48.8 | 48.8 | | | 150 at ss_cold |
-| wake, every trip within 0.5 mV (ns) | | 51.3 | 76.3 | | | 150 at ss_cold |
-| wake, worst well forward bias (mV) | | 59.9 | 86.2 | | | 150 |
+| wake, first correct code (ns) | | 49.7 | 49.6 | | | 150 at ss_cold |
+| wake, every trip within 0.5 mV (ns) | | 52.2 | 77.1 | | | 150 at ss_cold |
+| wake, worst well forward bias (mV) | | 59.9 | 82.3 | | | 150 |
 
 No block stopped working and no figure missed its limit at these crossings. The wake bench ran only at
 the two crossings where the string or the bias lines are fastest against the wells.
