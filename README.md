@@ -115,8 +115,8 @@ there is known within 0.19 mV. Both sets place each input so that the input memo
 below), measured at the start of the run on one slice, cancels, and a run takes 10 conversions. In
 `trimtemp`, whose model belongs to 27 C and whose sets run at two temperatures, the second set takes
 6 steps over +-8 mV around the ideal trips and ends at 0.25 mV, both sets are plain bisections, and a
-run takes 12 conversions. No conversion is spent on bracket
-checks, so a trip that ends within one resolution of its bracket's edge fails the run. The harness
+run takes 12 conversions. No conversion is spent on bracket checks, so a trip that ends within one
+resolution of its bracket's edge fails the run. The harness
 integrates with the trapezoidal rule, which takes a fifth fewer iterations than gear, and falls back to
 gear for a conversion made again after a stall.
 
@@ -144,7 +144,7 @@ The search's votes are all 16 or none without noise, so the two codes around a c
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
 predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
-inputs by up to 8 mV a step.
+inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV.
 
 ## Model bench and long runs
 
