@@ -398,7 +398,9 @@ conversion was made again. The trim bench's ngspice took 117 to 155 CPU-seconds 
 124 MB, against 3 GB before the harness saved only the nodes that it reads. The model bench's ngspice took
 153 to 185 CPU-seconds a corner. The run of commit 4ab5676 before it took 179.6 core-minutes with one
 staircase stopped early, and the cuts since then are the set before trim ending at 0.5 mV (10 conversions
-a trim run against 11, 12 a trimtemp run against 13).
+a trim run against 11, 12 a trimtemp run against 13). The whole run again on commit 7fcbbff, which
+changed only documents and plots, gave the same figure for every row in 35 min 36 s and 176.7
+core-minutes (10540 s user and 63 s system).
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
