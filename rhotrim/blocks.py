@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from rhotrim.model import LADDER_TAPS, STRING_TAPS, fit_body, sweep_from_table
-from rhotrim.ngspice import Failed, Session, inline, subcircuits
-from rhotrim.trim import CELLS, PERIOD, SWEEP_SPAN, SWEEP_STEP, sweep_deck_text
+from rhotrim.model import LADDER_TAPS, STRING_TAPS
+from rhotrim.ngspice import Failed, inline, subcircuits
+from rhotrim.trim import CELLS, PERIOD, well_sweep
 
 # The harness changes the inputs 0.1 ns before a falling clock edge, so the comparator decides on an
 # input that has had 2.6 ns to settle. Its StrongARM samples over the first 0.1 ns or so after the edge.
@@ -23,27 +23,10 @@ def reference_sweep(folder, header, netlist, vdd, temperature):
     The follower sits on the core's own bias, reference drive, ladder, string and replicas, so its
     taps are those of the core without mismatch of the slices.
     """
-    folder = Path(folder)
-    deck = folder / "sweep.sp"
-    deck.write_text(sweep_deck_text(Path.cwd(), header, netlist))
     ladder = [f"v(l{n})" if n != 12 else "v(vref)" for n in range(LADDER_TAPS)]
     string = [f"v(f{n})" for n in range(STRING_TAPS)]
-    session = Session(deck, folder, "sweep.log")
-    try:
-        text = session.run(f"option temp={temperature}", "save v(ref_shift) v(well) " + " ".join(ladder + string)
-                           + " v(pf)", "op")
-        if f"TEMP = {temperature:.6f}" not in text:
-            raise Failed(f"the well sweep did not run at {temperature} C")
-        source, pf = session.values(["v(ref_shift)", "v(pf)"])
-        if vdd - pf < 0.2:
-            raise Failed(f"the well sweep's follower is unbiased (PF {pf:.3f} V)")
-        taps = session.values(ladder + string)
-        session.run(f"dc vwell {source - SWEEP_SPAN:.6f} {source + SWEEP_SPAN:.6f} {SWEEP_STEP}",
-                    "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt v(well) v(ref_shift) v(vref)")
-    finally:
-        session.close()
-    reverse_bias, source_gate = sweep_from_table(folder / "sweep.txt")
-    return fit_body(reverse_bias, source_gate), taps[:LADDER_TAPS], taps[LADDER_TAPS:]
+    body, _, taps = well_sweep(folder, header, netlist, vdd, temperature, ladder + string)
+    return body, taps[:LADDER_TAPS], taps[LADDER_TAPS:]
 
 
 def _batch(folder, name, text):

@@ -94,24 +94,35 @@ def sweep_deck_text(root, header, netlist):
         ".end"]) + "\n"
 
 
-def body_effect(folder, header, netlist, vdd, temperature):
-    """h(u) of the reference follower, fitted to a DC sweep of its well at the given temperature."""
+def well_sweep(folder, header, netlist, vdd, temperature, taps=()):
+    """h(u) of the reference follower, fitted to a DC sweep of its well, with PF and the voltages of
+    `taps` (vector names) at the operating point."""
+    folder = Path(folder)
     deck = folder / "sweep.sp"
     deck.write_text(sweep_deck_text(Path.cwd(), header, netlist))
+    taps = list(taps)
+    saved = list(dict.fromkeys(["v(ref_shift)", "v(well)", "v(vref)", "v(pf)"] + taps))
     session = Session(deck, folder, "sweep.log")
     try:
-        text = session.run(f"option temp={temperature}", "save v(ref_shift) v(well) v(vref) v(pf) v(f8)", "op")
+        text = session.run(f"option temp={temperature}", "save " + " ".join(saved), "op")
         if f"TEMP = {temperature:.6f}" not in text:
             raise Failed(f"the well sweep did not run at {temperature} C")
-        source, pf, centre = session.values(["v(ref_shift)", "v(pf)", "v(f8)"])
+        source, pf = session.values(["v(ref_shift)", "v(pf)"])
         if vdd - pf < 0.2:
             raise Failed(f"the well sweep's follower is unbiased (PF {pf:.3f} V)")
+        values = session.values(taps) if taps else []
         session.run(f"dc vwell {source - SWEEP_SPAN:.6f} {source + SWEEP_SPAN:.6f} {SWEEP_STEP}",
                     "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt v(well) v(ref_shift) v(vref)")
     finally:
         session.close()
     reverse_bias, source_gate = sweep_from_table(folder / "sweep.txt")
-    return fit_body(reverse_bias, source_gate), pf, centre
+    return fit_body(reverse_bias, source_gate), pf, values
+
+
+def body_effect(folder, header, netlist, vdd, temperature):
+    """h(u) of the reference follower at the given temperature, with PF and F8 of the sweep deck."""
+    body, pf, (centre,) = well_sweep(folder, header, netlist, vdd, temperature, ["v(f8)"])
+    return body, pf, centre
 
 
 def read_decisions(volts, vdd):
@@ -126,6 +137,25 @@ def read_decisions(volts, vdd):
     above = [level > vdd / 2 for level in volts]
     unresolved = [k for k, level in enumerate(volts) if 0.1 * vdd < level < 0.9 * vdd]
     return above, unresolved
+
+
+def next_or_restart(harness, codes, inputs, settled):
+    """Decisions of the next conversion at inputs, and the inputs that it took.
+
+    A latch held on its balance point can stall ngspice's time step. The conversion is then made again
+    from a fresh operating point at `settled`, whose other history moves the trip off that point, and
+    the rest of the set runs under gear.
+    """
+    try:
+        return harness.next(inputs), inputs
+    except Failed as error:
+        if "timestep too small" not in str(error).lower() or harness.retries >= RETRIES:
+            raise
+        harness.retries += 1
+        harness.conversions += 1
+        print(f"conversion {harness.conversions} stopped with a time step too small, made again after a restart "
+              f"under {FALLBACK}")
+        return harness.restart(codes, False, settled, FALLBACK), settled
 
 
 class Harness:
@@ -239,19 +269,7 @@ class Harness:
             if not started:
                 started.append(True)
                 return self.restart(codes, False, inputs)
-            try:
-                return self.next(inputs)
-            except Failed as error:
-                # A latch held on its balance point can stall ngspice's time step. The conversion is made
-                # again from a fresh operating point, whose other history moves the trip off that point,
-                # and the rest of the set runs under gear.
-                if "timestep too small" not in str(error).lower() or self.retries >= RETRIES:
-                    raise
-                self.retries += 1
-                self.conversions += 1
-                print(f"conversion {self.conversions} stopped with a time step too small, made again after a restart "
-                      f"under {FALLBACK}")
-                return self.restart(codes, False, inputs, FALLBACK)
+            return next_or_restart(self, codes, inputs, inputs)[0]
 
         found, held = bisect_trips(decide, [c - bracket for c in centre], [c + bracket for c in centre], steps,
                                    check_ends=False)
@@ -286,20 +304,9 @@ def bisect_set(harness, codes, centre, bracket, steps, memory):
             inputs = middle
             above = harness.restart(codes, False, inputs)
         else:
-            inputs = [m + memory / (1 - memory) * (m - p) for m, p in zip(middle, previous)]
-            try:
-                above = harness.next(inputs)
-            except Failed as error:
-                # A latch held on its balance point can stall ngspice's time step. The conversion is made
-                # again from a fresh operating point, where it starts settled on the middle.
-                if "timestep too small" not in str(error).lower() or harness.retries >= RETRIES:
-                    raise
-                harness.retries += 1
-                harness.conversions += 1
-                print(f"conversion {harness.conversions} stopped with a time step too small, made again after a "
-                      f"restart under {FALLBACK}")
-                inputs = middle
-                above = harness.restart(codes, False, inputs, FALLBACK)
+            shifted = [m + memory / (1 - memory) * (m - p) for m, p in zip(middle, previous)]
+            # after a restart the conversion starts settled, so it is taken on the middle itself
+            above, inputs = next_or_restart(harness, codes, shifted, middle)
         previous = inputs
         high = [m if up else b for b, m, up in zip(high, middle, above)]
         low = [a if up else m for a, m, up in zip(low, middle, above)]
