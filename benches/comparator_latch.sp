@@ -67,7 +67,7 @@ xdiode_pf pf pf vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 m=1
 
 * Well level from a replica follower with its well on its source, as in the macro, on the trim string
 xreplica_source replica pf vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
-xreplica vssa vref replica replica sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+xreplica vssa vref replica replica sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 vcentre replica f8 0
 xstring0 f1 f0 vssa rhigh w=1e-6 l=0.6e-6 m=1 b=0
 xstring1 f2 f1 vssa rhigh w=1e-6 l=0.6e-6 m=1 b=0

@@ -157,27 +157,27 @@ set rows {
         {hold_m5 pmos {0.5 0.13 1} {QB latch_p VDDA VDDA} flip}
     }
     {
-        {pre_c1 cmim {3.7 3.7} {pre_n VSSA}}
-        {pre_r1a rppd {1 16.5} {VDDA pre_r1}}
-        {pre_r2a rppd {1 16.5} {VDDA pre_r2}}
-        {pre_r2b rppd {1 16.5} {pre_p pre_r2}}
-        {pre_r1b rppd {1 16.5} {pre_n pre_r1}}
-        {pre_c2 cmim {3.7 3.7} {pre_p VSSA}}
+        {pre_c1 cmim {2.6 2.6} {pre_n VSSA}}
+        {pre_r1a rppd {1 13.2} {VDDA pre_r1}}
+        {pre_r2a rppd {1 13.2} {VDDA pre_r2}}
+        {pre_r2b rppd {1 13.2} {pre_p pre_r2}}
+        {pre_r1b rppd {1 13.2} {pre_n pre_r1}}
+        {pre_c2 cmim {2.6 2.6} {pre_p VSSA}}
     }
     {
-        {pre_dummy_left nmos {6 0.5 2} {VSSA VSSA VSSA VSSA}}
-        {pre_m1a nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA}}
-        {pre_m2a nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA}}
-        {pre_m2b nmos {6 0.5 4} {pre_p ref_shift pre_tail VSSA} flip}
-        {pre_m1b nmos {6 0.5 4} {pre_n in_shift pre_tail VSSA} flip}
-        {pre_dummy_right nmos {6 0.5 2} {VSSA VSSA VSSA VSSA} flip}
+        {pre_dummy_left nmos {4 0.5 2} {VSSA VSSA VSSA VSSA}}
+        {pre_m1a nmos {4 0.5 2} {pre_n in_shift pre_tail VSSA}}
+        {pre_m2a nmos {4 0.5 2} {pre_p ref_shift pre_tail VSSA}}
+        {pre_m2b nmos {4 0.5 2} {pre_p ref_shift pre_tail VSSA} flip}
+        {pre_m1b nmos {4 0.5 2} {pre_n in_shift pre_tail VSSA} flip}
+        {pre_dummy_right nmos {4 0.5 2} {VSSA VSSA VSSA VSSA} flip}
     }
     {
         {input_m1 pmos {4 0.5 4} {in_shift PF VDDA VDDA}}
-        {input_m2 pmos {4 0.5 2} {VSSA INP in_shift in_shift}}
+        {input_m2 pmos {4 0.5 4} {VSSA INP in_shift in_shift}}
         {reference_m1 pmos {4 0.5 4} {ref_shift PF VDDA VDDA}}
-        {reference_m2 pmos {4 0.5 2} {VSSA REF ref_shift well}}
-        {pre_m3 nmos {4 0.5 2} {pre_tail NT VSSA VSSA}}
+        {reference_m2 pmos {4 0.5 4} {VSSA REF ref_shift well}}
+        {pre_m3 nmos {5 0.5 2} {pre_tail NT VSSA VSSA}}
         {cfilter cmim {14 14} {REF VSSA}}
     }
     {

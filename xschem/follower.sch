@@ -16,9 +16,9 @@ C {lab_pin.sym} -20 0 0 0 {name=l8 lab=PF}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VDDA}
 T {fixed size, mirrors the PF diode at 20 uA} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} -20 160 0 0 {name=l12 lab=IN}
 C {lab_pin.sym} 20 190 0 0 {name=l13 lab=VSSA}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=WELL}
-T {WL 4 um2 for sigma Vth near 1.1 mV, W/L 16 keeps Vsg low for headroom} 40 110 0 0 0.2 0.2 {}
+T {W/L 32: deep in weak inversion for gm at 20 uA, so the output settles fast; 8 um2} 40 110 0 0 0.2 0.2 {}

@@ -311,7 +311,7 @@ C {lab_pin.sym} 2720 1400 0 0 {name=p211 lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 0 1600 0 0 {name=RB1 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=p212 lab=setb}
 C {lab_pin.sym} 0 1630 0 0 {name=p213 lab=rb1}
-T {R_tset, 40 trim string units} 40 1550 0 0 0.2 0.2 {}
+T {R_tset, 44 trim string units: 4.5 mV a segment keeps the fine step under 0.9 mV} 40 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1600 0 0 {name=RB2 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1570 0 0 {name=p214 lab=rb1}
 C {lab_pin.sym} 300 1630 0 0 {name=p215 lab=rb2}
@@ -428,7 +428,19 @@ C {lab_pin.sym} 600 2170 0 0 {name=p288 lab=rb38}
 C {lab_pin.sym} 600 2230 0 0 {name=p289 lab=rb39}
 C {sg13g2_pr/rhigh.sym} 900 2200 0 0 {name=RB40 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2170 0 0 {name=p290 lab=rb39}
-C {lab_pin.sym} 900 2230 0 0 {name=p291 lab=bottom_b}
+C {lab_pin.sym} 900 2230 0 0 {name=p291 lab=rb40}
+C {sg13g2_pr/rhigh.sym} 1200 2200 0 0 {name=RB41 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2170 0 0 {name=p982 lab=rb40}
+C {lab_pin.sym} 1200 2230 0 0 {name=p983 lab=rb41}
+C {sg13g2_pr/rhigh.sym} 1500 2200 0 0 {name=RB42 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 2170 0 0 {name=p984 lab=rb41}
+C {lab_pin.sym} 1500 2230 0 0 {name=p985 lab=rb42}
+C {sg13g2_pr/rhigh.sym} 1800 2200 0 0 {name=RB43 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2170 0 0 {name=p986 lab=rb42}
+C {lab_pin.sym} 1800 2230 0 0 {name=p987 lab=rb43}
+C {sg13g2_pr/rhigh.sym} 2100 2200 0 0 {name=RB44 w=1e-6 l=0.6e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2170 0 0 {name=p988 lab=rb43}
+C {lab_pin.sym} 2100 2230 0 0 {name=p989 lab=bottom_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MSWB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=p292 lab=bottom_b}
 C {lab_pin.sym} -20 2400 0 0 {name=p293 lab=EN}

@@ -32,11 +32,11 @@ xfollow12 vdda vssa vref out12 out12 pf follower
 xfollow13 vdda vssa vref out13 out13 pf follower
 xfollow14 vdda vssa vref out14 out14 pf follower
 vtail tail vssa 0.3
-xtail1 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail2 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail3 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail4 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail5 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail6 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-xtail7 tail nt vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+xtail1 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail2 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail3 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail4 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail5 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail6 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xtail7 tail nt vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 .ends bias_line_loads
