@@ -55,7 +55,7 @@ check: test layout
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/comparator.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-staircase: setup netlist
+staircase: setup netlist layout
 	signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200
 	$(PYTHON) -m rhotrim.plot_staircase build/signoff/rhotrim.sim.staircase/spec/staircase doc/staircase_tt.png
 
