@@ -7,14 +7,66 @@ from pathlib import Path
 
 import numpy as np
 
-from rhotrim.model import LADDER_TAPS, STRING_TAPS
-from rhotrim.ngspice import Failed, inline, subcircuits
-from rhotrim.trim import CELLS, PERIOD, well_sweep
+from rhotrim.codes import PERIOD
+from rhotrim.model import LADDER_TAPS, STRING_TAPS, fit_body, sweep_from_table
+from rhotrim.ngspice import Failed, Session, inline, subcircuits
+
+# well sweep around the follower's source
+SWEEP_SPAN = 0.175
+SWEEP_STEP = 0.005
+
+CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The harness changes the inputs 0.1 ns before a falling clock edge, so the comparator decides on an
 # input that has had 2.6 ns to settle. Its StrongARM samples over the first 0.1 ns or so after the edge.
 SETTLE_TIME = PERIOD / 2 + 0.1e-9 + 0.1e-9
 MEMORY_STEP = 0.004
+
+
+def sweep_deck_text(root, header, netlist):
+    """One reference follower with the core's own bias, ladder and string, its well on a bench source."""
+    cells = Path(os.environ["PDK_ROOT"]) / CELLS
+    ladder = " ".join(f"L{n}" for n in range(LADDER_TAPS) if n != 12)
+    string = " ".join(f"F{n}" for n in range(STRING_TAPS))
+    return "\n".join([
+        "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}",
+        f".include {root}/benches/common/reference.sp", "",
+        "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20",
+        "xtie_hi EN VDDD 0 sg13g2_tiehi", "xenable_inv ENB EN VDDA 0 sg13g2_inv_1", "",
+        "* PF and NT come from ref_drive with its own ladder and string, as in the core",
+        f"xenvironment VDDA VDDA VDDA 0 EN ENB VREF PB PF NT {ladder} {string} reference_environment", "",
+        "* follower pair of one comparator, loaded by its preamplifier",
+        "xinput VDDA 0 VREF in_shift in_shift PF follower",
+        "xreference VDDA 0 VREF ref_shift well PF follower",
+        "xpreamp VDDA 0 in_shift ref_shift pre_p pre_n NT preamp",
+        "* well fed through about the trim mux's resistance",
+        "vwell well_source 0 0.8", "rwell well_source well 10k",
+        ".end"]) + "\n"
+
+
+def well_sweep(folder, header, netlist, vdd, temperature, taps=()):
+    """h(u) of the reference follower, fitted to a DC sweep of its well, with PF and the voltages of
+    `taps` (vector names) at the operating point."""
+    folder = Path(folder)
+    deck = folder / "sweep.sp"
+    deck.write_text(sweep_deck_text(Path.cwd(), header, netlist))
+    taps = list(taps)
+    saved = list(dict.fromkeys(["v(ref_shift)", "v(well)", "v(vref)", "v(pf)"] + taps))
+    session = Session(deck, folder, "sweep.log")
+    try:
+        text = session.run(f"option temp={temperature}", "save " + " ".join(saved), "op")
+        if f"TEMP = {temperature:.6f}" not in text:
+            raise Failed(f"the well sweep did not run at {temperature} C")
+        source, pf = session.values(["v(ref_shift)", "v(pf)"])
+        if vdd - pf < 0.2:
+            raise Failed(f"the well sweep's follower is unbiased (PF {pf:.3f} V)")
+        values = session.values(taps) if taps else []
+        session.run(f"dc vwell {source - SWEEP_SPAN:.6f} {source + SWEEP_SPAN:.6f} {SWEEP_STEP}",
+                    "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt v(well) v(ref_shift) v(vref)")
+    finally:
+        session.close()
+    reverse_bias, source_gate = sweep_from_table(folder / "sweep.txt")
+    return fit_body(reverse_bias, source_gate), pf, values
 
 
 def reference_sweep(folder, header, netlist, vdd, temperature):

@@ -5,6 +5,7 @@ import math
 VREF = 0.20
 LSB = 0.008
 TRIPS = [VREF + (k - 3) * LSB for k in range(7)]
+PERIOD = 5e-9
 
 
 def expected(level):

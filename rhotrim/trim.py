@@ -10,13 +10,13 @@ from pathlib import Path
 
 from rhotrim import logic
 from rhotrim.bisect import bisect_trips
-from rhotrim.codes import TRIPS, VREF
+from rhotrim.blocks import CELLS, input_memory, well_sweep
+from rhotrim.codes import PERIOD, TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, Model, fit_body, sweep_from_table
+from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, Model
 from rhotrim.ngspice import Failed, Session, inline, subcircuits
 from rhotrim.search import search
 
-PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RECORD = 2e-6
 
@@ -39,12 +39,6 @@ RETRIES = 3
 # One trip set at the default codes, bisected to 8 uV under both, differed by at most 31 uV at
 # ss_cold and not at all at ff_hot. A conversion made again after a stall uses gear.
 METHOD, FALLBACK = "trap", "gear"
-
-# well sweep around the follower's source
-SWEEP_SPAN = 0.175
-SWEEP_STEP = 0.005
-
-CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def deck_text(root, header, netlist):
@@ -71,52 +65,6 @@ def deck_text(root, header, netlist):
     lines += [f"xload{k} load{k} THERM{k} VDDD 0 sg13g2_inv_1" for k in range(7)]
     lines += [".end"]
     return "\n".join(lines) + "\n"
-
-
-def sweep_deck_text(root, header, netlist):
-    """One reference follower with the core's own bias, ladder and string, its well on a bench source."""
-    cells = Path(os.environ["PDK_ROOT"]) / CELLS
-    ladder = " ".join(f"L{n}" for n in range(LADDER_TAPS) if n != 12)
-    string = " ".join(f"F{n}" for n in range(STRING_TAPS))
-    return "\n".join([
-        "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}",
-        f".include {root}/benches/common/reference.sp", "",
-        "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20",
-        "xtie_hi EN VDDD 0 sg13g2_tiehi", "xenable_inv ENB EN VDDA 0 sg13g2_inv_1", "",
-        "* PF and NT come from ref_drive with its own ladder and string, as in the core",
-        f"xenvironment VDDA VDDA VDDA 0 EN ENB VREF PB PF NT {ladder} {string} reference_environment", "",
-        "* follower pair of one comparator, loaded by its preamplifier",
-        "xinput VDDA 0 VREF in_shift in_shift PF follower",
-        "xreference VDDA 0 VREF ref_shift well PF follower",
-        "xpreamp VDDA 0 in_shift ref_shift pre_p pre_n NT preamp",
-        "* well fed through about the trim mux's resistance",
-        "vwell well_source 0 0.8", "rwell well_source well 10k",
-        ".end"]) + "\n"
-
-
-def well_sweep(folder, header, netlist, vdd, temperature, taps=()):
-    """h(u) of the reference follower, fitted to a DC sweep of its well, with PF and the voltages of
-    `taps` (vector names) at the operating point."""
-    folder = Path(folder)
-    deck = folder / "sweep.sp"
-    deck.write_text(sweep_deck_text(Path.cwd(), header, netlist))
-    taps = list(taps)
-    saved = list(dict.fromkeys(["v(ref_shift)", "v(well)", "v(vref)", "v(pf)"] + taps))
-    session = Session(deck, folder, "sweep.log")
-    try:
-        text = session.run(f"option temp={temperature}", "save " + " ".join(saved), "op")
-        if f"TEMP = {temperature:.6f}" not in text:
-            raise Failed(f"the well sweep did not run at {temperature} C")
-        source, pf = session.values(["v(ref_shift)", "v(pf)"])
-        if vdd - pf < 0.2:
-            raise Failed(f"the well sweep's follower is unbiased (PF {pf:.3f} V)")
-        values = session.values(taps) if taps else []
-        session.run(f"dc vwell {source - SWEEP_SPAN:.6f} {source + SWEEP_SPAN:.6f} {SWEEP_STEP}",
-                    "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt v(well) v(ref_shift) v(vref)")
-    finally:
-        session.close()
-    reverse_bias, source_gate = sweep_from_table(folder / "sweep.txt")
-    return fit_body(reverse_bias, source_gate), pf, values
 
 
 def body_effect(folder, header, netlist, vdd, temperature):
@@ -381,7 +329,6 @@ def main():
     # plain bisection, since its sets run at two temperatures and the memory is measured at one.
     memory = None
     if options.calibrate_at is None:
-        from rhotrim.blocks import input_memory
         memory = input_memory(folder, header, netlist)
         print(f"input memory: a decision sees {memory:.3f} of the step from the input before it")
 
