@@ -8,17 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-from rhotrim.blocks import input_memory, reference_sweep
+from rhotrim.blocks import MEMORY_FIGURES, SETTLE_TIME, input_settling, reference_sweep
 from rhotrim.codes import VREF
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.model import SLICES, Model
 from rhotrim.ngspice import Failed, Session
-from rhotrim.trim import Harness, bisect_set, deck_text
+from rhotrim.trim import BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, deck_text
 
-# Offsets are fitted from one set at the default codes, centred on the model without offsets. Without
-# mismatch those offsets have stayed within 0.5 mV at every corner. The set ends at the same resolution
-# as the code points, because a fourth step would cost a sixth of the bench.
-OFFSET_BRACKET, OFFSET_STEPS = 0.0015, 3
+# Offsets are fitted from one set at the default codes, centred on the model without offsets. It spans
+# the trim bench's first set, because a mismatched die's offsets reach 9 mV. One step more than that set
+# ends it at 0.25 mV, since half its resolution goes into the agreement bound of every code point.
+OFFSET_BRACKET, OFFSET_STEPS = BEFORE_BRACKET, BEFORE_STEPS + 1
 
 # Code points are bisected around the model's prediction. A trip that ends next to an edge lies at
 # least the bracket less one resolution from the prediction, 1.125 mV here, which fails the 1 mV row.
@@ -72,6 +72,16 @@ def worst_index(values):
     return max(range(len(values)), key=lambda i: (abs(values[i]), -i))
 
 
+def agreement_bound(differences, resolution, offset_resolution):
+    """Worst |model - transistors| that the bisected brackets allow.
+
+    differences are the model's trips less the middles of the transistors' brackets. A transistor trip
+    lies within half its set's resolution of the middle, and the model's offset, fitted on another set,
+    within half of that set's.
+    """
+    return abs(differences[worst_index(differences)]) + (resolution + offset_resolution) / 2
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -80,10 +90,12 @@ def main():
 
     # block simulations at this corner
     body, ladder, string = reference_sweep(folder, header, netlist, vdd, temperature)
-    memory = input_memory(folder, header, netlist)
+    memory, *settling = input_settling(folder, header, netlist, [SETTLE_TIME, *MEMORY_FIGURES.values()])
     print(f"body effect: h(0) = {body(0.0):.4f} V, gamma = {body.gamma:.4f} V^0.5, 2 phi = {2 * body.phi:.4f} V, "
           f"h'(0) = {body.slope(0.0):.4f}, fit within {body.residual * 1e6:.1f} uV")
-    print(f"input memory: a decision sees {memory:.3f} of the step from the input before it")
+    print(f"input memory: a decision sees {memory:.3f} of the step from the input before it; "
+          + ", ".join(f"{share:.3f} is missing {delay * 1e9:g} ns after it"
+                      for share, delay in zip(settling, MEMORY_FIGURES.values())))
 
     deck = folder / "model.sp"
     deck.write_text(deck_text(Path.cwd(), header, netlist))
@@ -150,7 +162,8 @@ def main():
 
     curves = model.table()[np.arange(SLICES), COARSE, :] + np.asarray(model.offsets)[:, None]
     (folder / "points.json").write_text(json.dumps({
-        "corner": os.environ.get("SIGNOFF_CORNER"), "resolution": found.resolution, "offset_set": [
+        "corner": os.environ.get("SIGNOFF_CORNER"), "resolution": found.resolution,
+        "offset_resolution": offset_set.resolution, "offset_set": [
             {"slice": k + 1, "coarse": c, "fine": f, "transistors": float(trip)}
             for k, ((c, f), trip) in enumerate(zip(DEFAULT_CODES, offset_set.trips))],
         "points": record, "default_coarse_curves": curves.tolist()}, indent=1) + "\n")
@@ -160,7 +173,9 @@ def main():
     print(f"conversions = {harness.conversions}")
     print(f"unresolved_decisions = {harness.unresolved}")
     print(f"retried_conversions = {harness.retries}")
-    print(f"memory = {memory:.4f}")
+    print(f"memory_decision = {memory:.4f}")
+    for name, share in zip(MEMORY_FIGURES, settling):
+        print(f"{name} = {share:.4f}")
     print(f"resolution_mv = {found.resolution * 1e3:.4f}")
     if steps:
         values = [step for step, _, _ in steps.values()]
@@ -173,9 +188,10 @@ def main():
         print(f"agreement_mv = {(POINT_BRACKET - found.resolution) * 1e3:.4f}")
     else:
         worst = differences[worst_index(differences)]
-        print(f"each transistor trip lies within {found.resolution / 2 * 1e3:.4f} mV of the value given, and "
-              f"each offset within {offset_set.resolution / 2 * 1e3:.4f} mV")
-        print(f"agreement_mv = {abs(worst) * 1e3:.4f}")
+        print(f"worst model less transistors {worst * 1e3:+.4f} mV between the middles of the brackets; each "
+              f"transistor trip lies within {found.resolution / 2 * 1e3:.4f} mV of its middle, and each offset "
+              f"within {offset_set.resolution / 2 * 1e3:.4f} mV")
+        print(f"agreement_mv = {agreement_bound(differences, found.resolution, offset_set.resolution) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

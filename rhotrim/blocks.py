@@ -22,6 +22,9 @@ CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SETTLE_TIME = PERIOD / 2 + 0.1e-9 + 0.1e-9
 MEMORY_STEP = 0.004
 
+# input memory as a figure, 2.5 ns after the step at 200 MS/s and 1.75 ns after it at 400 MS/s
+MEMORY_FIGURES = {"memory": 2.5e-9, "memory_fast": 1.75e-9}
+
 
 def sweep_deck_text(root, header, netlist):
     """One reference follower with the core's own bias, ladder and string, its well on a bench source."""
@@ -118,11 +121,11 @@ def input_noise(folder, header, netlist, root=None):
     return _figure(output, "input_mv") * 1e-3, _figure(output, "preamp_gain")
 
 
-def memory_deck_text(root, header, netlist, level=0.2, step=MEMORY_STEP, start=1e-9):
+def memory_deck_text(root, header, netlist, level=0.2, step=MEMORY_STEP, start=1e-9, record=SETTLE_TIME + 0.2e-9):
     """One slice on the reference environment, clock held low, with a step on its input.
 
-    The preamp output is taken over the transient up to the decision, which starts from the operating
-    point before the step, and at the operating point after it.
+    The preamp output is taken over a transient of `record` after the step, which starts from the
+    operating point before the step, and at the operating point after it.
     """
     root = Path(root)
     lines, skip = _slice_deck_head(root, header, netlist, "* rhotrim model: input settling of one slice")
@@ -144,31 +147,40 @@ def memory_deck_text(root, header, netlist, level=0.2, step=MEMORY_STEP, start=1
               "+ low high high low low low low high pf nt clk q slice",
               "xload q_buffered q vdda vssa sg13g2_buf_1",
               ".control", "set noaskquit", "save v(xslice.xcore.pre_p) v(xslice.xcore.pre_n)",
-              f"tran 5p {start + SETTLE_TIME + 0.2e-9:.4g} 0 20p", f"let moving = {difference}",
+              f"tran 5p {start + record:.4g} 0 20p", f"let moving = {difference}",
               "set wr_singlescale", "wrdata memory.txt moving",
               f"alter vafter dc={step}", "op", f"let after = {difference}", "echo after = $&after",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def memory_from_output(output, path, start=1e-9, settle=SETTLE_TIME):
-    """Share of an input step still missing at the preamp output when the comparator decides."""
+def memory_from_output(output, path, delays, start=1e-9):
+    """Share of an input step still missing at the preamp output at each of `delays` after the step."""
     after = _figure(output, "after")
     rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     try:
-        times, moving = np.array([[float(row[0]), float(row[1])] for row in rows]).T
-    except (ValueError, IndexError):
+        if not rows or any(len(row) != 2 for row in rows):
+            raise ValueError
+        times, moving = np.array(rows, dtype=float).T
+    except ValueError:
         raise ValueError(f"{path}: not two columns of numbers") from None
-    before = moving[0]
-    if times[-1] < start + settle or times[0] > start:
+    if not (np.all(np.isfinite(moving)) and np.all(np.diff(times) > 0)):
+        raise ValueError(f"{path}: times that do not rise or values that are not finite")
+    if times[0] > start or times[-1] < start + max(delays):
         raise ValueError(f"{path}: the record does not hold the step and its settling")
+    before = moving[0]
     if abs(after - before) < 1e-6:
         raise ValueError("the preamp output did not move with the step")
-    return float((after - np.interp(start + settle, times, moving)) / (after - before))
+    return [float((after - np.interp(start + delay, times, moving)) / (after - before)) for delay in delays]
+
+
+def input_settling(folder, header, netlist, delays, root=None):
+    """Shares of a step on one slice's input still missing at the preamp output at each of `delays`."""
+    root = Path.cwd() if root is None else Path(root)
+    output = _batch(folder, "memory.sp", memory_deck_text(root, header, netlist, record=max(delays) + 0.2e-9))
+    return memory_from_output(output, Path(folder) / "memory.txt", delays)
 
 
 def input_memory(folder, header, netlist, root=None):
     """Share of the previous input that a decision still sees, from a step on one slice."""
-    root = Path.cwd() if root is None else Path(root)
-    output = _batch(folder, "memory.sp", memory_deck_text(root, header, netlist))
-    return memory_from_output(output, Path(folder) / "memory.txt")
+    return input_settling(folder, header, netlist, [SETTLE_TIME], root)[0]

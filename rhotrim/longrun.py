@@ -9,16 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
-from rhotrim.agreement import OFFSET_BRACKET, OFFSET_STEPS, bisect_set
 from rhotrim.blocks import input_memory, input_noise, reference_sweep
 from rhotrim.calibration import TRIM_LIMIT, calibrate, histograms, population, summary
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.histogram import worst
 from rhotrim.model import Model
 from rhotrim.ngspice import Failed, Session
-from rhotrim.trim import Harness, deck_text
+from rhotrim.trim import Harness, bisect_set, deck_text
 
 SEED = 20261220
+
+# The long runs take their offsets on the transistors without mismatch, where they have stayed within
+# 0.5 mV of the model without offsets at every corner, so a set of 3 steps over +-1.5 mV serves.
+OFFSET_BRACKET, OFFSET_STEPS = 0.0015, 3
 
 
 def parameters(folder, header, netlist, vdd, temperature):

@@ -386,7 +386,7 @@ def main():
     print(f"unresolved_decisions = {harness.unresolved}")
     print(f"retried_conversions = {harness.retries}")
     if memory is not None:
-        print(f"memory = {memory:.4f}")
+        print(f"memory_decision = {memory:.4f}")
     print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
     print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
     print(f"model_error_mv = {worst_mv(after, predicted):.4f}")

@@ -1,6 +1,7 @@
 import pytest
 
-from rhotrim.agreement import POINT_BRACKET, POINT_SETS, bisect_set, fine_steps, worst_index
+from rhotrim.agreement import (OFFSET_BRACKET, OFFSET_STEPS, POINT_BRACKET, POINT_SETS, agreement_bound, bisect_set,
+                                fine_steps, worst_index)
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.ngspice import Failed
 
@@ -101,3 +102,22 @@ def test_point_sets_cover_the_trim_range():
 def test_lower_bound_fails_the_row():
     # a trip at a bracket edge is reported as at least the bracket less one resolution
     assert POINT_BRACKET - 2 * POINT_BRACKET / 2 ** 3 > 1e-3
+
+
+def test_bound_adds_both_uncertainties_to_the_worst_difference():
+    differences = [0.0002, -0.0005, 0.0003]
+    assert agreement_bound(differences, 0.000375, 0.0005) == pytest.approx(0.0005 + 0.0001875 + 0.00025)
+    assert agreement_bound(differences[::-1], 0.000375, 0.0005) == pytest.approx(0.0009375)
+    # a positive worst counts as much as a negative one
+    assert agreement_bound([0.0005, -0.0002], 0.000375, 0.0) == pytest.approx(0.0006875)
+    with pytest.raises(ValueError):
+        agreement_bound([], 0.000375, 0.0005)
+
+
+def test_offset_set_spans_a_mismatched_die():
+    # offsets of a mismatched die reach 9 mV, and the set must end inside its bracket for them
+    centre = [t - 0.0091 for t in TRIPS]
+    core = Core(TRIPS, 0.19)
+    found = bisect_set(core, DEFAULT_CODES, centre, OFFSET_BRACKET, OFFSET_STEPS, 0.19)
+    assert all(found.inside)
+    assert found.trips == pytest.approx(TRIPS, abs=found.resolution / 2)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rhotrim.blocks import memory_from_output
+from rhotrim.blocks import MEMORY_FIGURES, memory_from_output
 from rhotrim.calibration import calibrate, histograms, population, summary
 from rhotrim.codes import TRIPS
 from rhotrim.defaults import DEFAULT_CODES
@@ -60,16 +60,39 @@ def test_histograms_of_a_trimmed_die_are_near_ideal():
         assert sum(records[name]["counts"]) == 1 << 20
 
 
-def test_memory_from_a_known_step(tmp_path):
+def exponential_step(path, sign=1.0):
     # the preamp output moves from 0 to 10 mV with a 1 ns time constant from 1 ns on
     times = np.linspace(0, 4e-9, 401)
     moving = np.where(times < 1e-9, 0.0, 0.010 * (1 - np.exp(-(times - 1e-9) / 1e-9)))
+    path.write_text("\n".join(f"{t:.6e} {sign * v:.9e}" for t, v in zip(times, moving)))
+    return f"after = {sign * 0.010}\n"
+
+
+def test_memory_from_a_known_step(tmp_path):
     path = tmp_path / "memory.txt"
-    path.write_text("\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(times, moving)))
-    assert memory_from_output("after = 0.010\n", path, start=1e-9, settle=2e-9) == pytest.approx(np.exp(-2), rel=1e-3)
+    output = exponential_step(path)
+    assert memory_from_output(output, path, [2e-9], start=1e-9) == pytest.approx([np.exp(-2)], rel=1e-3)
     # a falling step gives the same share
-    path.write_text("\n".join(f"{t:.6e} {-v:.9e}" for t, v in zip(times, moving)))
-    assert memory_from_output("after = -0.010\n", path, start=1e-9, settle=2e-9) == pytest.approx(np.exp(-2), rel=1e-3)
+    output = exponential_step(path, -1.0)
+    assert memory_from_output(output, path, [2e-9], start=1e-9) == pytest.approx([np.exp(-2)], rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_memory_figures_at_their_own_delays(tmp_path, sign):
+    path = tmp_path / "memory.txt"
+    output = exponential_step(path, sign)
+    delays = [MEMORY_FIGURES["memory"], MEMORY_FIGURES["memory_fast"]]
+    memory, fast = memory_from_output(output, path, delays, start=1e-9)
+    assert memory == pytest.approx(np.exp(-2.5), rel=1e-3)
+    assert fast == pytest.approx(np.exp(-1.75), rel=1e-3)
+
+
+def test_record_short_of_the_fast_figure_fails(tmp_path):
+    path = tmp_path / "memory.txt"
+    times = np.linspace(0, 3e-9, 301)
+    path.write_text("\n".join(f"{t:.6e} {0.01 * (t > 1e-9):.6e}" for t in times))
+    with pytest.raises(ValueError):
+        memory_from_output("after = 0.01\n", path, list(MEMORY_FIGURES.values()), start=1e-9)
 
 
 @pytest.mark.parametrize("output, text", [
@@ -78,9 +101,13 @@ def test_memory_from_a_known_step(tmp_path):
     ("after = 0.01\n", "0 0\n1e-9 x\n4e-9 0.01\n"),
     ("after = 0.01\n", "0 0\n1e-9 0\n2e-9 0.01\n"),
     ("after = 0.0\n", "0 0\n1e-9 0\n4e-9 0.0\n"),
+    ("after = 0.01\n", "0 0\n1e-9 0 0\n4e-9 0.01\n"),
+    ("after = 0.01\n", "0 0\n2e-9 0\n1e-9 0.01\n4e-9 0.01\n"),
+    ("after = 0.01\n", "0 0\n1e-9 nan\n4e-9 0.01\n"),
+    ("after = 0.01\n", ""),
 ])
 def test_garbled_memory_records_fail(tmp_path, output, text):
     path = tmp_path / "memory.txt"
     path.write_text(text)
     with pytest.raises((ValueError, Failed)):
-        memory_from_output(output, path, start=1e-9, settle=2e-9)
+        memory_from_output(output, path, [2e-9, 3e-9], start=1e-9)

@@ -72,9 +72,10 @@ Notes on the table:
 
 - The trim codes are picked by `rhotrim_logic` in Icarus on each sample's fitted model, and the trips
   are bisected on the whole core.
-- `model_agreement` is the worst difference between the model's trip and the transistors' over every
-  fine code and coarse codes 0, 6 and 12, each side known within 0.19 mV, so 0.5625 mV may be up to
-  0.94 mV.
+- In that run `model_agreement` was the worst difference between the model's trip and the middle of the
+  transistors' bracket over every fine code and coarse codes 0, 6 and 12, each side known within
+  0.19 mV, so 0.5625 mV may be up to 0.94 mV. The bench now prints that bound itself (see the model
+  bench below).
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 - `latch` and `comparator_latch` time each decision from the trip of its own direction. The drawn
   comparator's input path leaves 19 to 26% of an input step unsettled at the next decision (see the
@@ -167,23 +168,41 @@ operating point at every conversion at tt, and 0.73 to 0.96 mV above at ss_cold.
 lay as far below (0.61 to 0.83 and 0.73 to 0.96 mV). Every conversion made twice at the same input gave
 the trips of the fresh operating points within 0.1 mV. The trip thus follows the previous input, by
 about a fifth of its distance, and not the previous decision. This is what the comparator's own bench reads as 0.37 to
-0.92 mV of hysteresis with its 2 mV priming step. The model carries it as `memory`, the share of a step
-still missing at the preamp output 2.7 ns after it, and a conversion decides on its input less `memory`
-times the step from the input before it.
+0.92 mV of hysteresis with its 2 mV priming step. The model carries the share of a step still missing
+at the preamp output 2.7 ns after it, when the StrongARM samples in the harness, and a conversion decides
+on its input less that share times the step from the input before it. The harness places its inputs by
+the same share, which the model bench prints as `memory_decision`.
+
+From the same transient the model bench prints the share still missing 2.5 ns after the step as
+`memory` and 1.75 ns after it as `memory_fast`, the half periods at 200 and 400 MS/s. The project row
+`input_memory` holds `memory` to 0.05 at every corner, and the stretch row `input_memory_400` holds
+`memory_fast` to 0.12. The drawn comparator left 0.208 and 0.388 at tt, and 0.290 to 0.304 and 0.451 to
+0.464 at ss_hot with and without mismatch, so both rows stand in `signoff/pending` until the comparator
+is resized. ss_cold and ff_hot were not run.
 
 **Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
 slice at another code point. The first set, at the default codes, is centred on the model without
 offsets and fits each slice's offset. Three more sets measure 21 code points around the model's
 predictions: fine codes 0 to 6 and 9 to 15 at each slice's default coarse code, and coarse codes 0, 6 and
 12 at fine codes 0, 7, 8 and 15. Together they cover every fine code, both ends and the centre of the
-coarse code, and ladder taps L0 to L24. Every set takes 3 steps over +-1.5 mV, so each trip and offset is
-known within 0.19 mV. Each input after the first of a set is placed beyond the middle of its bracket by
-memory/(1 - memory) of its move, so that the decision is taken on the middle itself. Without this, a set
-at tt put two trips 0.34 mV off. A trip that ends next to its bracket's edge lies at least 1.125 mV from
-the model, and the bench then prints that bound as `agreement_mv` and says so. The bench also prints
-the fine step of each slice over its widest span of fine codes at its default coarse code, and the fine
-range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds the largest step to 1 mV at
-every corner.
+coarse code, and ladder taps L0 to L24. The first set spans +-16 mV like the trim bench's first set, so
+that a mismatched die's offsets (up to 9 mV) fall inside it, and takes 7 steps, so each offset is known
+within 0.125 mV. The code-point sets take 3 steps over +-1.5 mV, so each of their trips is known within
+0.19 mV, and a run takes 16 conversions. Each input after the first of a set is placed beyond the middle
+of its bracket by m/(1 - m) of its move, where m is `memory_decision`, so that the decision is taken on
+the middle itself. Without this, a set at tt put two trips 0.34 mV off.
+
+`agreement_mv` is the worst difference between the model and the middle of a transistor bracket plus
+both half resolutions, 0.31 mV, so it bounds the true difference. One run at tt
+(`signoff sim signoff/rhotrim.toml model --corner tt`) gave 0.5625 mV between the middles and a bound of
+0.875 mV in 151 CPU-seconds of ngspice, against 106 CPU-seconds and 12 conversions when the first set
+took 3 steps over +-1.5 mV. With 6 steps in the first set, as in the trim bench, the bound was exactly
+1 mV. The two mismatched dies of `--corner ss_hot --samples 2 --seed 5`, whose offsets reach 6.5 mV,
+gave 0.875 mV each, as did ss_hot without mismatch. A trip that ends next to its bracket's edge lies
+at least 1.125 mV from the model, and the bench then prints that lower bound as `agreement_mv` and says
+so. The bench also prints the fine step of each slice over its widest span of fine codes at its default
+coarse code, and the fine range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds
+the largest step to 1 mV at every corner.
 
 **Long runs.** `make model_longrun` runs the command bench `longrun` of `benches/model.toml` at each
 corner. It makes the model from that corner's block simulations and one trip set on the core, trims the
