@@ -1,4 +1,4 @@
-"""Input and output code of a staircase run, as a small PNG for the datasheet."""
+"""Input and output code of a staircase run and its jumps, as a small PNG for the datasheet."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from rhotrim.codes import VREF, check, read_table  # noqa: E402
+from rhotrim.staircase_post import split_jumps  # noqa: E402
 
 
 def plot(folder, output):
@@ -18,6 +19,8 @@ def plot(folder, output):
     table = read_table(runs[0])
     vdd = max(table["v(clk)"])
     results, wrong = check(table, vdd)
+    staircase, jumps = split_jumps(table, results)
+    wrong_starts = {result[0] for result in wrong}
     start = results[0][0]
     times = [(t - start) * 1e9 for t in table["time"] if t >= start]
     level = [(v - VREF) * 1e3 for t, v in zip(table["time"], table["v(vin_source)"]) if t >= start]
@@ -30,7 +33,11 @@ def plot(folder, output):
                where="post", color="tab:red", label="output code")
     codes.set_ylabel("thermometer count")
     codes.set_ylim(-0.5, 7.5)
-    axis.set_title(f"staircase at tt, {len(results)} conversions, {len(wrong)} wrong ({runs[0].parent.name})")
+    axis.axvspan((jumps[0][0][0] - start) * 1e9, times[-1], color="0.92", zorder=0, label="jumps")
+    staircase_wrong = sum(result[0] in wrong_starts for result in staircase)
+    jump_wrong = sum(result[0] in wrong_starts for result, *_ in jumps)
+    axis.set_title(f"staircase at tt, THERM wrong {staircase_wrong} of {len(staircase)}, "
+                   f"jumps {jump_wrong} of {len(jumps)} ({runs[0].parent.name})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

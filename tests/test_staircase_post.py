@@ -1,37 +1,17 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from rhotrim.codes import expected
-
-PERIOD = 5e-9
+CASES = Path("tests/cases")
 VDD = 1.2
-LEVELS = [0.172, 0.180, 0.188, 0.196, 0.204, 0.212, 0.220, 0.228]
 
 
-def write_record(path, therm=None, encoded=None):
-    """A staircase record: one conversion a period, the logic's code of conversion n from the rise of n + 1."""
-    therm = therm or [expected(level) for level in LEVELS]
-    encoded = encoded or [sum(code) for code in therm]
-    names = ["time", "v(clk)", "v(vin_source)", "v(window)"] + [f"v(therm{k})" for k in range(7)]
-    names += [f"v(code{k})" for k in range(3)]
-    step = PERIOD / 10
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for n in range(len(LEVELS) + 1):
-            level, code = (LEVELS + LEVELS[-1:])[n], (therm + therm[-1:])[n]
-            for i in range(10):
-                shown = n - 1 if i >= 2 else n - 2
-                value = encoded[shown] if 0 <= shown < len(encoded) else 0
-                row = [n * PERIOD + i * step, VDD if 1 <= i <= 5 else 0.0, level, 1.0 if n < len(LEVELS) else 0.0]
-                row += [VDD * bit for bit in code] + [VDD * (value >> k & 1) for k in range(3)]
-                handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
-
-
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
+def run_post(tmp_path, case):
+    (tmp_path / "staircase.txt").write_bytes((CASES / case).read_bytes())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
     return subprocess.run([sys.executable, "-m", "rhotrim.staircase_post"], env=environment, capture_output=True, text=True)
 
 
@@ -39,44 +19,57 @@ def figures(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
+def test_records_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "staircase_records.py"), str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written and written == sorted(path.name for path in CASES.glob("staircase_jumps_*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_right_codes(tmp_path):
-    write_record(tmp_path / "staircase.txt")
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, "staircase_jumps_right.txt")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"conversions": 8, "wrong_therm_codes": 0, "wrong_encoder_codes": 0, "wrong_codes": 0}
+    assert figures(result.stdout) == {
+        "conversions": 8, "wrong_therm_codes": 0, "wrong_encoder_codes": 0, "wrong_codes": 0,
+        "jump_conversions": 8, "jumps": 4, "jump_first_wrong_codes": 0, "jump_second_wrong_codes": 0,
+        "jump_wrong_codes": 0,
+    }
 
 
-def test_wrong_encoder_and_therm_codes_count_once_each_conversion(tmp_path):
-    therm = [expected(level) for level in LEVELS]
-    encoded = [sum(code) for code in therm]
-    # conversion 2 has a wrong THERM bit that the encoder counts, conversion 5 a wrong code,
-    # and conversion 6 both
-    therm[2] = (1, 1, 1, 1, 0, 0, 0)
-    encoded[2] = 4
-    encoded[5] = 3
-    therm[6] = (1, 1, 1, 1, 1, 1, 1)
-    encoded[6] = 2
-    write_record(tmp_path / "staircase.txt", therm, encoded)
-    result = run_post(tmp_path)
+def test_staircase_and_jump_misses_count_apart(tmp_path):
+    result = run_post(tmp_path, "staircase_jumps_missed.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["wrong_therm_codes"] == 2
-    assert values["wrong_encoder_codes"] == 2
-    assert values["wrong_codes"] == 3
-    assert "encoder wrong at 25.25 ns: code 3, THERM counts 5" in result.stdout
+    assert figures(result.stdout) == {
+        "conversions": 8, "wrong_therm_codes": 3, "wrong_encoder_codes": 2, "wrong_codes": 4,
+        "jump_conversions": 8, "jumps": 4, "jump_first_wrong_codes": 2, "jump_second_wrong_codes": 1,
+        "jump_wrong_codes": 3,
+    }
+    lines = result.stdout.splitlines()
+    assert any(line.startswith("encoder wrong at 25.6") and line.endswith("code 3, THERM counts 2") for line in lines)
+    verdicts = [line.split(": ", 1) for line in lines if line.startswith("jump ") and "=" not in line]
+    assert [(words.split(" at ")[0], verdict) for words, verdict in verdicts] == [
+        ("jump -28.0 to +28.0 mV", "first conversion wrong, second conversion right"),
+        ("jump +28.0 to -28.0 mV", "first conversion right, second conversion right"),
+        ("jump -28.0 to +12.0 mV", "first conversion right, second conversion wrong"),
+        ("jump +12.0 to -20.0 mV", "first conversion wrong, second conversion right"),
+    ]
 
 
-def test_missing_code_column_fails(tmp_path):
-    write_record(tmp_path / "staircase.txt")
-    lines = (tmp_path / "staircase.txt").read_text().splitlines()
-    (tmp_path / "staircase.txt").write_text("\n".join([lines[0].replace("v(code1)", "v(other)")] + lines[1:]) + "\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0 and "wrong_codes" not in result.stdout
+@pytest.mark.parametrize("case, reason", [
+    ("staircase_jumps_garbled.txt", "13 values for 15 columns"),
+    ("staircase_jumps_short.txt", "the record ends before the code"),
+    ("staircase_jumps_unmarked.txt", "no conversion lies after the jump marker"),
+    ("staircase_jumps_no_marker.txt", "v(jumps)"),
+    ("staircase_jumps_held.txt", "held for more than two conversions"),
+])
+def test_broken_records_fail(tmp_path, case, reason):
+    result = run_post(tmp_path, case)
+    assert result.returncode != 0 and reason in result.stderr
+    assert "wrong_codes" not in result.stdout
 
 
-@pytest.mark.parametrize("keep", [0, 60, 81])
-def test_empty_or_short_record_fails(tmp_path, keep):
-    write_record(tmp_path / "staircase.txt")
-    lines = (tmp_path / "staircase.txt").read_text().splitlines()
-    (tmp_path / "staircase.txt").write_text("\n".join(lines[:keep + 1]) + "\n")
-    assert run_post(tmp_path).returncode != 0
+def test_missing_record_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
+    result = subprocess.run([sys.executable, "-m", "rhotrim.staircase_post"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
