@@ -239,6 +239,30 @@ majority. A conversion is wrong when THERM or the code is wrong (`wrong_codes`),
 misses are printed as `wrong_encoder_codes`. In the wake bench the first correct code must have a right
 code too.
 
+The staircase deck ends with full-window jumps. From the staircase's last level (-28 mV) the input moves
+to +28, -28, +12, -20, +4, -20, +12 and -28 mV, so every new level is a jump, and the eight jumps are
+56, 40, 32 and 24 mV in both directions. Each level is a bin centre held for two conversions, with the
+staircase's edges and timing. A marker node (`jumps`) rises with the first jump. The staircase's
+figures (`conversions`, `wrong_codes`, `active_mw`) cover the staircase alone, and the jumps are counted
+apart:
+
+| Figure | Counts |
+|---|---|
+| `jump_wrong_codes` | wrong conversions over the jumps, THERM or code |
+| `jump_first_wrong_codes` | the first conversion after a jump |
+| `jump_second_wrong_codes` | the second conversion on the same level |
+| `jump_conversions`, `jumps` | 16 conversions and 8 jumps |
+
+The post script also prints one line for each jump that says which of its two conversions missed. The
+project row `jumps` holds `jump_wrong_codes` at 0 at every corner at 200 MS/s. It reads the staircase's
+own runs, so it needs no run of its own, but it is on the pending list until the comparator's input
+path settles within a conversion. In one run at each corner (`signoff sim signoff/rhotrim.toml staircase
+--corner tt --at fclk_mhz=200`, and the same at ss_cold), the staircase gave 0 wrong codes at both. At tt
+the first conversion after each 56 mV jump missed, with slice 7 still low on the way up and slice 1 still
+high on the way down (2 wrong codes of 16). At ss_cold the 40 mV jump up missed as well (3 of 16). Every
+second conversion was right. The jumps add 17 periods to the record, and the run took 311 CPU-seconds at
+tt and 358 at ss_cold, against 190 and 214 without them.
+
 ### Wait of the search
 
 After each code step the search waits WAIT = 16 clocks before it counts votes, because a well that moves
@@ -401,6 +425,10 @@ staircase stopped early, and the cuts since then are the set before trim ending 
 a trim run against 11, 12 a trimtemp run against 13). The whole run again on commit 7fcbbff, which
 changed only documents and plots, gave the same figure for every row in 35 min 36 s and 176.7
 core-minutes (10540 s user and 63 s system).
+
+The jumps at the end of the staircase deck make each staircase run about 1.65 times as long (see Logic in
+the macro benches). If the 400 MS/s runs grow alike, the eight staircase runs of a whole run take about
+24 core-minutes more. No whole run has been made with them yet.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
