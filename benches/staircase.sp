@@ -5,8 +5,9 @@
 .param t_start={2*period}
 .param vref=0.2
 
-* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough.
-.options reltol=1e-3
+* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough. At 1e-3
+* the faster comparator stopped ngspice with a time step too small during a latch's regeneration at tt.
+.options reltol=5e-4
 .param lv0=-28m
 .param lv1=-20m
 .param lv2=-12m

@@ -166,3 +166,47 @@ saved or another input, and the changed plan was read by one more reader with no
      - serious
      - The harness and every long transient deck save only the nodes that they read.
      - peak resident memory of one trim run, recorded in the README beside its CPU time
+   * - DR19
+     - 4-bit trip error. Only the target moves by a quarter LSB and no error term shrinks with it, so a
+       noise-free search (a whole fine step), the model's error at the picked codes and the midpoint add
+       to about 1.9 mV against a 1.5 mV budget.
+     - serious
+     - Seeded input noise in the model's votes, trips at the picked codes bisected to 0.1 mV, the model's
+       error at the picked codes held to 0.5 mV.
+     - not built yet (the 4-bit mode). The model bench already prints ``agreement_mv`` as a bound.
+   * - DR20
+     - Input memory. The follower and preamp outputs of the drawn comparator ended on one slow mode of
+       1.3 to 1.5 ns, so a decision still saw a fifth of the input step made 2.5 ns earlier and the first
+       conversion after a large jump could miss.
+     - serious
+     - The mode was the input follower's output against the preamp pair's gate load. The pair went from
+       48 to 16 um a side, the followers from 8 to 16 um at the same current, the load to 6.9 kOhm at a
+       25% larger tail and the output MIM to 10 fF (see doc/failures.md, "Slow input path").
+     - ``model`` bench: ``memory`` at most 0.05 at every corner (project row ``input_memory``) and
+       ``memory_fast`` (stretch row ``input_memory_400``); ``staircase`` deck: ``jump_wrong_codes`` 0 at
+       every corner at 200 MS/s (project row ``jumps``)
+   * - DR21
+     - 4-bit jumps. A bin centre lies 2 mV from both trips, so the first 4-bit code after a full-window
+       jump can be one level off.
+     - serious
+     - The 4-bit jump row counts from the second conversion after each jump and prints the first.
+     - not built yet (the 4-bit mode)
+   * - DR22
+     - CPU. The new rows would take one whole run past 180 core-minutes.
+     - serious
+     - The wake's settled trips come from an operating point instead of a 524 ns record, and the latch
+       benches bisect with the input memory known. Every new row carries its cost.
+     - core-minutes of one whole ``.ci/run`` in the README, at most 180. The 4-bit rows are not built yet.
+   * - DR23
+     - Coarse reach. Six coarse steps reach about 20 mV, so with a shifted target the outer slices stay
+       4 sigma only while the offset sigma is 4.8 mV or less.
+     - minor
+     - Offset sigma held at 4.8 mV or less.
+     - ``trim`` bench's ``offset_mv`` over corners and samples, with sigma estimated in the README. The
+       shifted-target bench that prints the reach is not built yet.
+   * - DR24
+     - Retained codes from a lower logic supply. At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the
+       VDDA code inverters and the clock gate draw 23.2 uA in power-down.
+     - serious
+     - Every gate that a VDDD signal reaches sits on VDDD or behind a level shifter.
+     - not built yet (the macro's digital inputs)

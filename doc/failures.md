@@ -310,3 +310,47 @@ last digits. Fix: the input steps 0.3 period after the rising edge, once the lat
 settles for 0.7 period before the next one. All eight staircase runs then completed, with 0 wrong codes
 at 200 MS/s and 0, 14, 15 and 0 at 400 MS/s (tt, ss_cold, ss_hot, ff_hot).
 
+
+## Slow input path
+
+The drawn comparator left 21 to 30% of an input step missing at its preamp output 2.5 ns after the step,
+and the first conversion after a large input jump could miss. We probed the extracted comparator alone
+with CLK held low and a 56 mV step through 3 kOhm at its input, and fitted the tail of both the input
+follower's output and the preamp's differential output. Both ended on one mode of 1.42 ns at tt and
+1.59 ns at ss_hot (1.14 and 1.27 ns on the schematic). We did not use .pz. To find the node, we added
+20 fF at one node at a time on the schematic at tt and read how far the slow time constant moved,
+which gives the resistance that the mode sees there:
+
+| Node given 20 fF more | Slow time constant at tt |
+|---|---|
+| none | 1.136 ns |
+| input follower output (in_shift) | 1.202 ns |
+| each preamp output | 1.231 ns |
+| comparator input (INP) | 1.134 ns |
+| preamp tail | 1.134 ns |
+
+The input follower ran at 21 uA with gm of 0.21 mS (8 um by 0.5 um, gm/Id of 10), so its output sat
+behind 4.7 kOhm. It carried the gates of the 48 um pair (26 fF for each 24 um half), their Cgd times
+the preamp gain, and 28 fF of extracted wiring. The preamp output (8.6 kOhm against about 60 fF) sits
+behind it, and the pair's Cgd ties the two nodes into one mode. The output MIM alone mattered little
+(1.136 to 1.045 ns with it nearly removed). Halving the pair gave 0.52 ns and doubling the follower's
+width 0.79 ns.
+
+Fix: the pair is now 16 um a side (two 8 um halves in the same common-centroid quad), and every
+follower, replicas included, is 16 um by 0.5 um at the same 20 uA, deeper in weak inversion. The
+freed preamp output pole then set the settling, so the load is 6.9 kOhm at a 25% larger tail (the
+same 0.3 V drop and gain) and its MIM 10 fF. The fine step fell with the wider followers, so R_tset
+went from 40 to 44 string units. On the redrawn, extracted comparator with the same probe the step
+left 1.1, 1.7, 2.9 and 0.8% at 2.5 ns (tt, ss_cold, ss_hot, ff_hot) and 5.1, 7.1, 10.2 and 4.6% at
+1.75 ns. The price, from single bench runs at one corner each on commit 3f1c3b1: noise at ss_hot
+0.528 mV (0.396 before), active power at tt 1.516 mW (1.383), latch 1.34 ns at ss_cold (1.27), and
+the largest fine step at ss_hot 0.78 mV (0.93).
+
+## Staircase stopped at tt after the input path was sped up
+
+With the resized comparator, the 200 MS/s staircase at tt stopped 152.9 ns in with a time step too
+small, 0.44 ns after a rising clock edge while the latches regenerated on a level that had stood for
+1.5 periods, so no input step was involved. The same run with the time step capped at 0.2 ns stopped
+at 208 ns, and with xtrtol at 5 at 158 ns. At reltol 5e-4 instead of 1e-3 it ran to the end with no
+wrong code (316 CPU-seconds with the jumps, against about 312 for the old comparator at 1e-3), so the
+deck now runs at 5e-4.
