@@ -18,19 +18,17 @@ xenvironment vdda vdda vdda vssa en enb vref pbias pf nt
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* Clock through two kit inverters, 50 ps edges at the source
-vclk clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+* Clock through two kit inverters, 50 ps edges at the source, first rising edge at 0.5 ns
+vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 xclk1 clk_bar clk_source vdda vssa sg13g2_inv_1
 xclk2 clk clk_bar vdda vssa sg13g2_inv_4
 
-* Input through 1 kOhm with 100 ps edges. Each of the four levels is held from just after a falling
-* clock edge, so each conversion sees its own.
-.param first = 0.2
-.param second = 0.2
-.param third = 0.2
-.param fourth = 0.2
-vin vin_source 0 pwl(0 {first} 5.1n {first} 5.2n {second} 10.1n {second}
-+ 10.2n {third} 15.1n {third} 15.2n {fourth})
+* Input through 1 kOhm. Its first level holds from the operating point through the first decision,
+* and a step with a 100 ps edge follows just after the first falling clock edge. The control block
+* alters the level and the step between runs, so that the deck is parsed only once.
+vfirst vin_first 0 0.2
+vunit unit 0 pwl(0 0 3.1n 0 3.2n 1)
+estep vin_source vin_first unit 0 0
 rin vin_source vin 1k
 
 xslice vdda vssa vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
@@ -51,74 +49,141 @@ let half = 0.5 * v(vdda)
 let overdrive = v(od)
 set half = $&half
 set overdrive = $&overdrive
-setplot const
 
-* The kickback of one decision is still on the follower outputs at the next, so the trip depends on
-* the decision before it. Each trip is found by bisection after a decision the other way, forced by
-* 2 mV at the first conversion. A larger step would not settle through the input follower in time.
-* Twelve steps over +-16 mV find it to 8 uV. The decision is read just before the second falling
-* clock edge, by when a decision on 0.5 mV has been held for at least 0.8 ns at ss_cold.
-let trip_rise = 0
-let trip_fall = 0
+* Every vector is made here in the const plot, which destroy all keeps.
+setplot const
 let low_side = 0
 let high_side = 0
 let middle = 0
+let highs = 0
+let count = 0
+let trip = 0
+let trip_low = 0
+let trip_high = 0
 let prime = 0
+let turn = 0
+let side = 0
+let memory_rise = 0
+let memory_fall = 0
+let memory_rise_low = 0
+let memory_fall_low = 0
+let target = 0
+let start_level = 0
+let step_level = 0
+let step = 0
+let rise_ns = 0
+let fall_ns = 0
+
+* Static trip. Each step starts from the operating point, so the input has stood still forever and
+* the first decision remembers no earlier input. Twelve steps over +-16 mV find it to 8 uV. A
+* decision is read 2.4 ns after its rising clock edge, just before the falling one, by when a
+* decision on 0.5 mV has been held for at least 0.8 ns at ss_cold.
+let low_side = 0.184
+let high_side = 0.216
+let count = 0
+while count < 12
+  let middle = (low_side + high_side) / 2
+  alter vfirst dc=$&middle
+  alter estep gain=0
+  tran 10p 2.95n
+  meas tran decision find v(q) at=2.9n
+  if decision > $half
+    let high_side = middle
+    let highs = highs + 1
+  else
+    let low_side = middle
+  end
+  destroy all
+  let count = count + 1
+end
+if highs = 0 | highs = 12
+  echo "error: the static trip lies outside its bracket of +-16 mV"
+end
+let trip_low = low_side
+let trip_high = high_side
+let trip = (low_side + high_side) / 2
+
+* Input memory. A decision still sees part of the input step made just before it, so the trip found
+* after a step lies beyond the static trip. For each direction the input stands 2 mV beyond the trip
+* and then steps to the level under test, and five steps over 1.5 mV find where the second decision
+* turns to 47 uV. The bracket holds a memory of up to 0.38. The memory is the share of the step that
+* the decision misses there. Only its lower bound over both brackets is used below, so that a timed
+* decision never sees more than overdrive_mv. A 50 ps cap on the time step would halve the cost of
+* these runs, but it moved a turn by one bracket at ss_cold.
 let side = 0
 while side < 2
-  let low_side = 0.184
-  let high_side = 0.216
+  if side = 0
+    let prime = trip - 0.002
+    let low_side = trip - 0.00025
+    let high_side = trip + 0.00125
+  else
+    let prime = trip + 0.002
+    let low_side = trip - 0.00125
+    let high_side = trip + 0.00025
+  end
+  alter vfirst dc=$&prime
+  let highs = 0
   let count = 0
-  while count < 12
+  while count < 5
     let middle = (low_side + high_side) / 2
-    if side = 0
-      let prime = middle - 0.002
-    else
-      let prime = middle + 0.002
-    end
-    alterparam first = $&prime
-    alterparam second = $&middle
-    alterparam third = $&middle
-    reset
-    tran 10p 9.95n
-    meas tran decision find v(q) at=9.9n
+    let step = middle - prime
+    alter estep gain=$&step
+    tran 10p 7.95n
+    meas tran decision find v(q) at=7.9n
     if decision > $half
       let high_side = middle
+      let highs = highs + 1
     else
       let low_side = middle
     end
     destroy all
     let count = count + 1
   end
+  if highs = 0 | highs = 5
+    echo "error: the trip after a 2 mV step lies outside its bracket"
+  end
+  let turn = (low_side + high_side) / 2
   if side = 0
-    let trip_rise = (low_side + high_side) / 2
+    let memory_rise = (turn - trip) / (turn - prime)
+    let memory_rise_low = (low_side - trip_high) / (low_side - prime)
   else
-    let trip_fall = (low_side + high_side) / 2
+    let memory_fall = (trip - turn) / (prime - turn)
+    let memory_fall_low = (trip_low - high_side) / (prime - high_side)
   end
   let side = side + 1
 end
-let trip_rise_mv = trip_rise * 1000
-let trip_fall_mv = trip_fall * 1000
-let hysteresis_mv = trip_rise_mv - trip_fall_mv
-echo "trip_rise_mv = $&trip_rise_mv"
-echo "trip_fall_mv = $&trip_fall_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+let trip_mv = trip * 1000
+let memory_split_mv = 2 * (memory_rise + memory_fall)
+echo "trip_mv = $&trip_mv"
+echo "memory_rise = $&memory_rise"
+echo "memory_fall = $&memory_fall"
+echo "memory_split_mv = $&memory_split_mv"
 
-* low, then +, -, + around the trip of each direction, each decision timed from CLK at the slice pin
-let up = trip_rise + $overdrive
-let down = trip_fall - $overdrive
-let prime = trip_fall - 0.002
-alterparam first = $&prime
-alterparam second = $&up
-alterparam third = $&down
-alterparam fourth = $&up
-reset
-tran 5p 22n
-meas tran rise_1 trig v(clk) val=$half rise=2 targ v(q) val=$half rise=1 td=7n
-meas tran fall_1 trig v(clk) val=$half rise=3 targ v(q) val=$half fall=1 td=12n
-meas tran rise_2 trig v(clk) val=$half rise=4 targ v(q) val=$half rise=1 td=17n
-let worst = max(max(rise_1, fall_1), rise_2)
-let resolve_ns = worst * 1e9
+* One timed decision each way, each from CLK at the slice pin. The input stands overdrive_mv on the
+* other side of the trip, so that the first decision goes the other way. It then steps beyond the
+* target by the memory's share, so that the second decision sees trip + or - overdrive_mv.
+let target = trip_low + $overdrive
+let start_level = trip - $overdrive
+let step_level = target + memory_rise_low / (1 - memory_rise_low) * (target - start_level)
+let step = step_level - start_level
+alter vfirst dc=$&start_level
+alter estep gain=$&step
+tran 5p 8n
+meas tran rise_time trig v(clk) val=$half rise=2 targ v(q) val=$half rise=1 td=5n
+let rise_ns = rise_time * 1e9
+destroy all
+let target = trip_high - $overdrive
+let start_level = trip + $overdrive
+let step_level = target - memory_fall_low / (1 - memory_fall_low) * (start_level - target)
+let step = step_level - start_level
+alter vfirst dc=$&start_level
+alter estep gain=$&step
+tran 5p 8n
+meas tran fall_time trig v(clk) val=$half rise=2 targ v(q) val=$half fall=1 td=5n
+let fall_ns = fall_time * 1e9
+let resolve_ns = max(rise_ns, fall_ns)
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
 echo "resolve_ns = $&resolve_ns"
 .endc
 .end
