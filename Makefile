@@ -61,7 +61,7 @@ staircase: setup netlist
 
 # wake-up waveforms at ss_cold, committed with their generator
 wake_png: setup netlist layout
-	signoff sim signoff/rhotrim.toml wake --corner ss_cold --at record_ns=524.5 --out build/wake_png
+	signoff sim signoff/rhotrim.toml wake --corner ss_cold --at record_ns=304.5 --out build/wake_png
 	$(PYTHON) -m rhotrim.plot_wake build/wake_png/spec/wake/ss_cold*/wake.txt doc/wake_ss_cold.png \
 		--title "wake at ss_cold (make wake_png)"
 

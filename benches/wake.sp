@@ -8,9 +8,10 @@
 
 * The trips are read to 0.1 mV on follower outputs near 0.85 V, so the sign-off's reltol of 1e-4
 * stays. The record runs record_ns past the enable request, which EN follows about 4 ns later, then
-* the input steps away from the trip to give the input followers' gain. The trips' settling is judged
-* only on a record of at least 500 ns after EN.
-.param record_ns=524.5
+* the input steps away from the trip to give the input followers' gain. A settling time is trusted
+* only when the trips then stay settled as long again, so the trips' settling is judged only on a
+* record of at least 300 ns after EN, which covers the 150 ns limit.
+.param record_ns=304.5
 .param t_step={t_enable+record_ns*1n}
 .param t_end={t_step+14n}
 .csparam t_end={t_end}

@@ -9,7 +9,7 @@ from rhotrim.codes import TRIPS, check, crossings, encoder_check, first_lasting,
 SETTLING = {"pf": 0.005, "nt": 0.005, "l24": 0.0005, "f16": 0.001, "f0": 0.001}
 SLICES = range(1, 8)
 TRIP_BAND = 0.5e-3
-SHORTEST_RECORD = 500e-9
+SHORTEST_RECORD = 300e-9
 SHORTEST_SETTLED = 100e-9
 GAIN_WAIT = 5e-9
 SMALLEST_STEP = 1e-3
@@ -118,8 +118,10 @@ def main():
             for k in SLICES
         ]
         settled, slowest = trip_settle(record, differences, gain)
-        if record[-1] - settled < SHORTEST_SETTLED:
-            raise ValueError(f"slice {slowest + 1} is still settling {(record[-1] - settled) * 1e9:.1f} ns before the step")
+        # trusted only when the trips then stay settled as long again
+        if record[-1] - settled < max(settled - enable, SHORTEST_SETTLED):
+            raise ValueError(f"slice {slowest + 1} settles {(settled - enable) * 1e9:.1f} ns after EN and stays settled "
+                             f"for only {(record[-1] - settled) * 1e9:.1f} ns before the step")
         level = value_at(times, table["v(vin)"], record[-1])
         for number, values in zip(SLICES, differences):
             trip = level + values[-1] / gain

@@ -10,8 +10,8 @@ from rhotrim.wake_post import follower_gain, input_step, trip_settle, well_forwa
 
 PERIOD = 5e-9
 ENABLE = 21e-9
-STEP = 545.5e-9
-END = 559.5e-9
+STEP = 325.5e-9
+END = 339.5e-9
 VDD = 1.08
 LEVEL = 0.1935
 JUMP = 0.003
@@ -164,6 +164,18 @@ def test_a_wrong_encoder_code_delays_the_first_code(tmp_path):
     assert values["first_code_ns"] == pytest.approx(165 - 21, abs=0.2)
 
 
+def test_post_fails_unless_the_trips_stay_settled_as_long_again(tmp_path):
+    # the last edges outside the band, 126.5 and 156.5 ns after EN, are followed by 175 and 145 ns of record
+    synthetic_record(tmp_path / "wake.txt", settle=150e-9)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["trip_settle_ns"] == pytest.approx(147.5 - 21, abs=0.2)
+    synthetic_record(tmp_path / "wake.txt", settle=180e-9)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "trip_settle_ns" not in result.stdout
+
+
 def test_post_fails_on_a_missing_column(tmp_path):
     synthetic_record(tmp_path / "wake.txt")
     lines = (tmp_path / "wake.txt").read_text().splitlines()
@@ -185,11 +197,11 @@ def test_post_fails_on_a_garbled_record(tmp_path):
 def test_post_fails_on_a_short_record(tmp_path):
     synthetic_record(tmp_path / "wake.txt")
     lines = (tmp_path / "wake.txt").read_text().splitlines()
-    (tmp_path / "wake.txt").write_text("\n".join(lines[:3000]) + "\n")
+    (tmp_path / "wake.txt").write_text("\n".join(lines[:2000]) + "\n")
     assert run_post(tmp_path).returncode != 0
 
 
-def test_a_record_under_500_ns_gives_the_well_bias_and_first_code_alone(tmp_path):
+def test_a_record_under_300_ns_gives_the_well_bias_and_first_code_alone(tmp_path):
     synthetic_record(tmp_path / "wake.txt", step_at=ENABLE + 199.5e-9)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr

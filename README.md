@@ -76,10 +76,13 @@ Notes on the table:
   fine code and coarse codes 0, 6 and 12, each side known within 0.19 mV, so 0.5625 mV may be up to
   0.94 mV.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-- `latch` and `comparator_latch` time each decision from the trip of its own direction. The drawn
-  comparator's input path leaves 19 to 26% of an input step unsettled at the next decision (see the
-  model bench below), which a bench that steps its input just before each decision reads as 0.37 to
-  0.92 mV between the two trips.
+- `latch` and `comparator_latch` time each decision with exactly the overdrive beyond the static trip.
+  The drawn comparator's input path leaves 19 to 26% of an input step unsettled at the next decision
+  (see the model bench below), which a bench that steps its input just before each decision reads as
+  0.37 to 0.92 mV between the trips of the two directions. The benches therefore bisect the static trip
+  from operating points, where the input has stood still, measure the input memory once in each
+  direction, and place each timed input beyond its target by the memory's share of the step. They print
+  the split between the two directions after a 2 mV step as `memory_split_mv`.
 - `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot. At ss_cold and ss_hot the extracted
   comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
   `signoff/pending`.
@@ -90,7 +93,9 @@ Notes on the table:
   `search_step_back` (the coarse pass keeps its first passing code) each failed their rows in that run.
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
   the ideal trip of slice 7, which settles last. The controller asks for conversions at 20 ns and the
-  logic launches EN on the next falling clock edge. At ss_cold the bench records 524 ns after EN. At
+  logic launches EN on the next falling clock edge. At ss_cold the bench records 300 ns after EN and
+  compares every trip with its value at the end of the record. A settling time counts only when the
+  record then holds every trip settled for as long again, so 300 ns judge up to the 150 ns limit. At
   ff_hot, where only the well bias is judged, it records 200 ns, since the bias lines, the string ends
   and every trip settle there within 125 ns of EN.
 - The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided.
@@ -166,10 +171,10 @@ conversion before each bisection step, the trips lay 0.61 to 0.83 mV above those
 operating point at every conversion at tt, and 0.73 to 0.96 mV above at ss_cold. Held 4 mV above, they
 lay as far below (0.61 to 0.83 and 0.73 to 0.96 mV). Every conversion made twice at the same input gave
 the trips of the fresh operating points within 0.1 mV. The trip thus follows the previous input, by
-about a fifth of its distance, and not the previous decision. This is what the comparator's own bench reads as 0.37 to
-0.92 mV of hysteresis with its 2 mV priming step. The model carries it as `memory`, the share of a step
-still missing at the preamp output 2.7 ns after it, and a conversion decides on its input less `memory`
-times the step from the input before it.
+about a fifth of its distance, and not the previous decision. After a 2 mV step it splits the trips of
+the two directions by 0.37 to 0.92 mV, which the latch benches print as `memory_split_mv`. The model
+carries it as `memory`, the share of a step still missing at the preamp output 2.7 ns after it, and a
+conversion decides on its input less `memory` times the step from the input before it.
 
 **Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
 slice at another code point. The first set, at the default codes, is centred on the model without
@@ -238,6 +243,9 @@ capture edge, and compare it with the thermometer count of THERM after the encod
 majority. A conversion is wrong when THERM or the code is wrong (`wrong_codes`), and the code's own
 misses are printed as `wrong_encoder_codes`. In the wake bench the first correct code must have a right
 code too.
+
+A deck with the logic runs exactly one analysis, because every analysis after the first in an ngspice
+session starts d_cosim again, and Icarus then refuses to run its simulation a second time.
 
 ### Wait of the search
 
@@ -364,7 +372,7 @@ make check
 `make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
 `make crossed` runs the crossed corners of the datasheet outside CI, `make model_trips` and
 `make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores), and
-`make wake_png` renews the wake-up plot (about 20 CPU-minutes).
+`make wake_png` renews the wake-up plot (about 8 CPU-minutes).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.
@@ -401,6 +409,26 @@ staircase stopped early, and the cuts since then are the set before trim ending 
 a trim run against 11, 12 a trimtemp run against 13). The whole run again on commit 7fcbbff, which
 changed only documents and plots, gave the same figure for every row in 35 min 36 s and 176.7
 core-minutes (10540 s user and 63 s system).
+
+After that run the wake bench's record was cut from 524 to 300 ns after EN, and the latch benches
+stopped priming each bisection step (see the notes under Results). Single runs of `signoff sim` on
+2026-12-21, on a machine shared with other work, gave these user CPU-seconds before and after the
+change:
+
+| Bench | Corner | Before | After | Figure before | Figure after |
+|---|---|---|---|---|---|
+| wake | ss_cold | 883 | 463 | `trip_settle_ns` 67.07 | 67.07 |
+| latch | ss_cold | 182 | 94 | `resolve_ns` 1.272 | 1.282 |
+| latch | tt | 178 | 98 | `resolve_ns` 0.643 | 0.649 |
+| comparator_latch | ss_cold | 79 | 41 | `resolve_ns` 1.214 | 0.933 |
+| comparator_latch | tt | 72 | 39 | `resolve_ns` 0.495 | 0.445 |
+
+The wake run also gave the same `first_code_ns` (59.58) and `well_forward_mv` (91.79). The new
+`comparator_latch` took 38 and 37 CPU-seconds at ss_hot and ff_hot. Its figure fell at ss_cold and tt
+because the primed bisections gave the first timed rise less than the overdrive, about 0.16 mV at
+ss_cold by the memory model, while the rise after a fall (0.926 ns at ss_cold) saw about 0.5 mV. In
+the slice's own bench the fall of Q on 0.5 mV is the slowest decision (1.282 ns at ss_cold), so its
+figure hardly moved.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are

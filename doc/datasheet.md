@@ -71,7 +71,7 @@ latches hold their decisions through the low phase, and the logic captures THERM
 
 | Event | Time from the rising edge |
 |---|---|
-| comparator decides 0.5 mV of overdrive, ss_cold | 1.27 ns at worst (latch bench, extracted comparator) |
+| comparator decides 0.5 mV of overdrive, ss_cold | 1.28 ns at worst (latch bench, extracted comparator) |
 | THERM captured by the logic | 2.5 ns (falling edge) |
 | code[2:0] valid | 5.0 ns (next rising edge), so a code trails its conversion by one clock |
 
@@ -190,7 +190,8 @@ retention register, and the controller asks for conversions at 20 ns. The logic 
 falling clock edge. The input sits 2 mV below the ideal trip of slice 7, whose reference settles last.
 The bench samples each slice's reference-minus-input follower output at every rising CLK edge, refers it
 to the input through the input followers' gain, and finds the last edge at which any trip is more than
-0.5 mV from where it ends the 524 ns record.
+0.5 mV from where it ends the record. The record runs 300 ns after EN, and a settling time counts only
+when every trip then stays settled for as long again.
 
 | Figure (extracted comparator, sign-off run of commit fae765c) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
@@ -265,10 +266,11 @@ carries 659 fF of wiring capacitance (`comparator.wiring_fF`). It is clean in th
 bench that holds a slice simulates its C-only extraction.
 
 The drawn core's input path is slower than the schematic's, because of the wiring load on the
-followers and preamp outputs. The comparator's own bench steps its input 2 mV before each decision and
-reads 0.37 to 0.92 mV between the trips of the two directions, which is the input memory described
-under Conversion. Both latch benches bisect one trip for each direction and time each decision from
-its own trip.
+followers and preamp outputs. A 2 mV input step just before a decision moves the trip by 0.19 to
+0.46 mV (`memory_split_mv` is twice that), which is the input memory described under Conversion. Both
+latch benches bisect the static trip from operating points, measure the memory once in each direction,
+and step the input to each timed decision so that the comparator sees exactly the overdrive beyond the
+static trip.
 
 ## Crossed corners
 

@@ -310,3 +310,20 @@ last digits. Fix: the input steps 0.3 period after the rising edge, once the lat
 settles for 0.7 period before the next one. All eight staircase runs then completed, with 0 wrong codes
 at 200 MS/s and 0, 14, 15 and 0 at 400 MS/s (tt, ss_cold, ss_hot, ff_hot).
 
+
+## Settled wake trips from an operating point
+
+To shorten the wake record, we took the settled trips from an operating point of the enabled macro at
+the same input, codes and temperature, with EN raised by the DC value of a source in series with the
+logic's EN. d_cosim cannot start Icarus twice in one session, so that operating point had to run in a
+second ngspice. At ss_cold it put every trip 0.32 to 0.49 mV below the trip sampled at the rising clock
+edges at the end of the record, and `trip_settle_ns` came out 62.07 ns against 67.07 ns. With the clock
+stopped, VIN sits 0.28 mV lower, since the kickback's mean current no longer flows through the bench's
+1 kOhm, and the follower difference takes its value averaged over a period, 0.1 to 0.2 mV away from
+its value at the edge. An operating point therefore cannot stand in for the sampled trips against a
+0.5 mV band.
+
+Fix: the record compares each trip with its own end as before, but runs 300 ns after EN instead of
+524 ns, and a settling time counts only when the trips then stay settled for as long again. On the
+524 ns record of the same deck, the trips at 303 ns lay within 2 uV of those at 520 ns, and the figure
+was 67.07 ns with either end.
