@@ -95,7 +95,7 @@ Notes on the table:
   the ideal trip of slice 7, which settles last. The controller asks for conversions at 20 ns and the
   logic launches EN on the next falling clock edge. At ss_cold the bench records 300 ns after EN and
   compares every trip with its value at the end of the record. A settling time counts only when the
-  record then holds every trip settled for as long again, so 300 ns judge up to the 150 ns limit. At
+  record then holds every trip settled for as long again, so 300 ns cover the 150 ns limit. At
   ff_hot, where only the well bias is judged, it records 200 ns, since the bias lines, the string ends
   and every trip settle there within 125 ns of EN.
 - The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided.
