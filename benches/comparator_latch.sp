@@ -178,9 +178,9 @@ let trip_high = high_side
 let trip = (low_side + high_side) / 2
 
 * Input memory. A decision still sees part of the input step made just before it, so the trip found
-* after a step lies beyond the static trip. For each direction the input stands 2 mV beyond the trip
+* after a step lies off the static trip. For each direction the input stands 2 mV beyond the trip
 * and then steps to the level under test, and five steps over 1.5 mV find where the second decision
-* turns to 47 uV. The bracket holds a memory of up to 0.38. The memory is the share of the step that
+* turns to 47 uV. The bracket holds a memory from -0.33 to 0.33. The memory is the share of the step that
 * the decision misses there. Only its lower bound over both brackets is used below, so that a timed
 * decision never sees more than overdrive_mv. A 50 ps cap on the time step would halve the cost of
 * these runs, but it moved a turn by one bracket at ss_cold.
@@ -188,12 +188,12 @@ let side = 0
 while side < 2
   if side = 0
     let prime = trip - 0.002
-    let low_side = trip - 0.00025
-    let high_side = trip + 0.00125
+    let low_side = trip - 0.0005
+    let high_side = trip + 0.001
   else
     let prime = trip + 0.002
-    let low_side = trip - 0.00125
-    let high_side = trip + 0.00025
+    let low_side = trip - 0.001
+    let high_side = trip + 0.0005
   end
   alter vfirst dc=$&prime
   let highs = 0
