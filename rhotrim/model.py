@@ -121,8 +121,9 @@ class Model:
             raise ValueError(f"the model needs {SLICES} offsets")
         if not (np.isfinite(noise) and noise >= 0):
             raise ValueError("the input noise must be a number of at least 0")
-        if not (np.isfinite(memory) and 0 <= memory < 1):
-            raise ValueError("the input memory must lie in 0..1")
+        # A slightly underdamped input path overshoots, and its share still missing is then negative.
+        if not (np.isfinite(memory) and -1 < memory < 1):
+            raise ValueError("the input memory must lie between -1 and 1")
         self.noise = float(noise)
         self.memory = float(memory)
         self._table = None

@@ -210,7 +210,14 @@ def test_memory_takes_a_share_of_the_step_before():
     assert effective == pytest.approx([0.20, 0.208, 0.21, 0.194])
 
 
-@pytest.mark.parametrize("keyword", [{"memory": 1.0}, {"memory": -0.1}, {"noise": -1e-3}, {"noise": float("nan")}])
+def test_negative_memory_overshoots_the_step():
+    model = Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, memory=-0.05)
+    effective = model.effective([0.20, 0.21, 0.19])
+    assert effective == pytest.approx([0.20, 0.2105, 0.189])
+
+
+@pytest.mark.parametrize("keyword", [{"memory": 1.0}, {"memory": -1.0}, {"memory": float("nan")},
+                                     {"noise": -1e-3}, {"noise": float("nan")}])
 def test_bad_parameters_fail(keyword):
     with pytest.raises(ValueError):
         Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, **keyword)

@@ -370,3 +370,11 @@ Fix: the record compares each trip with its own end as before, but runs 300 ns a
 524 ns, and a settling time counts only when the trips then stay settled for as long again. On the
 524 ns record of the same deck, the trips at 303 ns lay within 2 uV of those at 520 ns, and the figure
 was 67.07 ns with either end.
+
+## Model refused an overshooting input path
+
+The first whole run after the resizing lost the model bench at tt: the step on one slice's input
+overshot slightly, so the share still missing at the decision was -0.008 (and -0.017 at 2.5 ns), and
+the model refused any memory outside 0 to 1. A negative share means that a decision sees a little more
+than the step, which the model's effective input already expresses. The model now takes any share
+between -1 and 1, and the same bench at tt then gave an agreement bound of 0.5 mV.
