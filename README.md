@@ -8,7 +8,7 @@ control bursts.
 
 Each comparator's offset is trimmed in two steps. A coarse code picks another tap of a resistor ladder
 (4 mV a tap), and a fine code moves the n-well of the PMOS source follower that buffers that tap. The
-body effect turns 5 mV on the well into about 0.8 mV on the trip point. The input passes through a
+body effect turns 4.5 mV on the well into about 0.7 mV on the trip point. The input passes through a
 matched follower whose well is tied to its own source. The codes live in an always-on retention
 register, so a wake-up needs no new calibration.
 
@@ -18,7 +18,7 @@ register, so a wake-up needs no new calibration.
 VREF ─┬─► ref_drive: loop A forces VREF on R_set (rppd) ─► I_L ─┬─► ladder top L24 (12 units to L12 = VREF)
       │              loop B forces VREF on R_tset (rhigh) ─► I_T │   L12 on VREF, 50 units below to an EN switch
       │                                                          ├─► preamp tails (NT), follower sources (PF)
-      └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 5 mV a segment
+      └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 4.5 mV a segment
 
 slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
   VIN ─► cal switch ─► input follower (well = source) ──────────────► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
@@ -31,67 +31,68 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit fae765c made by `.ci/run` in a
-clean clone on 2026-12-20. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
+Every row of both configurations, from the whole sign-off run of commit 63f9ddc made by `.ci/run` in a
+clean clone on 2026-12-21. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
 simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
 bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
 rows used five fixed-seed mismatch samples and the temperature row three. signoff labels a row "met on
 the schematic" whenever any block of its netlist is a schematic, so the Netlist column below says which
-parts were extracted. Each worst value is the worst over corners and samples.
+parts were extracted. Each worst value is the worst over corners and samples, and the margin is the
+distance from the worst value to the limit.
 
-| Row | Limit | Worst value | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| `staircase_tt` | at most 0 codes | 0 codes | tt fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
-| `staircase` | at most 0 codes | 0 codes | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
-| `staircase_400` | at most 0 codes | 15 codes | ss_hot fclk_mhz=400 (14 at ss_cold, 0 at tt and ff_hot) | extracted comparator, logic in d_cosim | missed (stretch) |
-| `trim_error` | at most 3 mV | 1.5656 mV | tt sample 2 | extracted comparator, search in Icarus | met |
-| `trim_offset` | none | 9.25 mV | ff_hot sample 5 | extracted comparator | measured (stretch) |
-| `trim_temperature` | at most 4 mV | 2.375 mV | tt temp=105 sample 3 | extracted comparator, search in Icarus | met (stretch) |
-| `noise` | at most 0.6 mV | 0.3963 mV | ss_hot | extracted comparator | met |
-| `latch` | at most 2.5 ns | 1.272 ns | ss_cold overdrive_mv=0.5 | extracted comparator | met |
-| `wake` | at most 150 ns | 59.58 ns | ss_cold | extracted comparator, logic in d_cosim | met |
-| `active_power` | at most 2 mW | 1.383 mW | tt fclk_mhz=200 | extracted comparator | met |
-| `powerdown_current` | at most 5 uA | 2.568 uA | ff_hot | extracted comparator | met |
-| `loop_stability` | at least 60 deg | 73.01 deg | ff_hot | schematic | met |
-| `bias_startup_time` | at most 100 ns | 63.15 ns | ss_hot | schematic | met |
-| `bias_startup_current` | at least 1 uA | 6.271 uA | ss_cold | schematic | met |
-| `model_agreement` | at most 1 mV | 0.5625 mV | every corner | extracted comparator against the model | met |
-| `logic_bench` | at most 0 checks | 0 checks | Icarus, no corners | RTL around the model | met |
-| `logic_reset` | at most 0 outputs | 0 outputs | Icarus, no corners | RTL | met |
-| `flow_setup_slack` | at least 0 ns | 0.2877 ns | slow and fast corners, 5% derate | routed logic | met |
-| `flow_hold_slack` | at least 0 ns | 0.0978 ns | slow and fast corners, 5% derate | routed logic | met |
-| `flow_violations` | at most 0 violations | 0 violations | routed logic | routed logic | met |
-| `wake_trip_settle` (project) | at most 150 ns | 67.07 ns | ss_cold | extracted comparator, logic in d_cosim | met |
-| `wake_well_forward` (project) | at most 150 mV | 91.79 mV | ss_cold | extracted comparator, logic in d_cosim | met |
-| `wake_well_forward_fast` (project) | at most 150 mV | 74.81 mV | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
-| `model_fine_step` (project) | at most 1 mV | 0.9286 mV | ss_hot | extracted comparator | met |
-| `codestep_settle` (project) | at most 80 ns | 37.78 ns | ss_cold | extracted comparator | met |
-| `comparator_latch` (comparator) | at most 2.5 ns | 1.214 ns | ss_cold overdrive_mv=0.5 | extracted layout | met |
+| Row | Limit | Worst value | Margin | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| `staircase_tt` | at most 0 codes | 0 codes | none to spare | tt fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
+| `staircase` | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
+| `staircase_400` | at most 0 codes | 14 codes | missed by 14 | ss_cold and ss_hot fclk_mhz=400 (0 at tt and ff_hot) | extracted comparator, logic in d_cosim | missed (stretch) |
+| `trim_error` | at most 3 mV | 1.2258 mV | 1.77 mV (59%) | ss_hot sample 5 | extracted comparator, search in Icarus | met |
+| `trim_offset` | none | 11.25 mV | | ff_hot sample 3 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 2.625 mV | 1.38 mV (34%) | tt temp=105 sample 3 | extracted comparator, search in Icarus | met (stretch) |
+| `noise` | at most 0.6 mV | 0.5280 mV | 0.072 mV (12%) | ss_hot | extracted comparator | met |
+| `latch` | at most 2.5 ns | 1.363 ns | 1.14 ns (45%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `wake` | at most 150 ns | 54.58 ns | 95.4 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `active_power` | at most 2 mW | 1.518 mW | 0.48 mW (24%) | tt fclk_mhz=200 | extracted comparator | met |
+| `powerdown_current` | at most 5 uA | 2.732 uA | 2.27 uA (45%) | ff_hot | extracted comparator | met |
+| `loop_stability` | at least 60 deg | 73.01 deg | 13.0 deg (22%) | ff_hot | schematic | met |
+| `bias_startup_time` | at most 100 ns | 63.14 ns | 36.9 ns (37%) | ss_hot | schematic | met |
+| `bias_startup_current` | at least 1 uA | 6.271 uA | 5.27 uA | ss_cold | schematic | met |
+| `model_agreement` | at most 1 mV | 0.875 mV | 0.125 mV (12%) | ff_hot (0.5 at the other corners) | extracted comparator against the model | met |
+| `logic_bench` | at most 0 checks | 0 checks | none to spare | Icarus, no corners | RTL around the model | met |
+| `logic_reset` | at most 0 outputs | 0 outputs | none to spare | Icarus, no corners | RTL | met |
+| `flow_setup_slack` | at least 0 ns | 0.2877 ns | 0.29 ns | slow and fast corners, 5% derate | routed logic | met |
+| `flow_hold_slack` | at least 0 ns | 0.0978 ns | 0.10 ns | slow and fast corners, 5% derate | routed logic | met |
+| `flow_violations` | at most 0 violations | 0 violations | none to spare | routed logic | routed logic | met |
+| `wake_trip_settle` (project) | at most 150 ns | 62.07 ns | 87.9 ns (59%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward` (project) | at most 150 mV | 103.58 mV | 46.4 mV (31%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward_fast` (project) | at most 150 mV | 63.24 mV | 86.8 mV (58%) | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
+| `jumps` (project) | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
+| `model_fine_step` (project) | at most 1 mV | 0.7979 mV | 0.20 mV (20%) | ff_hot | extracted comparator | met |
+| `input_memory` (project) | at most 0.05 | 0.0324 | 0.018 (35%) | ss_hot | extracted comparator | met |
+| `input_memory_400` (project) | at most 0.12 | 0.1042 | 0.016 (13%) | ss_hot | extracted comparator | met (stretch) |
+| `codestep_settle` (project) | at most 80 ns | 38.72 ns | 41.3 ns (52%) | ss_cold | extracted comparator | met |
+| `comparator_latch` (comparator) | at most 2.5 ns | 1.008 ns | 1.49 ns (60%) | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
 
 - The trim codes are picked by `rhotrim_logic` in Icarus on each sample's fitted model, and the trips
-  are bisected on the whole core.
-- In that run `model_agreement` was the worst difference between the model's trip and the middle of the
-  transistors' bracket over every fine code and coarse codes 0, 6 and 12, each side known within
-  0.19 mV, so 0.5625 mV may be up to 0.94 mV. The bench now prints that bound itself (see the model
-  bench below).
+  are bisected on the whole core. Each trip after trim is known within 0.19 mV.
+- `model_agreement` is a bound: the worst difference between the model's trip and the middle of the
+  transistors' bracket over every fine code and coarse codes 0, 6 and 12, plus the half resolutions of
+  both sides (see the model bench below).
+- `input_memory` is signed. At tt the input path overshoots slightly and the share still missing is
+  -0.0175, which lies as far inside the limit as +0.0175 would.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 - `latch` and `comparator_latch` time each decision with exactly the overdrive beyond the static trip.
-  The drawn comparator's input path leaves 19 to 26% of an input step unsettled at the next decision
-  (see the model bench below), which a bench that steps its input just before each decision reads as
-  0.37 to 0.92 mV between the trips of the two directions. The benches therefore bisect the static trip
-  from operating points, where the input has stood still, measure the input memory once in each
-  direction, and place each timed input beyond its target by the memory's share of the step. They print
-  the split between the two directions after a 2 mV step as `memory_split_mv`.
-- `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot. At ss_cold and ss_hot the extracted
-  comparator's decision no longer fits the 1.25 ns half period at 400 MHz. It is listed in
-  `signoff/pending`.
-- The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
-  layout fault (`follower_well`) fails LVS. The planted faults `bias_startup` (start-up injector on the
-  wrong gate line), `fine_bits` (the slice's two lowest fine bits exchanged, which puts a trip beyond
-  its bracket in the model bench, so `model_agreement` reads the lower bound 1.125 mV) and
-  `search_step_back` (the coarse pass keeps its first passing code) each failed their rows in that run.
+  The benches bisect the static trip from operating points, where the input has stood still, measure
+  the share of a step that the next decision misses once in each direction, and place each timed input
+  beyond its target by that share. After a 2 mV step the trips of the two directions now differ by
+  -0.08 to -0.75 mV (`memory_split_mv`, comparator alone, ss_cold to ff_hot): a decision low leaves the
+  next trip lower. The input memory at ff_hot (0.007) explains only about 0.03 mV of this, so the rest
+  follows the previous decision. Its cause has not been traced.
+- `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot, and 14 on the staircase with 8 more at
+  the first conversion after a jump at both ss_cold and ss_hot. The input now settles there (`memory_fast`
+  at most 0.104), and the misses come from the decision, which takes 1.36 ns on 0.5 mV at ss_cold in the
+  slice bench against the 1.25 ns half period at 400 MHz. It is listed in `signoff/pending`.
 - `wake` starts from a discharged macro with the SR latches holding 0000000 and the input 2 mV below
   the ideal trip of slice 7, which settles last. The controller asks for conversions at 20 ns and the
   logic launches EN on the next falling clock edge. At ss_cold the bench records 300 ns after EN and
@@ -99,11 +100,19 @@ Notes on the table:
   record then holds every trip settled for as long again, so 300 ns cover the 150 ns limit. At
   ff_hot, where only the well bias is judged, it records 200 ns, since the bias lines, the string ends
   and every trip settle there within 125 ns of EN.
-- The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided.
+- The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided, and
+  ends with eight full-window jumps, whose wrong codes the `jumps` row counts.
+- The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
+  layout fault (`follower_well`) fails LVS. The planted faults `bias_startup` (start-up injector on the
+  wrong gate line), `fine_bits` (the slice's two lowest fine bits exchanged, which puts a trip beyond
+  its bracket in the model bench, so `model_agreement` reads the lower bound 1.125 mV) and
+  `search_step_back` (the coarse pass keeps its first passing code) each failed their rows in that run.
 
-A row that is not met stands in `signoff/pending` with its reason, and CI prints that list. Only
-`SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything
-that failed is on the pending list.
+**Offset before trim.** The trim bench fits one offset to each slice of each sample. Over the 140
+offsets of that run (seven slices, five seeds, four corners) the mean was +2.25 mV, the standard
+deviation 3.61 mV and the largest magnitude 12.96 mV (ff_hot). The same five seeds serve every corner,
+so the 140 values are 35 die-slices seen at four corners and the sigma is an estimate from them. The
+coarse code reaches about 20 mV either way, which is 4 sigma of 3.61 mV beyond the mean at either end.
 
 ## Trim bench and model
 
@@ -141,16 +150,16 @@ h(u) = Vsg0 + gamma * (sqrt(2 phi + u) - sqrt(2 phi))
 Here y is the reference follower's source, L and F are the ladder's and the string's taps, and h is
 the follower's source-gate voltage against its well-to-source reverse bias u. h is the body-effect form
 of equation A.12 in "Digitally-Calibrated Reconfigurable Analog-to-Digital Converters" (Appendix A.1.2),
-with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). In one trim run at tt
-without mismatch (`signoff sim signoff/rhotrim.toml trim --corner tt --samples 0`, 2026-12-20) the sweep gave
-h(0) = 0.531 V, gamma = 0.354 V^0.5 and 2 phi = 0.916 V, with the fit within 2 uV of the sweep, so
-h'(0) = 0.185, the coarse gain is 0.84 and a fine step is 0.78 mV.
+with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). In the model bench's run at tt
+of the sign-off run of commit 63f9ddc the sweep of the resized follower (16 um by 0.5 um) gave h(0) = 0.472 V, gamma = 0.351 V^0.5
+and 2 phi = 0.914 V, with the fit within 2.7 uV of the sweep, so h'(0) = 0.184, the coarse gain is 0.84
+and a fine step on the 4.5 mV string segment is 0.71 to 0.75 mV on the transistors.
 
 The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
 predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
-inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV.
+inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the sign-off run of commit 63f9ddc by at most 0.94 mV.
 
 ## Model bench and long runs
 
@@ -165,29 +174,28 @@ corner, and nothing is carried from one bench to another:
 | input memory | a 4 mV step on one slice's input, clock held low, on the reference environment |
 | input noise (long runs) | the noise bench's own deck, an estimate from .noise |
 
-**Input memory.** The input follower and the preamplifier settle a new input only partly in the 2.6 ns
-between an input change and the next rising clock edge, so a decision still sees part of the input
-before it. On the drawn core at the default codes, with the input held 4 mV below the trip for one
-conversion before each bisection step, the trips lay 0.61 to 0.83 mV above those found from a fresh
-operating point at every conversion at tt, and 0.73 to 0.96 mV above at ss_cold. Held 4 mV above, they
-lay as far below (0.61 to 0.83 and 0.73 to 0.96 mV). Every conversion made twice at the same input gave
-the trips of the fresh operating points within 0.1 mV. The trip thus follows the previous input, by
-about a fifth of its distance, and not the previous decision. This is what the comparator's own bench reads as 0.37 to
-0.92 mV of hysteresis with its 2 mV priming step. The model carries the share of a step still missing
-at the preamp output 2.7 ns after it, when the StrongARM samples in the harness, and a conversion decides
-on its input less that share times the step from the input before it. The harness places its inputs by
-the same share, which the model bench prints as `memory_decision`.
+**Input memory.** A decision sees its input through the input follower and the preamplifier, which
+must settle a new input in the half period between an input change and the next rising clock edge.
+The first drawn comparator did not: 19 to 26% of a step was still missing at the preamp output when
+the comparator decided (sign-off run of commit fae765c), so a trip followed the previous input by about a
+fifth of its distance, and the latch benches read 0.37 to 0.92 mV between the trips of the two
+directions. The slow mode was the input follower's output against the preamp pair's gate load, and the
+resized comparator (doc/failures.md, "Slow input path") leaves about 2% or less.
 
-From the same transient the model bench prints the share still missing 2.5 ns after the step as
-`memory` and 1.75 ns after it as `memory_fast`, the half periods at 200 and 400 MS/s. The project row
-`input_memory` holds `memory` to 0.05 at every corner, and the stretch row `input_memory_400` holds
-`memory_fast` to 0.12. The drawn comparator left 0.208 and 0.388 at tt, and 0.290 to 0.304 and 0.451 to
-0.464 at ss_hot with and without mismatch, so both rows stand in `signoff/pending` until the comparator
-is resized. ss_cold and ff_hot were not run.
-about a fifth of its distance, and not the previous decision. After a 2 mV step it splits the trips of
-the two directions by 0.37 to 0.92 mV, which the latch benches print as `memory_split_mv`. The model
-carries it as `memory`, the share of a step still missing at the preamp output 2.7 ns after it, and a
-conversion decides on its input less `memory` times the step from the input before it.
+The model still carries the share of a step missing at the preamp output 2.7 ns after it, when the
+StrongARM samples in the harness, as `memory_decision`, and a conversion decides on its input less that
+share times the step from the input before it. The harness places its inputs by the same share. An
+input path that overshoots gives a small negative share, as at tt. From the same transient the model
+bench prints the share still missing 2.5 ns after the step as `memory` and 1.75 ns after it as
+`memory_fast`, the half periods at 200 and 400 MS/s. The project row `input_memory` holds `memory` to
+0.05 at every corner, and the stretch row `input_memory_400` holds `memory_fast` to 0.12. Both are
+read on the extracted comparator, here in the sign-off run of commit 63f9ddc:
+
+| Figure (model bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| `memory`, 2.5 ns after the step | -0.0175 | 0.0207 | 0.0324 | 0.0072 | 0.05 |
+| `memory_fast`, 1.75 ns after the step (stretch) | 0.0483 | 0.0753 | 0.1042 | 0.0208 | 0.12 |
+| `memory_decision`, 2.7 ns after the step | -0.0081 | 0.0146 | 0.0229 | 0.0049 | |
 
 **Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
 slice at another code point. The first set, at the default codes, is centred on the model without
@@ -202,14 +210,16 @@ of its bracket by m/(1 - m) of its move, where m is `memory_decision`, so that t
 the middle itself. Without this, a set at tt put two trips 0.34 mV off.
 
 `agreement_mv` is the worst difference between the model and the middle of a transistor bracket plus
-both half resolutions, 0.31 mV, so it bounds the true difference. One run at tt
-(`signoff sim signoff/rhotrim.toml model --corner tt`) gave 0.5625 mV between the middles and a bound of
-0.875 mV in 151 CPU-seconds of ngspice, against 106 CPU-seconds and 12 conversions when the first set
-took 3 steps over +-1.5 mV. With 6 steps in the first set, as in the trim bench, the bound was exactly
-1 mV. The two mismatched dies of `--corner ss_hot --samples 2 --seed 5`, whose offsets reach 6.5 mV,
-gave 0.875 mV each, as did ss_hot without mismatch. A trip that ends next to its bracket's edge lies
-at least 1.125 mV from the model, and the bench then prints that lower bound as `agreement_mv` and says
-so. The bench also prints the fine step of each slice over its widest span of fine codes at its default
+both half resolutions, 0.31 mV, so it bounds the true difference. A trip that ends next to its
+bracket's edge lies at least 1.125 mV from the model, and the bench then prints that lower bound as
+`agreement_mv` and says so. On the first drawn comparator a run at tt gave 0.5625 mV between the
+middles and a bound of 0.875 mV in 151 CPU-seconds of ngspice, against 106 CPU-seconds and 12
+conversions when the first set took 3 steps over +-1.5 mV. With 6 steps in the first set, as in the
+trim bench, the bound was exactly 1 mV, so the first set takes one step more. On the resized comparator
+the bound was 0.5 mV at tt, ss_cold and ss_hot and 0.875 mV at ff_hot in the sign-off run of commit 63f9ddc, and the two mismatched dies of `signoff sim signoff/rhotrim.toml model --corner
+ss_hot --samples 2 --seed 5`, whose offsets reach 8.3 mV, gave bounds of 0.5 and 0.875 mV (run of 2026-12-21 on commit 63f9ddc).
+
+The bench also prints the fine step of each slice over its widest span of fine codes at its default
 coarse code, and the fine range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds
 the largest step to 1 mV at every corner.
 
@@ -283,13 +293,14 @@ apart:
 
 The post script also prints one line for each jump that says which of its two conversions missed. The
 project row `jumps` holds `jump_wrong_codes` at 0 at every corner at 200 MS/s. It reads the staircase's
-own runs, so it needs no run of its own, but it is on the pending list until the comparator's input
-path settles within a conversion. In one run at each corner (`signoff sim signoff/rhotrim.toml staircase
---corner tt --at fclk_mhz=200`, and the same at ss_cold), the staircase gave 0 wrong codes at both. At tt
-the first conversion after each 56 mV jump missed, with slice 7 still low on the way up and slice 1 still
-high on the way down (2 wrong codes of 16). At ss_cold the 40 mV jump up missed as well (3 of 16). Every
-second conversion was right. The jumps add 17 periods to the record, and the run took 311 CPU-seconds at
-tt and 358 at ss_cold, against 190 and 214 without them.
+own runs, so it needs no run of its own. On the first drawn comparator (single runs at tt and ss_cold)
+the first conversion after each 56 mV jump missed, with slice 7 still low on the way up and slice 1
+still high on the way down, and at ss_cold the 40 mV jump up missed as well. Every second conversion was
+right. With the resized comparator every jump gave the right code at its first conversion at all four
+corners at 200 MS/s (sign-off run of commit 63f9ddc). At 400 MS/s the slow corners still miss codes on the staircase
+and at the first conversion after a jump (14 staircase codes and 8 first conversions after a jump at ss_cold and at ss_hot), because the decision itself no longer fits the half
+period there (see Results). The jumps add 17 periods to the record.
+
 A deck with the logic runs exactly one analysis, because every analysis after the first in an ngspice
 session starts d_cosim again, and Icarus then refuses to run its simulation a second time.
 
@@ -425,46 +436,34 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit fae765c by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-20) took 35 min 46 s of wall time and 175.2 core-minutes (10450 s user and 62 s
-system), within the budget of 180 core-minutes. The largest process of the run peaked at 617 MB of
-resident memory, in the stock flow's router (the flow bench reports 603 MB for its own children); every
-ngspice process stayed under 130 MB. Each run of a bench is one single-threaded process, so its wall time
-from the run folder's file times is about its CPU time:
+The whole run of commit 63f9ddc by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-21) took 26 min 23 s of wall time and 152.6 core-minutes (9115 s user and 43 s
+system), within the budget of 180 core-minutes. For part of it one model-bench run outside CI shared the
+machine. The largest process of the run peaked at 617 MB of resident memory, in the stock flow's router.
+Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
+is about its CPU time. The table sums those times, and they add to about 160 core-minutes, a little
+more than the CPU time, because at times more runs than cores were under way:
 
-| Bench | Runs | Core-minutes |
-|---|---|---|
-| trim | 20 | 46.3 |
-| staircase (200 and 400 MS/s) | 8 | 36.3 |
-| wake (ss_cold 524 ns, ff_hot 200 ns) | 2 | 25.2 |
-| trimtemp | 6 | 14.7 |
-| model | 4 | 10.6 |
-| comparator_latch (the comparator's own sign-off) | 4 | 10.5 |
-| flow (one thread) | 1 | 8.6 |
-| planted faults of `rhotrim` (9 runs) | | 8.5 |
-| latch | 1 | 5.1 |
-| powerdown | 1 | 4.4 |
-| startup, codestep, stability, noise, logic, reset | 12 | 4.0 |
-| netlists, layout, DRC, LVS, extraction and pytest | | about 2 |
+| Bench | Runs | Core-minutes (commit 63f9ddc) | Core-minutes (commit fae765c) |
+|---|---|---|---|
+| staircase (200 and 400 MS/s, with the jumps) | 8 | 58.0 | 36.3 |
+| trim | 20 | 39.8 | 46.3 |
+| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 15.0 | 25.2 (524 and 200 ns) |
+| trimtemp | 6 | 12.1 | 14.7 |
+| model | 4 | 10.7 | 10.6 |
+| planted faults of `rhotrim` | 9 | 7.5 | 8.5 |
+| flow (one thread) | 1 | 6.1 | 8.6 |
+| powerdown | 1 | 3.7 | 4.4 |
+| comparator_latch (the comparator's own sign-off) | 4 | 2.6 | 10.5 |
+| latch | 1 | 1.6 | 5.1 |
+| startup, codestep, stability, noise, logic, reset | 12 | 2.9 | 4.0 |
+| netlists, layout, DRC, LVS, extraction and pytest | | about 2 | about 2 |
 
-Every trim run took 10 conversions and every trimtemp run 12, against the limit of 20, and no
-conversion was made again. The trim bench's ngspice took 117 to 155 CPU-seconds a run and peaked at
-124 MB, against 3 GB before the harness saved only the nodes that it reads. The model bench's ngspice took
-153 to 185 CPU-seconds a corner. The run of commit 4ab5676 before it took 179.6 core-minutes with one
-staircase stopped early, and the cuts since then are the set before trim ending at 0.5 mV (10 conversions
-a trim run against 11, 12 a trimtemp run against 13). The whole run again on commit 7fcbbff, which
-changed only documents and plots, gave the same figure for every row in 35 min 36 s and 176.7
-core-minutes (10540 s user and 63 s system).
+The wake record now ends 300 ns after EN instead of 524 ns, and the latch benches bisect the static
+trip from operating points and measure the input memory once instead of priming each step. Those two
+changes saved about 18 core-minutes, measured first on single runs:
 
-The jumps at the end of the staircase deck make each staircase run about 1.65 times as long (see Logic in
-the macro benches). If the 400 MS/s runs grow alike, the eight staircase runs of a whole run take about
-24 core-minutes more. No whole run has been made with them yet.
-After that run the wake bench's record was cut from 524 to 300 ns after EN, and the latch benches
-stopped priming each bisection step (see the notes under Results). Single runs of `signoff sim` on
-2026-12-21, on a machine shared with other work, gave these user CPU-seconds before and after the
-change:
-
-| Bench | Corner | Before | After | Figure before | Figure after |
+| Bench | Corner | User CPU-seconds before | After | Figure before | After |
 |---|---|---|---|---|---|
 | wake | ss_cold | 883 | 463 | `trip_settle_ns` 67.07 | 67.07 |
 | latch | ss_cold | 182 | 94 | `resolve_ns` 1.272 | 1.282 |
@@ -472,12 +471,15 @@ change:
 | comparator_latch | ss_cold | 79 | 41 | `resolve_ns` 1.214 | 0.933 |
 | comparator_latch | tt | 72 | 39 | `resolve_ns` 0.495 | 0.445 |
 
-The wake run also gave the same `first_code_ns` (59.58) and `well_forward_mv` (91.79). The new
-`comparator_latch` took 38 and 37 CPU-seconds at ss_hot and ff_hot. Its figure fell at ss_cold and tt
-because the primed bisections gave the first timed rise less than the overdrive, about 0.16 mV at
-ss_cold by the memory model, while the rise after a fall (0.926 ns at ss_cold) saw about 0.5 mV. In
-the slice's own bench the fall of Q on 0.5 mV is the slowest decision (1.282 ns at ss_cold), so its
-figure hardly moved.
+Those runs were made on 2026-12-21 on the first drawn comparator, on a machine shared with other work.
+The old `comparator_latch` read longer decision times than the new one gives for the same comparator,
+because its primed bisections gave the first timed rise less than the overdrive. The staircase grew by
+the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, see doc/failures.md),
+and the model bench by four conversions (16 a run), which make `model_agreement` a bound.
+
+Every trim run took 10 conversions and every trimtemp run 12, against the limit of 20, and no
+conversion was made again. The trim bench's ngspice peaked at about 124 MB in earlier runs, against 3 GB
+before the harness saved only the nodes that it reads.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are

@@ -10,7 +10,7 @@ offset calibration and encodes THERM into a 3-bit code.
 
 Each comparator's offset is trimmed through the body of a PMOS source follower. The comparator's
 reference tap passes through that follower, and a fine code moves the follower's own n-well along a
-resistor string, which shifts the trip by about 0.8 mV a code. A coarse code picks another ladder tap,
+resistor string, which shifts the trip by about 0.7 mV a code. A coarse code picks another ladder tap,
 about 3.3 mV a code at the trip.
 
 ## Block diagram
@@ -19,7 +19,7 @@ about 3.3 mV a code at the trip.
 VREF ─┬─► ref_drive: loop A forces VREF on R_set (rppd) ─► I_L ─┬─► ladder top L24 (12 units to L12 = VREF)
       │              loop B forces VREF on R_tset (rhigh) ─► I_T │   L12 on VREF, 50 units below to an EN switch
       │                                                          ├─► preamp tails (NT), follower sources (PF)
-      └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 5 mV a segment
+      └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 4.5 mV a segment
 
 slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
   VIN ─► cal switch ─► input follower (well = source) ──────────────► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
@@ -71,7 +71,7 @@ latches hold their decisions through the low phase, and the logic captures THERM
 
 | Event | Time from the rising edge |
 |---|---|
-| comparator decides 0.5 mV of overdrive, ss_cold | 1.28 ns at worst (latch bench, extracted comparator) |
+| comparator decides 0.5 mV of overdrive, ss_cold | @LATCH ns at worst (latch bench, extracted comparator) |
 | THERM captured by the logic | 2.5 ns (falling edge) |
 | code[2:0] valid | 5.0 ns (next rising edge), so a code trails its conversion by one clock |
 
@@ -84,26 +84,24 @@ their signals up by one gate-source voltage (about 0.55 to 0.65 V), which puts t
 inputs where it has headroom. The preamplifier has a gain of about 4 to 6 and a MIM capacitor on each
 output, which sets its pole and its noise bandwidth.
 
-The input path of the drawn comparator settles with a time constant near 1.5 ns, about 100 MHz of
-bandwidth. A decision 2.5 ns after an input step still sees 19 to 26% of the step missing (0.189 at tt,
-0.247 at ss_cold, 0.263 at ss_hot, 0.186 at ff_hot, model bench in the sign-off run of commit fae765c). In a bisection that
-steps the input half a period before each decision this looks like hysteresis of 0.37 to 0.92 mV, but
-no trip depends on the decision before it. The model and trim benches place each input so that this
-memory cancels.
+The input path settles a new input within one conversion. Each follower is 16 um by 0.5 um at 20 uA, deep in
+weak inversion, so its gm is 0.28 mS at tt (0.21 mS for the first 8 um follower). The preamplifier's
+pair is only 16 um a side, so the followers see little gate and Miller load. The preamp loads are 6.9 kOhm with
+10 fF MIMs. On the drawn comparator a step at the input is complete at the preamp output to within
+@MEM_RANGE% 2.5 ns later and within @MEMF_RANGE% 1.75 ns later (model bench, @RUN), so a decision sees
+its own input and not the one before it. A slightly underdamped path overshoots at tt, which the model
+bench prints as a negative share.
 
-A large input step therefore needs one conversion to settle. In one run of the staircase bench at tt
-outside CI, with the levels changed so that the input jumped between -28 and +4 mV and between -4 and
-+28 mV (`signoff sim signoff/rhotrim.toml staircase --corner tt --at fclk_mhz=200 --at lv1=4m --at
-lv2=-28m --at lv3=4m --at lv4=-28m --at lv5=28m --at lv6=-4m`, commit fae765c), every 32 mV jump gave the
-right code at its first conversion. The one 56 mV jump, from -28 to +28 mV, left slice 7 low at its first
-conversion (code 6 for 7), and the second conversion was right. A converter's error input moves far
-more slowly than this in a closed control loop.
+The staircase bench ends with full-window jumps (+56, -56, +40, -32, +24, -24, +32 and -40 mV, each
+level held two conversions), and every first conversion after a jump gave the right code at all four
+corners at 200 MS/s (@RUN). A converter's error input moves far more slowly than this in a closed
+control loop.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
 Loop A forces VREF on R_set (50 rppd units of 147 Ohm) and mirrors I_L = VREF/R_set into the top of the
 ladder, so each ladder unit drops VREF/50 = 4 mV at every corner. The ladder's centre tap L12 is tied to
 VREF itself, so the error of the mirror flows into the reference and not into the taps. Loop B does the
-same with R_tset (40 rhigh units) for the trim string, so a string segment is VREF/40 = 5 mV. The preamp
+same with R_tset (44 rhigh units) for the trim string, so a string segment is VREF/44 = 4.5 mV. The preamp
 tails are mirrored from I_L, so their load drop is a fixed fraction of VREF too.
 
 ## Trim
@@ -113,7 +111,7 @@ Each comparator has a coarse code of 0 to 12 and a fine code of 0 to 15.
 | Code | Moves | Step at the trip | Range |
 |---|---|---|---|
 | COARSE | reference tap, 4 mV a code on the ladder | about 3.3 mV | codes 0 to 12, +-24 mV of taps |
-| FINE | n-well of the reference follower, 5 mV a code on the string | 0.72 to 0.93 mV on the transistors | 15 steps, 11.4 to 12.8 mV |
+| FINE | n-well of the reference follower, 4.5 mV a code on the string | @FINE_STEPS mV on the transistors | 15 steps, @FINE_RANGE mV |
 
 The trim mux is a binary tree of transmission gates. The string taps lie between 0.63 V at ff_hot and
 0.81 V at ss_cold, where the PMOS halves do the work. In power-down the string falls to 0 V and only the
@@ -252,7 +250,7 @@ against the transistors (within 1 mV) comes on top of these figures.
 The comparator core (both followers, the trim mux, the preamplifier with its MIMs, the StrongARM, the SR
 latch and the reference filter MIM) is drawn in Magic by `layout/comparator.tcl` from the kit's device
 generators, and `make layout` writes its GDS to build/. The two followers sit side by side in the same
-orientation, each in its own n-well. The preamp pair is an ABBA quad of 24 um halves with shorted
+orientation, each in its own n-well. The preamp pair is an ABBA quad of 8 um halves with shorted
 dummies at the row ends, and its load resistors are drawn as interleaved series halves (R1 R2 R2 R1).
 The StrongARM and SR latch rows are mirrored about CLK on the centre line, with empty tracks around it,
 and mirrored nets cross by swapping the inner track from channel to channel. Every port is labelled on
@@ -260,19 +258,23 @@ Metal4 in the top cell.
 
 ![Drawn comparator](comparator_layout.png)
 
-The cell measures 47.95 um by 136.1 um of rows (7636 um2 with its spines, `comparator.area_um2`) and
-carries 659 fF of wiring capacitance (`comparator.wiring_fF`). It is clean in the kit's KLayout DRC deck
+The cell measures 56.1 um by 129.9 um (7288 um2, `comparator.area_um2`) and carries 633 fF of wiring
+capacitance (`comparator.wiring_fF`), in @RUN. It is clean in the kit's KLayout DRC deck
 (density and antenna rules are not run on a single cell) and matches its schematic in netgen. Every
 bench that holds a slice simulates its C-only extraction.
 
-The drawn core's input path is slower than the schematic's, because of the wiring load on the
-followers and preamp outputs. A 2 mV input step just before a decision moves the trip by 0.19 to
-0.46 mV (`memory_split_mv` is twice that), which is the input memory described under Conversion. Both
-latch benches bisect the static trip from operating points, measure the memory once in each direction,
-and step the input to each timed decision so that the comparator sees exactly the overdrive beyond the
-static trip.
+The first drawn core's input path was much slower than its schematic's, and a 2 mV input step just
+before a decision moved its trip by 0.19 to 0.46 mV. The resized core's input settles within the half
+period (see Conversion), and what remains between the trips after a step the other way is @SPLIT mV
+(`memory_split_mv`, latch benches). Both latch benches bisect the static trip from operating points,
+measure the memory once in each direction, and step the input to each timed decision so that the
+comparator sees exactly the overdrive beyond the static trip.
 
 ## Crossed corners
+
+The crossed corners below were run on the first drawn comparator, before the input path was resized,
+and have not been run again on the resized one. They show how the blocks around the comparator behave
+at these crossings.
 
 Each block's shortest bench was run once outside CI at corners that cross the specification's ranges,
 by `make crossed` (the configuration `benches/crossed.toml`) on commit 04882c4, whose circuits and
