@@ -202,8 +202,9 @@ saved or another input, and the changed plan was read by one more reader with no
        4 sigma only while the offset sigma is 4.8 mV or less.
      - minor
      - Offset sigma held at 4.8 mV or less.
-     - ``trim`` bench's ``offset_mv`` over corners and samples, with sigma estimated in the README. The
-       shifted-target bench that prints the reach is not built yet.
+     - ``trim`` bench's fitted offsets over corners and samples, with sigma estimated in the README
+       (3.61 mV in the sign-off run of commit 63f9ddc). The shifted-target bench that prints the reach
+       is not built yet.
    * - DR24
      - Retained codes from a lower logic supply. At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the
        VDDA code inverters and the clock gate draw 23.2 uA in power-down.

@@ -71,7 +71,7 @@ latches hold their decisions through the low phase, and the logic captures THERM
 
 | Event | Time from the rising edge |
 |---|---|
-| comparator decides 0.5 mV of overdrive, ss_cold | @LATCH ns at worst (latch bench, extracted comparator) |
+| comparator decides 0.5 mV of overdrive, ss_cold | 1.36 ns at worst (latch bench, extracted comparator) |
 | THERM captured by the logic | 2.5 ns (falling edge) |
 | code[2:0] valid | 5.0 ns (next rising edge), so a code trails its conversion by one clock |
 
@@ -88,13 +88,13 @@ The input path settles a new input within one conversion. Each follower is 16 um
 weak inversion, so its gm is 0.28 mS at tt (0.21 mS for the first 8 um follower). The preamplifier's
 pair is only 16 um a side, so the followers see little gate and Miller load. The preamp loads are 6.9 kOhm with
 10 fF MIMs. On the drawn comparator a step at the input is complete at the preamp output to within
-@MEM_RANGE% 2.5 ns later and within @MEMF_RANGE% 1.75 ns later (model bench, @RUN), so a decision sees
+3.3% 2.5 ns later and within 10.5% 1.75 ns later (model bench, sign-off run of commit 63f9ddc), so a decision sees
 its own input and not the one before it. A slightly underdamped path overshoots at tt, which the model
 bench prints as a negative share.
 
 The staircase bench ends with full-window jumps (+56, -56, +40, -32, +24, -24, +32 and -40 mV, each
 level held two conversions), and every first conversion after a jump gave the right code at all four
-corners at 200 MS/s (@RUN). A converter's error input moves far more slowly than this in a closed
+corners at 200 MS/s (sign-off run of commit 63f9ddc). A converter's error input moves far more slowly than this in a closed
 control loop.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
@@ -111,7 +111,7 @@ Each comparator has a coarse code of 0 to 12 and a fine code of 0 to 15.
 | Code | Moves | Step at the trip | Range |
 |---|---|---|---|
 | COARSE | reference tap, 4 mV a code on the ladder | about 3.3 mV | codes 0 to 12, +-24 mV of taps |
-| FINE | n-well of the reference follower, 4.5 mV a code on the string | @FINE_STEPS mV on the transistors | 15 steps, @FINE_RANGE mV |
+| FINE | n-well of the reference follower, 4.5 mV a code on the string | 0.65 to 0.80 mV on the transistors | 15 steps, 10.1 to 11.3 mV |
 
 The trim mux is a binary tree of transmission gates. The string taps lie between 0.63 V at ff_hot and
 0.81 V at ss_cold, where the PMOS halves do the work. In power-down the string falls to 0 V and only the
@@ -191,11 +191,11 @@ to the input through the input followers' gain, and finds the last edge at which
 0.5 mV from where it ends the record. The record runs 300 ns after EN, and a settling time counts only
 when every trip then stays settled for as long again.
 
-| Figure (extracted comparator, sign-off run of commit fae765c) | ss_cold | ff_hot | Limit |
+| Figure (extracted comparator, sign-off run of commit 63f9ddc) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
-| EN to first correct code, THERM and code[2:0] (ns) | 59.6 | 54.7 | 150 at ss_cold |
-| EN to every trip within 0.5 mV (ns) | 67.1 | | 150 at ss_cold |
-| Worst forward bias of a well against its source after EN (mV) | 91.8 | 74.8 | 150 |
+| EN to first correct code, THERM and code[2:0] (ns) | 54.6 | 49.7 | 150 at ss_cold |
+| EN to every trip within 0.5 mV (ns) | 62.1 | | 150 at ss_cold |
+| Worst forward bias of a well against its source after EN (mV) | 103.6 | 63.2 | 150 |
 
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
@@ -223,14 +223,17 @@ At each corner the model bench takes h from a DC sweep of one follower's well, t
 the offsets from one trip set at the default codes and the input memory from a step on one slice, and
 then bisects 21 more code points on the transistors: every fine code, and coarse codes 0, 6 and 12.
 
-| Figure (model bench, sign-off run of commit fae765c) | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Figure (model bench, sign-off run of commit 63f9ddc) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Worst model less transistors over the trim range (mV) | 0.56 | 0.56 | 0.56 | 0.56 | 1.0 |
-| Largest fine step on the transistors (mV) | 0.83 | 0.76 | 0.93 | 0.88 | 1.0 |
-| Fine range of slice 1, fine 0 to 15 (mV) | 11.9 | 11.4 | 12.3 | 12.8 | at least one coarse step |
+| Worst model less transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 |
+| Largest fine step on the transistors (mV) | 0.75 | 0.70 | 0.78 | 0.80 | 1.0 |
+| Fine range of slice 1, fine 0 to 15 (mV) | 10.8 | 10.1 | 11.3 | 10.9 | at least one coarse step |
+| Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 |
+| Share of an input step missing 1.75 ns after it (stretch) | 0.048 | 0.075 | 0.104 | 0.021 | 0.12 |
 
-Each transistor trip and each offset is known within 0.19 mV, so a difference of 0.56 mV may be up to
-0.94 mV.
+The agreement is a bound: the worst difference between the model and the middle of a transistor
+bracket, plus the half resolutions of the bracket (0.19 mV) and of the offset (0.125 mV). The fine range
+spans 2.9 coarse steps at ss_cold and 3.2 to 3.4 at the other corners.
 
 ![Trip against fine code at tt](model_trips.png)
 
@@ -259,13 +262,13 @@ Metal4 in the top cell.
 ![Drawn comparator](comparator_layout.png)
 
 The cell measures 56.1 um by 129.9 um (7288 um2, `comparator.area_um2`) and carries 633 fF of wiring
-capacitance (`comparator.wiring_fF`), in @RUN. It is clean in the kit's KLayout DRC deck
+capacitance (`comparator.wiring_fF`), in sign-off run of commit 63f9ddc. It is clean in the kit's KLayout DRC deck
 (density and antenna rules are not run on a single cell) and matches its schematic in netgen. Every
 bench that holds a slice simulates its C-only extraction.
 
 The first drawn core's input path was much slower than its schematic's, and a 2 mV input step just
 before a decision moved its trip by 0.19 to 0.46 mV. The resized core's input settles within the half
-period (see Conversion), and what remains between the trips after a step the other way is @SPLIT mV
+period (see Conversion), and what remains between the trips after a step the other way is -0.08 to -0.75 mV
 (`memory_split_mv`, latch benches). Both latch benches bisect the static trip from operating points,
 measure the memory once in each direction, and step the input to each timed decision so that the
 comparator sees exactly the overdrive beyond the static trip.
@@ -310,8 +313,8 @@ the two crossings where the string or the bias lines are fastest against the wel
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit fae765c made by `.ci/run` in a clean clone on
-2026-12-20, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
+All figures are from the whole sign-off run of commit 63f9ddc made by `.ci/run` in a clean clone on
+2026-12-21, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
 in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
@@ -319,32 +322,34 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | Wrong codes, 200 MS/s staircase (THERM or code[2:0]) | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
-| Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 15 | 0 | 0 | extracted, RTL in d_cosim |
-| Active power at 200 MS/s (mW) | 1.38 | 1.03 | 1.11 | 1.83 | 2.0 at tt | extracted |
+| Wrong codes, 200 MS/s full-window jumps, from the first conversion | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
+| Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 | extracted, RTL in d_cosim |
+| Active power at 200 MS/s (mW) | 1.52 | 1.14 | 1.21 | 1.99 | 2.0 at tt | extracted |
 | Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | | extracted |
-| Worst trip error after trim (mV) | 1.57 | 1.39 | 1.52 | 1.05 | 3.0 | extracted, codes from RTL on the model |
-| Worst trip offset before trim, default codes (mV) | 5.3 to 7.8 | 4.3 to 7.8 | 5.3 to 7.8 | 5.8 to 9.3 | reported only | extracted |
-| Model's predicted trips after trim, worst miss (mV) | 0.94 | 0.94 | 0.94 | 0.56 | | extracted and model |
-| Body-effect slope h'(0) | 0.185 | 0.171 | 0.196 | 0.204 | | schematic follower |
-| Input memory at the next decision | 0.189 | 0.247 | 0.263 | 0.186 | | extracted |
-| Model against transistors over the trim range (mV) | 0.56 | 0.56 | 0.56 | 0.56 | 1.0 | extracted and model |
-| Fine step on the transistors, smallest to largest (mV) | 0.75 to 0.83 | 0.72 to 0.76 | 0.82 to 0.93 | 0.81 to 0.88 | 1.0 | extracted |
-| Full fine-code step settled within 0.1 mV (ns) | | 37.8 | | | 80 at ss_cold | extracted |
-| Input noise, estimate from .noise (mV rms) | | | 0.40 | | 0.6 at ss_hot | extracted |
-| Decision time, 0.5 mV overdrive (ns) | | 1.27 | | | 2.5 at ss_cold | extracted |
-| Enable to first correct code (ns) | | 59.6 | | 54.7 | 150 at ss_cold | extracted, RTL in d_cosim |
-| Enable to every trip within 0.5 mV (ns) | | 67.1 | | | 150 at ss_cold | extracted, RTL in d_cosim |
-| Worst well forward bias at wake-up (mV) | | 91.8 | | 74.8 | 150 | extracted, RTL in d_cosim |
-| Power-down current, VDDA and VREF (uA) | | | | 2.57 | 5 at ff_hot | extracted |
-| Loop phase margin, worst of A and B (deg) | 76.9 | 79.3 | 78.9 | 73.0 | 60 | schematic |
-| Bias start-up from an EN edge (ns) | 23.2 | 46.6 | 63.1 | 34.1 | 100 | schematic |
+| Worst trip error after trim (mV) | 1.17 | 0.86 | 1.23 | 1.18 | 3.0 | extracted, codes from RTL on the model |
+| Worst trip offset before trim, default codes (mV) | 5.3 to 7.8 | 5.3 to 5.8 | 5.3 to 7.3 | 6.8 to 11.3 | reported only | extracted |
+| Model's predicted trips after trim, worst miss (mV) | 0.56 | 0.19 | 0.56 | 0.94 | | extracted and model |
+| Body-effect slope h'(0) | 0.184 | 0.171 | 0.197 | 0.202 | | schematic follower |
+| Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 | extracted |
+| Model against transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 | extracted and model |
+| Fine step on the transistors, smallest to largest (mV) | 0.71 to 0.75 | 0.65 to 0.70 | 0.71 to 0.78 | 0.66 to 0.80 | 1.0 | extracted |
+| Full fine-code step settled within 0.1 mV (ns) | | 38.7 | | | 80 at ss_cold | extracted |
+| Input noise, estimate from .noise (mV rms) | | | 0.53 | | 0.6 at ss_hot | extracted |
+| Decision time, 0.5 mV overdrive (ns) | | 1.36 | | | 2.5 at ss_cold | extracted |
+| Enable to first correct code (ns) | | 54.6 | | 49.7 | 150 at ss_cold | extracted, RTL in d_cosim |
+| Enable to every trip within 0.5 mV (ns) | | 62.1 | | | 150 at ss_cold | extracted, RTL in d_cosim |
+| Worst well forward bias at wake-up (mV) | | 103.6 | | 63.2 | 150 | extracted, RTL in d_cosim |
+| Power-down current, VDDA and VREF (uA) | | | | 2.73 | 5 at ff_hot | extracted |
+| Loop phase margin, worst of A and B (deg) | 76.8 | 79.1 | 78.7 | 73.0 | 60 | schematic |
+| Bias start-up from an EN edge (ns) | 23.2 | 46.5 | 63.1 | 34.1 | 100 | schematic |
 | Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 | schematic |
-| Drawn comparator alone, decision time at 0.5 mV (ns) | 0.49 | 1.21 | 0.96 | 0.33 | 2.5 | extracted layout |
-| Drawn comparator alone, rise less fall trip (mV) | 0.68 | 0.92 | 0.87 | 0.37 | | extracted layout |
+| Drawn comparator alone, decision time at 0.5 mV (ns) | 0.47 | 1.01 | 0.84 | 0.32 | 2.5 | extracted layout |
+| Drawn comparator alone, trip split after a 2 mV step (mV) | -0.33 | -0.08 | -0.22 | -0.75 | | extracted layout |
 
-With codes found at 27 C, the trips stayed within 2.38 mV of ideal at -40 C and 105 C (tt, three
-samples, stretch row, limit 4 mV). The trips after trim are bisected to 0.375 mV, so each lies within
-0.19 mV of the figure given, and the model bench's differences are known within 0.38 mV.
+The offsets before trim had a mean of +2.25 mV and a standard deviation of 3.61 mV over the 140 slice
+offsets of the trim runs (the same five seeds at every corner). With codes found at 27 C, the trips
+stayed within 2.63 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
+trips after trim are bisected to 0.375 mV, so each lies within 0.19 mV of the figure given.
 
 The logic has no corners of its own:
 
