@@ -58,10 +58,10 @@ C {iopin.sym} -400 -240 0 0 {name=p44 lab=INN}
 C {iopin.sym} -400 -220 0 0 {name=p45 lab=OUTP}
 C {iopin.sym} -400 -200 0 0 {name=p46 lab=OUTN}
 C {iopin.sym} -400 -180 0 0 {name=p47 lab=NT}
-T {6.9k: the same 0.3 V drop at 44 uA, and a faster output pole} 50 -280 0 0 0.2 0.2 {}
+T {6.9k: 0.28 V drop at 40 uA, as before, with a faster output pole} 50 -280 0 0 0.2 0.2 {}
 T {each drawn as two series halves, interleaved R1 R2 R2 R1} 50 -60 0 0 0.2 0.2 {}
 T {8 um2 a side, small so the followers see little gate and Miller load} 40 -40 0 0 0.2 0.2 {}
 T {each pair device in two halves for the common-centroid quad M1 M2 M2 M1} 40 160 0 0 0.2 0.2 {}
-T {tail 2.5 NT diodes, 25% over the first cut to pay for the lower load} 190 160 0 0 0.2 0.2 {}
+T {tail 2.5 NT diodes: 25% more current keeps the drop on the lower load} 190 160 0 0 0.2 0.2 {}
 T {shorted dummies at the ends of the quad row, fingers as wide as the pair's} -360 -40 0 0 0.2 0.2 {}
 T {10 fF: band limit for noise, small enough for the settling at 2.5 ns} 590 -160 0 0 0.2 0.2 {}

@@ -229,9 +229,11 @@ die without mismatch with the search, converts a ramp and a sine of 2^20 samples
 histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
 rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
 model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
-`doc/model_longrun.md`. In the run of 2026-12-20 (after the change of the range flags below) every one of
-the 1000 dies of each corner trimmed within 0.93 mV of ideal on the model, no die was flagged, and the
-histograms gave DNL within 0.076 LSB and INL within 0.082 LSB. An earlier run, whose search flagged the
+`doc/model_longrun.md`. In the run of 2026-12-21 on the resized comparator (commit 63f9ddc) every one of
+the 1000 dies of each corner trimmed within 1.03 mV of ideal on the model, no die was flagged, and the
+histograms gave DNL within 0.079 LSB and INL within 0.055 LSB. The noise on the votes comes from the
+noise bench's deck at each corner, which gave 0.45 mV at tt and 0.63 mV at ff_hot, where the latch's
+short integration widens its share. An earlier run, whose search flagged the
 end of either pass, flagged 87 to 168 dies a corner with none beyond 3 mV, so the logic now flags only
 the ends of the whole trim range. These statistics hold
 the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.

@@ -81,8 +81,8 @@ THERM6 a 0), which removes a single bubble, and counts the ones.
 The input reaches each comparator through a PMOS source follower whose n-well is tied to its own
 source, and the comparator's reference tap reaches it through a matched follower. Both followers shift
 their signals up by one gate-source voltage (about 0.55 to 0.65 V), which puts the NMOS preamplifier's
-inputs where it has headroom. The preamplifier has a gain of about 4 to 6 and a MIM capacitor on each
-output, which sets its pole and its noise bandwidth.
+inputs where it has headroom. The preamplifier has a gain of about 3 at ss_hot and 3.7 at tt (noise
+bench) and a 10 fF MIM capacitor on each output, which sets its pole and its noise bandwidth.
 
 The input path settles a new input within one conversion. Each follower is 16 um by 0.5 um at 20 uA, deep in
 weak inversion, so its gm is 0.28 mS at tt (0.21 mS for the first 8 um follower). The preamplifier's
@@ -141,10 +141,18 @@ without mismatch on 2026-12-19, with the schematic comparator:
 | COARSE | 6 | 7 | 7 | 7 | 8 | 8 | 8 |
 | FINE | 3 | 0 | 2 | 4 | 0 | 3 | 4 |
 
-With the drawn comparator the search at tt picks fine code 3 for slice 4 and 2 for slice 6, one code
-lower, because noiseless votes tie around a crossing and the lower code is kept. The defaults were
-kept, since at tt they put every trip within 0.625 mV of ideal (trim bench at tt without mismatch,
-2026-12-20).
+With the resized drawn comparator (circuits of commit 63f9ddc) the search at tt without mismatch picks
+other codes, because the wider followers give a smaller fine step (0.70 to 0.72 mV) and the slices now
+lie 0.3 to 0.9 mV above the model at the defaults:
+
+| Slice | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| COARSE | 6 | 6 | 7 | 7 | 7 | 8 | 8 |
+| FINE | 1 | 3 | 0 | 2 | 4 | 1 | 3 |
+
+At tt the defaults put every trip within 1.25 mV of ideal and the picked codes within 0.73 mV (trim
+bench at tt without mismatch, 2026-12-21). The defaults have not been changed to the new codes yet, so a
+die that was never calibrated starts up to 1.25 mV off at tt, which the staircase's 4 mV margins cover.
 
 ### Calibration
 
@@ -200,12 +208,13 @@ when every trip then stays settled for as long again.
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
 The plot shows the bias lines, the string ends and EN, and each reference follower's source less its
-well (forward bias positive). It is drawn from the wake run of the sign-off of commit 4ab5676, whose
-wake deck is the same, and `make wake_png` renews it. In power-down the sources sit up to 95 mV above their wells. From about 5 to 30 ns after
-EN the wells lie up to 0.34 V reverse of their sources while the sources come down with PF, which does
-the junctions no harm, and the trims settle within the figures above. While the deck's supplies come up
-from its zero state, 23 ns before EN, one well sat 137 mV forward of its source for a moment. The wake
-rows judge only the time after EN.
+well (forward bias positive). It is drawn by `make wake_png` from a wake run at ss_cold on the circuits
+of commit 63f9ddc. In power-down the sources sit about 102 mV above their wells. From about 5 to 30 ns
+after EN the wells lie up to 0.19 V reverse of their sources while the sources come down with PF, which
+does the junctions no harm, and the trims settle within the figures above. While the deck's supplies
+and logic come up from its starting state, 25 ns before EN, the wells sat up to 190 mV forward of their
+sources for a moment, and under 147 mV from 5 ns on. The wake rows judge only the time after EN, so no
+row holds that start-up moment, and no run has looked at it beyond this plot.
 
 ## Model
 
@@ -239,9 +248,9 @@ spans 2.9 coarse steps at ss_cold and 3.2 to 3.4 at the other corners.
 
 The long runs on the model (`make model_longrun`, table in doc/model_longrun.md) trim 1000 dies a corner
 with offsets of 4.4 mV rms and noise on every vote, and convert a slow ramp and a sine of 2^20 samples
-each on the trimmed die without mismatch. In the run of 2026-12-20 every die trimmed within 0.93 mV of
-ideal on the model, so the yield against the 3 mV limit was 100% at every corner, and no die was
-flagged. The code histograms gave DNL within 0.076 LSB and INL within 0.082 LSB. The model's own error
+each on the trimmed die without mismatch. In the run of 2026-12-21 on the circuits of commit 63f9ddc every die trimmed
+within 1.03 mV of ideal on the model, so the yield against the 3 mV limit was 100% at every corner, and
+no die was flagged. The code histograms gave DNL within 0.079 LSB and INL within 0.055 LSB. The model's own error
 against the transistors (within 1 mV) comes on top of these figures.
 
 ![DNL and INL on the model](model_linearity.png)
@@ -334,7 +343,7 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Model against transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 | extracted and model |
 | Fine step on the transistors, smallest to largest (mV) | 0.71 to 0.75 | 0.65 to 0.70 | 0.71 to 0.78 | 0.66 to 0.80 | 1.0 | extracted |
 | Full fine-code step settled within 0.1 mV (ns) | | 38.7 | | | 80 at ss_cold | extracted |
-| Input noise, estimate from .noise (mV rms) | | | 0.53 | | 0.6 at ss_hot | extracted |
+| Input noise, estimate from .noise (mV rms) | 0.45 | 0.34 | 0.53 | 0.63 | 0.6 at ss_hot | extracted |
 | Decision time, 0.5 mV overdrive (ns) | | 1.36 | | | 2.5 at ss_cold | extracted |
 | Enable to first correct code (ns) | | 54.6 | | 49.7 | 150 at ss_cold | extracted, RTL in d_cosim |
 | Enable to every trip within 0.5 mV (ns) | | 62.1 | | | 150 at ss_cold | extracted, RTL in d_cosim |
@@ -345,6 +354,11 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 | schematic |
 | Drawn comparator alone, decision time at 0.5 mV (ns) | 0.47 | 1.01 | 0.84 | 0.32 | 2.5 | extracted layout |
 | Drawn comparator alone, trip split after a 2 mV step (mV) | -0.33 | -0.08 | -0.22 | -0.75 | | extracted layout |
+
+The noise bench runs at ss_hot alone in sign-off. Its other figures come from the same deck run by
+`make model_longrun` on the same circuits. At ff_hot the estimate exceeds 0.6 mV: the latch integrates
+for 34 ps there against 170 ps at ss_cold, so its share (0.43 mV, divided by a preamp gain of
+3.1) grows. The specification sets the noise limit at slow and 105 C, where it is met.
 
 The offsets before trim had a mean of +2.25 mV and a standard deviation of 3.61 mV over the 140 slice
 offsets of the trim runs (the same five seeds at every corner). With codes found at 27 C, the trips
@@ -366,7 +380,7 @@ The logic has no corners of its own:
 
 ![Staircase at tt](staircase_tt.png)
 
-The staircase plot is drawn by `rhotrim/plot_staircase.py` from the staircase run at tt and 200 MS/s of
-the sign-off of commit fae765c (`make staircase` renews it). The model plots come from `make model_trips`
-and `make model_longrun` (2026-12-20), the wake plot from `make wake_png`'s script and the layout picture
-from `make layout_png`.
+The staircase plot is drawn by `rhotrim/plot_staircase.py` from a staircase run at tt and 200 MS/s by
+`make staircase` on commit 63f9ddc, with the jumps shaded. The model plots come from `make model_trips`
+and `make model_longrun`, the wake plot from `make wake_png` and the layout picture from `make
+layout_png`, all on 2026-12-21 on the circuits of that commit.
