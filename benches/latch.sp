@@ -105,8 +105,9 @@ let trip = (low_side + high_side) / 2
 
 * Input memory. A decision still sees part of the input step made just before it, so the trip found
 * after a step lies off the static trip. For each direction the input stands 2 mV beyond the trip
-* and then steps to the level under test, and five steps over 1.5 mV find where the second decision
-* turns to 47 uV. The bracket holds a memory from -0.33 to 0.33. The memory is the share of the step that
+* and then steps to the level under test, and six steps over +-1.5 mV around the static trip find where
+* the second decision turns to 47 uV. The previous decision also pulls the trip, by up to 0.6 mV at
+* ff with slow passives, so the bracket is that wide. The memory is the share of the step that
 * the decision misses there. Only its lower bound over both brackets is used below, so that a timed
 * decision never sees more than overdrive_mv. A 50 ps cap on the time step would halve the cost of
 * these runs, but it moved a turn by one bracket at ss_cold.
@@ -114,17 +115,15 @@ let side = 0
 while side < 2
   if side = 0
     let prime = trip - 0.002
-    let low_side = trip - 0.0005
-    let high_side = trip + 0.001
   else
     let prime = trip + 0.002
-    let low_side = trip - 0.001
-    let high_side = trip + 0.0005
   end
+  let low_side = trip - 0.0015
+  let high_side = trip + 0.0015
   alter vfirst dc=$&prime
   let highs = 0
   let count = 0
-  while count < 5
+  while count < 6
     let middle = (low_side + high_side) / 2
     let step = middle - prime
     alter estep gain=$&step
@@ -139,7 +138,7 @@ while side < 2
     destroy all
     let count = count + 1
   end
-  if highs = 0 | highs = 5
+  if highs = 0 | highs = 6
     echo "error: the trip after a 2 mV step lies outside its bracket"
   end
   let turn = (low_side + high_side) / 2

@@ -5,9 +5,10 @@
 .param t_start={2*period}
 .param vref=0.2
 
-* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough. At 1e-3
-* the faster comparator stopped ngspice with a time step too small during a latch's regeneration at tt.
-.options reltol=5e-4
+* Codes are checked with 4 mV of margin, so a looser tolerance than the trim benches' is enough. The
+* faster comparator stopped ngspice with a time step too small while a latch switched, at tt with reltol
+* 1e-3 and at ss_cold with fast passives at 5e-4. A 1 TOhm shunt on every node let both run through.
+.options reltol=5e-4 rshunt=1e12
 .param lv0=-28m
 .param lv1=-20m
 .param lv2=-12m

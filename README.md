@@ -99,7 +99,7 @@ Notes on the table:
   compares every trip with its value at the end of the record. A settling time counts only when the
   record then holds every trip settled for as long again, so 300 ns cover the 150 ns limit. At
   ff_hot, where only the well bias is judged, it records 200 ns, since the bias lines, the string ends
-  and every trip settle there within 125 ns of EN.
+  and every trip settled there within 125 ns of EN in a 524 ns record of the first drawn comparator.
 - The staircase steps its input 0.3 period after a rising clock edge, once the latches have decided, and
   ends with eight full-window jumps, whose wrong codes the `jumps` row counts.
 - The drawn comparator is clean in the kit's KLayout DRC deck and matches in netgen, and its planted
@@ -159,7 +159,8 @@ The search's votes are all 16 or none without noise, so the two codes around a c
 the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
 predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
-inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the sign-off run of commit 63f9ddc by at most 0.94 mV.
+inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the
+sign-off run of commit 63f9ddc by at most 0.94 mV again (ff_hot, sample 5).
 
 ## Model bench and long runs
 

@@ -354,8 +354,13 @@ With the resized comparator, the 200 MS/s staircase at tt stopped 152.9 ns in wi
 small, 0.44 ns after a rising clock edge while the latches regenerated on a level that had stood for
 1.5 periods, so no input step was involved. The same run with the time step capped at 0.2 ns stopped
 at 208 ns, and with xtrtol at 5 at 158 ns. At reltol 5e-4 instead of 1e-3 it ran to the end with no
-wrong code (316 CPU-seconds with the jumps, against about 312 for the old comparator at 1e-3), so the
-deck now runs at 5e-4.
+wrong code (316 CPU-seconds with the jumps, against about 312 for the old comparator at 1e-3), and the
+sign-off run of commit 63f9ddc passed every staircase at 5e-4. The crossed corners then stopped the
+same way at ss_cold with fast passives, 149.1 ns in, while slice 3's SR latch switched, and at exactly
+that time with the THERM bridges given hysteresis, with itl4 at 40, and under the trapezoidal rule at
+5e-4 and 1e-3. reltol 2e-4 ran through but cost 476 CPU-seconds. A shunt of 1 TOhm on every node
+(`rshunt`), at 5e-4, ran through in 273 CPU-seconds with no wrong code, so the deck now carries both.
+The cause inside the latch was not traced further.
 ## Settled wake trips from an operating point
 
 To shorten the wake record, we took the settled trips from an operating point of the enabled macro at
@@ -380,3 +385,14 @@ overshot slightly, so the share still missing at the decision was -0.008 (and -0
 the model refused any memory outside 0 to 1. A negative share means that a decision sees a little more
 than the step, which the model's effective input already expresses. The model now takes any share
 between -1 and 1, and the same bench at tt then gave an agreement bound of 0.5 mV.
+
+## Latch bench bracket after the resizing
+
+With the input memory gone, the turn after a 2 mV step in the latch benches moved to the other side of
+the static trip, by up to 0.4 mV at ff_hot and 0.63 mV at ff with slow passives (`make crossed`), where
+the bench's bracket of -0.5 to +1 mV around the trip had been placed for a positive memory. The bench
+stopped there with its bracket error. The bracket now spans 1.5 mV either way in six steps, which keeps
+the resolution at 47 uV. The pull itself follows the previous decision: a decision low leaves the next
+trip lower. A 2 pF capacitor on the reference follower's well and 100 Ohm sources in place of the
+bench's 3 kOhm did not change it at ff_hot, so it comes neither from the well nor from the inputs, and
+its cause is still open.
