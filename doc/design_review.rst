@@ -203,7 +203,7 @@ saved or another input, and the changed plan was read by one more reader with no
      - minor
      - Offset sigma held at 4.8 mV or less.
      - ``trim`` bench's fitted offsets over corners and samples, with sigma estimated in the README
-       (3.61 mV in the sign-off run of commit 63f9ddc). The shifted-target bench that prints the reach
+       (3.61 mV in the sign-off run of commit 23de182). The shifted-target bench that prints the reach
        is not built yet.
    * - DR24
      - Retained codes from a lower logic supply. At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the

@@ -31,7 +31,7 @@ CLK ─► static AND with EN (kit cells) ─► clock buffer ──────
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit 63f9ddc made by `.ci/run` in a
+Every row of both configurations, from the whole sign-off run of commit 23de182 made by `.ci/run` in a
 clean clone on 2026-12-21. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
 simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
 bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
@@ -49,7 +49,7 @@ distance from the worst value to the limit.
 | `trim_offset` | none | 11.25 mV | | ff_hot sample 3 | extracted comparator | measured (stretch) |
 | `trim_temperature` | at most 4 mV | 2.625 mV | 1.38 mV (34%) | tt temp=105 sample 3 | extracted comparator, search in Icarus | met (stretch) |
 | `noise` | at most 0.6 mV | 0.5280 mV | 0.072 mV (12%) | ss_hot | extracted comparator | met |
-| `latch` | at most 2.5 ns | 1.363 ns | 1.14 ns (45%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `latch` | at most 2.5 ns | 1.357 ns | 1.14 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
 | `wake` | at most 150 ns | 54.58 ns | 95.4 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
 | `active_power` | at most 2 mW | 1.518 mW | 0.48 mW (24%) | tt fclk_mhz=200 | extracted comparator | met |
 | `powerdown_current` | at most 5 uA | 2.732 uA | 2.27 uA (45%) | ff_hot | extracted comparator | met |
@@ -70,7 +70,7 @@ distance from the worst value to the limit.
 | `input_memory` (project) | at most 0.05 | 0.0324 | 0.018 (35%) | ss_hot | extracted comparator | met |
 | `input_memory_400` (project) | at most 0.12 | 0.1042 | 0.016 (13%) | ss_hot | extracted comparator | met (stretch) |
 | `codestep_settle` (project) | at most 80 ns | 38.72 ns | 41.3 ns (52%) | ss_cold | extracted comparator | met |
-| `comparator_latch` (comparator) | at most 2.5 ns | 1.008 ns | 1.49 ns (60%) | ss_cold overdrive_mv=0.5 | extracted layout | met |
+| `comparator_latch` (comparator) | at most 2.5 ns | 1.011 ns | 1.49 ns (60%) | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
 
@@ -86,7 +86,7 @@ Notes on the table:
   The benches bisect the static trip from operating points, where the input has stood still, measure
   the share of a step that the next decision misses once in each direction, and place each timed input
   beyond its target by that share. After a 2 mV step the trips of the two directions now differ by
-  -0.08 to -0.75 mV (`memory_split_mv`, comparator alone, ss_cold to ff_hot): a decision low leaves the
+  -0.11 to -0.73 mV (`memory_split_mv`, comparator alone, ss_cold to ff_hot): a decision low leaves the
   next trip lower. The input memory at ff_hot (0.007) explains only about 0.03 mV of this, so the rest
   follows the previous decision. Its cause has not been traced.
 - `staircase_400` (stretch) gave 0 wrong codes at tt and ff_hot, and 14 on the staircase with 8 more at
@@ -151,7 +151,7 @@ Here y is the reference follower's source, L and F are the ladder's and the stri
 the follower's source-gate voltage against its well-to-source reverse bias u. h is the body-effect form
 of equation A.12 in "Digitally-Calibrated Reconfigurable Analog-to-Digital Converters" (Appendix A.1.2),
 with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). In the model bench's run at tt
-of the sign-off run of commit 63f9ddc the sweep of the resized follower (16 um by 0.5 um) gave h(0) = 0.472 V, gamma = 0.351 V^0.5
+of the sign-off run of commit 23de182 the sweep of the resized follower (16 um by 0.5 um) gave h(0) = 0.472 V, gamma = 0.351 V^0.5
 and 2 phi = 0.914 V, with the fit within 2.7 uV of the sweep, so h'(0) = 0.184, the coarse gain is 0.84
 and a fine step on the 4.5 mV string segment is 0.71 to 0.75 mV on the transistors.
 
@@ -160,7 +160,7 @@ the lower one is kept. That leaves each trip up to one fine step below its tap, 
 predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
 inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the
-sign-off run of commit 63f9ddc by at most 0.94 mV again (ff_hot, sample 5).
+sign-off run of commit 23de182 by at most 0.94 mV again (ff_hot, sample 5).
 
 ## Model bench and long runs
 
@@ -190,7 +190,7 @@ input path that overshoots gives a small negative share, as at tt. From the same
 bench prints the share still missing 2.5 ns after the step as `memory` and 1.75 ns after it as
 `memory_fast`, the half periods at 200 and 400 MS/s. The project row `input_memory` holds `memory` to
 0.05 at every corner, and the stretch row `input_memory_400` holds `memory_fast` to 0.12. Both are
-read on the extracted comparator, here in the sign-off run of commit 63f9ddc:
+read on the extracted comparator, here in the sign-off run of commit 23de182:
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -217,7 +217,7 @@ bracket's edge lies at least 1.125 mV from the model, and the bench then prints 
 middles and a bound of 0.875 mV in 151 CPU-seconds of ngspice, against 106 CPU-seconds and 12
 conversions when the first set took 3 steps over +-1.5 mV. With 6 steps in the first set, as in the
 trim bench, the bound was exactly 1 mV, so the first set takes one step more. On the resized comparator
-the bound was 0.5 mV at tt, ss_cold and ss_hot and 0.875 mV at ff_hot in the sign-off run of commit 63f9ddc, and the two mismatched dies of `signoff sim signoff/rhotrim.toml model --corner
+the bound was 0.5 mV at tt, ss_cold and ss_hot and 0.875 mV at ff_hot in the sign-off run of commit 23de182, and the two mismatched dies of `signoff sim signoff/rhotrim.toml model --corner
 ss_hot --samples 2 --seed 5`, whose offsets reach 8.3 mV, gave bounds of 0.5 and 0.875 mV (run of 2026-12-21 on commit 63f9ddc).
 
 The bench also prints the fine step of each slice over its widest span of fine codes at its default
@@ -300,7 +300,7 @@ own runs, so it needs no run of its own. On the first drawn comparator (single r
 the first conversion after each 56 mV jump missed, with slice 7 still low on the way up and slice 1
 still high on the way down, and at ss_cold the 40 mV jump up missed as well. Every second conversion was
 right. With the resized comparator every jump gave the right code at its first conversion at all four
-corners at 200 MS/s (sign-off run of commit 63f9ddc). At 400 MS/s the slow corners still miss codes on the staircase
+corners at 200 MS/s (sign-off run of commit 23de182). At 400 MS/s the slow corners still miss codes on the staircase
 and at the first conversion after a jump (14 staircase codes and 8 first conversions after a jump at ss_cold and at ss_hot), because the decision itself no longer fits the half
 period there (see Results). The jumps add 17 periods to the record.
 
@@ -439,27 +439,30 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit 63f9ddc by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-21) took 26 min 23 s of wall time and 152.6 core-minutes (9115 s user and 43 s
-system), within the budget of 180 core-minutes. For part of it one model-bench run outside CI shared the
-machine. The largest process of the run peaked at 617 MB of resident memory, in the stock flow's router.
-Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
-is about its CPU time. The table sums those times, and they add to about 160 core-minutes, a little
-more than the CPU time, because at times more runs than cores were under way:
+The whole run of commit 23de182 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-21) took 24 min 36 s of wall time and 133.7 core-minutes (7984 s user and 38 s
+system), within the budget of 180 core-minutes. For its first 15 minutes two wake runs of `make crossed`
+shared the machine. The largest process of the run peaked at 617 MB of resident memory, in the stock
+flow's router. Each run of a bench is one single-threaded process, so its wall time from the run
+folder's file times is about its CPU time. The table sums those times, which add to about 149
+core-minutes, more than the CPU time, because at times more runs than cores were under way. The run of
+commit 63f9ddc before it, whose staircase had no node shunt, took 152.6 core-minutes (58.0 of them in
+the staircase) and gave the same figure for every row but the two latch rows, which moved by under
+0.01 ns with the latch benches' wider brackets.
 
-| Bench | Runs | Core-minutes (commit 63f9ddc) | Core-minutes (commit fae765c) |
+| Bench | Runs | Core-minutes (commit 23de182) | Core-minutes (commit fae765c) |
 |---|---|---|---|
-| staircase (200 and 400 MS/s, with the jumps) | 8 | 58.0 | 36.3 |
-| trim | 20 | 39.8 | 46.3 |
-| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 15.0 | 25.2 (524 and 200 ns) |
-| trimtemp | 6 | 12.1 | 14.7 |
-| model | 4 | 10.7 | 10.6 |
-| planted faults of `rhotrim` | 9 | 7.5 | 8.5 |
-| flow (one thread) | 1 | 6.1 | 8.6 |
-| powerdown | 1 | 3.7 | 4.4 |
-| comparator_latch (the comparator's own sign-off) | 4 | 2.6 | 10.5 |
-| latch | 1 | 1.6 | 5.1 |
-| startup, codestep, stability, noise, logic, reset | 12 | 2.9 | 4.0 |
+| staircase (200 and 400 MS/s, with the jumps) | 8 | 49.5 | 36.3 |
+| trim | 20 | 40.5 | 46.3 |
+| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 14.2 | 25.2 (524 and 200 ns) |
+| trimtemp | 6 | 11.5 | 14.7 |
+| model | 4 | 10.1 | 10.6 |
+| planted faults of `rhotrim` | 9 | 6.5 | 8.5 |
+| flow (one thread) | 1 | 5.9 | 8.6 |
+| powerdown | 1 | 3.6 | 4.4 |
+| comparator_latch (the comparator's own sign-off) | 4 | 2.5 | 10.5 |
+| latch | 1 | 2.0 | 5.1 |
+| startup, codestep, stability, noise, logic, reset | 12 | 2.8 | 4.0 |
 | netlists, layout, DRC, LVS, extraction and pytest | | about 2 | about 2 |
 
 The wake record now ends 300 ns after EN instead of 524 ns, and the latch benches bisect the static
@@ -477,8 +480,9 @@ changes saved about 18 core-minutes, measured first on single runs:
 Those runs were made on 2026-12-21 on the first drawn comparator, on a machine shared with other work.
 The old `comparator_latch` read longer decision times than the new one gives for the same comparator,
 because its primed bisections gave the first timed rise less than the overdrive. The staircase grew by
-the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, see doc/failures.md),
-and the model bench by four conversions (16 a run), which make `model_agreement` a bound.
+the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, with a 1 TOhm node
+shunt, see doc/failures.md), and the model bench by four conversions (16 a run), which make
+`model_agreement` a bound.
 
 Every trim run took 10 conversions and every trimtemp run 12, against the limit of 20, and no
 conversion was made again. The trim bench's ngspice peaked at about 124 MB in earlier runs, against 3 GB

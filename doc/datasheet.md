@@ -88,13 +88,13 @@ The input path settles a new input within one conversion. Each follower is 16 um
 weak inversion, so its gm is 0.28 mS at tt (0.21 mS for the first 8 um follower). The preamplifier's
 pair is only 16 um a side, so the followers see little gate and Miller load. The preamp loads are 6.9 kOhm with
 10 fF MIMs. On the drawn comparator a step at the input is complete at the preamp output to within
-3.3% 2.5 ns later and within 10.5% 1.75 ns later (model bench, sign-off run of commit 63f9ddc), so a decision sees
+3.3% 2.5 ns later and within 10.5% 1.75 ns later (model bench, sign-off run of commit 23de182), so a decision sees
 its own input and not the one before it. A slightly underdamped path overshoots at tt, which the model
 bench prints as a negative share.
 
 The staircase bench ends with full-window jumps (+56, -56, +40, -32, +24, -24, +32 and -40 mV, each
 level held two conversions), and every first conversion after a jump gave the right code at all four
-corners at 200 MS/s (sign-off run of commit 63f9ddc). A converter's error input moves far more slowly than this in a closed
+corners at 200 MS/s (sign-off run of commit 23de182). A converter's error input moves far more slowly than this in a closed
 control loop.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
@@ -199,7 +199,7 @@ to the input through the input followers' gain, and finds the last edge at which
 0.5 mV from where it ends the record. The record runs 300 ns after EN, and a settling time counts only
 when every trip then stays settled for as long again.
 
-| Figure (extracted comparator, sign-off run of commit 63f9ddc) | ss_cold | ff_hot | Limit |
+| Figure (extracted comparator, sign-off run of commit 23de182) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
 | EN to first correct code, THERM and code[2:0] (ns) | 54.6 | 49.7 | 150 at ss_cold |
 | EN to every trip within 0.5 mV (ns) | 62.1 | | 150 at ss_cold |
@@ -232,7 +232,7 @@ At each corner the model bench takes h from a DC sweep of one follower's well, t
 the offsets from one trip set at the default codes and the input memory from a step on one slice, and
 then bisects 21 more code points on the transistors: every fine code, and coarse codes 0, 6 and 12.
 
-| Figure (model bench, sign-off run of commit 63f9ddc) | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Figure (model bench, sign-off run of commit 23de182) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Worst model less transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 |
 | Largest fine step on the transistors (mV) | 0.75 | 0.70 | 0.78 | 0.80 | 1.0 |
@@ -271,27 +271,26 @@ Metal4 in the top cell.
 ![Drawn comparator](comparator_layout.png)
 
 The cell measures 56.1 um by 129.9 um (7288 um2, `comparator.area_um2`) and carries 633 fF of wiring
-capacitance (`comparator.wiring_fF`), in sign-off run of commit 63f9ddc. It is clean in the kit's KLayout DRC deck
+capacitance (`comparator.wiring_fF`), in sign-off run of commit 23de182. It is clean in the kit's KLayout DRC deck
 (density and antenna rules are not run on a single cell) and matches its schematic in netgen. Every
 bench that holds a slice simulates its C-only extraction.
 
 The first drawn core's input path was much slower than its schematic's, and a 2 mV input step just
 before a decision moved its trip by 0.19 to 0.46 mV. The resized core's input settles within the half
-period (see Conversion), and what remains between the trips after a step the other way is -0.08 to -0.75 mV
+period (see Conversion), and what remains between the trips after a step the other way is -0.11 to -0.73 mV
 (`memory_split_mv`, latch benches). Both latch benches bisect the static trip from operating points,
 measure the memory once in each direction, and step the input to each timed decision so that the
 comparator sees exactly the overdrive beyond the static trip.
 
 ## Crossed corners
 
-The crossed corners below were run on the first drawn comparator, before the input path was resized,
-and have not been run again on the resized one. They show how the blocks around the comparator behave
-at these crossings.
-
 Each block's shortest bench was run once outside CI at corners that cross the specification's ranges,
-by `make crossed` (the configuration `benches/crossed.toml`) on commit 04882c4, whose circuits and
-benches are those of the sign-off run of commit fae765c, on 2026-12-20. The trim bench ran without
-mismatch, and the staircase and wake carried the logic through d_cosim.
+by `make crossed` (the configuration `benches/crossed.toml`) on 2026-12-21, on the circuits of commit
+63f9ddc. That run stopped two benches, and both decks were mended (doc/failures.md): the staircase at
+ss_cold_fastpass stopped with a time step too small, and the latch at ff_hot_slowpass found its turn
+after a step outside the bracket. The five staircases and that latch run were made again with the mended
+decks of commit 23de182. The trim bench ran without mismatch, and the staircase and wake carried the
+logic through d_cosim.
 
 | Case | Process, supply, temperature, passives |
 |---|---|
@@ -304,25 +303,27 @@ mismatch, and the staircase and wake carried the logic through d_cosim.
 | Bench, figure | ss_cold_typ | ff_hot_lv | ss_cold_fastpass | ss_hot_fastpass | ff_hot_slowpass | Limit |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes at 200 MS/s | 0 | 0 | 0 | 0 | 0 | 0 |
-| staircase, active power (mW) | 1.10 | 1.39 | 1.20 | 1.29 | 1.58 | 2.0 at tt |
-| trim, error after trim (mV) | 0.66 | 0.77 | 0.88 | 0.89 | 0.79 | 3.0 |
-| trim, input memory | 0.221 | 0.197 | 0.194 | 0.210 | 0.224 | |
-| latch, decision time at 0.5 mV (ns) | 1.25 | 0.66 | 1.26 | 1.13 | 0.45 | 2.5 |
-| noise, input estimate (mV rms) | 0.26 | 0.43 | 0.26 | 0.42 | 0.43 | 0.6 |
-| powerdown, current (uA) | 0.24 | 2.26 | 0.24 | 0.51 | 2.57 | 5 |
-| stability, worst phase margin (deg) | 76.8 | 72.7 | 73.7 | 73.2 | 79.1 | 60 |
-| startup, time from an EN edge (ns) | 40.5 | 56.1 | 31.8 | 69.5 | 20.6 | 100 |
+| staircase, wrong codes over the jumps | 0 | 0 | 0 | 0 | 0 | 0 |
+| staircase, active power (mW) | 1.23 | 1.51 | 1.33 | 1.42 | 1.71 | 2.0 at tt |
+| trim, error after trim (mV) | 0.38 | 0.83 | 0.37 | 1.30 | 1.07 | 3.0 |
+| trim, input memory at the decision | 0.010 | 0.000 | 0.007 | 0.013 | 0.017 | |
+| latch, decision time at 0.5 mV (ns) | 1.38 | 0.68 | 1.36 | 1.17 | 0.46 | 2.5 |
+| noise, input estimate (mV rms) | 0.35 | 0.58 | 0.36 | 0.56 | 0.59 | 0.6 |
+| powerdown, current (uA) | 0.20 | 2.47 | 0.20 | 0.46 | 2.73 | 5 |
+| stability, worst phase margin (deg) | 76.7 | 72.7 | 73.7 | 73.2 | 78.9 | 60 |
+| startup, time from an EN edge (ns) | 40.4 | 56.1 | 31.7 | 69.5 | 20.6 | 100 |
 | startup, bias current (uA) | 7.19 | 15.9 | 8.38 | 15.2 | 13.0 | at least 1 |
 | wake, first correct code (ns) | | 49.7 | 49.6 | | | 150 at ss_cold |
-| wake, every trip within 0.5 mV (ns) | | 52.2 | 77.1 | | | 150 at ss_cold |
-| wake, worst well forward bias (mV) | | 59.9 | 82.3 | | | 150 |
+| wake, every trip within 0.5 mV (ns) | | 52.2 | 72.1 | | | 150 at ss_cold |
+| wake, worst well forward bias (mV) | | 51.2 | 95.3 | | | 150 |
 
-No block stopped working and no figure missed its limit at these crossings. The wake bench ran only at
-the two crossings where the string or the bias lines are fastest against the wells.
+No block stopped working and no figure missed its limit at these crossings once the two decks were
+mended. The wake bench ran only at the two crossings where the string or the bias lines are fastest
+against the wells, and on commit 23de182.
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit 63f9ddc made by `.ci/run` in a clean clone on
+All figures are from the whole sign-off run of commit 23de182 made by `.ci/run` in a clean clone on
 2026-12-21, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
@@ -353,7 +354,7 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Bias start-up from an EN edge (ns) | 23.2 | 46.5 | 63.1 | 34.1 | 100 | schematic |
 | Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 | schematic |
 | Drawn comparator alone, decision time at 0.5 mV (ns) | 0.47 | 1.01 | 0.84 | 0.32 | 2.5 | extracted layout |
-| Drawn comparator alone, trip split after a 2 mV step (mV) | -0.33 | -0.08 | -0.22 | -0.75 | | extracted layout |
+| Drawn comparator alone, trip split after a 2 mV step (mV) | -0.32 | -0.11 | -0.20 | -0.73 | | extracted layout |
 
 The noise bench runs at ss_hot alone in sign-off. Its other figures come from the same deck run by
 `make model_longrun` on the same circuits. At ff_hot the estimate exceeds 0.6 mV: the latch integrates

@@ -346,7 +346,7 @@ left 1.1, 1.7, 2.9 and 0.8% at 2.5 ns (tt, ss_cold, ss_hot, ff_hot) and 5.1, 7.1
 0.528 mV (0.396 before), active power at tt 1.516 mW (1.383), latch 1.34 ns at ss_cold (1.27), and
 the largest fine step at ss_hot 0.78 mV (0.93). The preamp gain fell to 3.0 at ss_hot and 3.7 at tt,
 so the latch's offset weighs more, but the offsets fitted by the trim runs of the sign-off run of commit
-63f9ddc still had a standard deviation of 3.61 mV, within the 4.8 mV that the coarse reach needs.
+23de182 still had a standard deviation of 3.61 mV, within the 4.8 mV that the coarse reach needs.
 
 ## Staircase stopped at tt after the input path was sped up
 
