@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch
+LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png model_trips model_longrun wake_png clean

@@ -15,7 +15,8 @@ xenvironment vdda vdda vdda vssa en enb vref pbias pf nt
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 reference_environment
 
 * codes: coarse 6 (tap at VREF), fine 8 (string centre), no calibration
-vhigh high 0 {vdd}
+vvddd vddd 0 {vddd}
+vhigh high 0 {vddd}
 vlow low 0 0
 
 * Clock held low through the kit inverters, so the StrongARM is in precharge
@@ -27,7 +28,7 @@ xclk2 clk clk_bar vdda vssa sg13g2_inv_4
 vin vin_source 0 dc 0.2 ac 1
 rin vin_source vin 1k noisy=0
 
-xslice vdda vssa vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
+xslice vdda vssa vddd vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + low high high low low low low high pf nt clk q slice
 xload q_buffered q vdda vssa sg13g2_buf_1

@@ -33,22 +33,28 @@ vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 xtie_hi code_hi VDDD 0 sg13g2_tiehi
 xtie_lo code_lo VDDD 0 sg13g2_tielo
 
+* the macro's own share of the logic supply, read through 0 V
+vvddd_macro VDDD VDDD_macro 0
+
 vin vin_source 0 {vref+2m}
 rin vin_source VIN 1k
 
-xdut VDDA 0 VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+xdut VDDA 0 VDDD_macro VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
 
 .control
-save i(vvdda) i(vvref) v(EN) v(CLK)
+save i(vvdda) i(vvref) i(vvddd_macro) v(EN) v(CLK)
 tran 50p $&t_end 0 1n
 meas tran idda avg i(vvdda) from=$&t_measure to=$&t_end
 meas tran iref avg i(vvref) from=$&t_measure to=$&t_end
+meas tran iddd avg i(vvddd_macro) from=$&t_measure to=$&t_end
 meas tran clk_swing pp v(clk) from=$&t_measure to=$&t_end
-let current_ua = 1e6*(abs(idda) + abs(iref))
+let current_ua = 1e6*(abs(idda) + abs(iref) + abs(iddd))
 let vdda_ua = 1e6*abs(idda)
 let vref_ua = 1e6*abs(iref)
+let vddd_ua = 1e6*abs(iddd)
 echo "vdda_ua = $&vdda_ua"
 echo "vref_ua = $&vref_ua"
+echo "vddd_ua = $&vddd_ua"
 echo "clock_swing_v = $&clk_swing"
 echo "current_ua = $&current_ua"
 .endc

@@ -102,7 +102,7 @@ def main():
     session = Session(deck, folder)
     try:
         session.run("option noopiter")
-        harness = Harness(session, vdd)
+        harness = Harness(session, vdd, float(os.environ["SIGNOFF_VDDD"]))
 
         # offsets at the default codes, the model taken on the taps of the well sweep's reference environment
         sweep_model = Model(body, ladder, string)

@@ -35,7 +35,7 @@ def parameters(folder, header, netlist, vdd, temperature):
     session = Session(deck, folder)
     try:
         session.run("option noopiter")
-        harness = Harness(session, vdd)
+        harness = Harness(session, vdd, float(os.environ["SIGNOFF_VDDD"]))
         found = bisect_set(harness, DEFAULT_CODES, Model(body, ladder, string).trips(DEFAULT_CODES), OFFSET_BRACKET,
                            OFFSET_STEPS, memory)
         if not all(found.inside):

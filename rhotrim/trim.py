@@ -49,8 +49,8 @@ def deck_text(root, header, netlist):
     cores = inline(Path(root) / "spice/rhotrim_analog.spice", subcircuits(netlist))
     lines = ["* rhotrim trim harness", f".include {header}", f".include {netlist}", f".include {cells}",
              cores,
-             "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20", "",
-             f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+             "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vddd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20", "",
+             f"vclk clk_source 0 pulse(0 {{vddd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
              "xclk_inv1 clk_mid clk_source VDDD 0 sg13g2_inv_2", "xclk_inv2 CLK clk_mid VDDD 0 sg13g2_inv_4", "",
              "xtie_hi EN VDDD 0 sg13g2_tiehi", "vcal cal_source 0 0", "xcal_buf CAL cal_source VDDD 0 sg13g2_buf_1", "",
              "* Code bits change only at a restart, so a source and 200 Ohm stand for the retention register.",
@@ -60,7 +60,7 @@ def deck_text(root, header, netlist):
     for k in range(1, 8):
         lines += [f"vin{k} in{k}_source 0 {TRIPS[k - 1]}", f"rin{k} in{k}_source VIN{k} 1k"]
     therm = " ".join(f"THERM{k}" for k in range(7))
-    lines += ["", "xdut VDDA 0 VREF " + " ".join(f"VIN{k}" for k in range(1, 8)) + " CLK EN CAL "
+    lines += ["", "xdut VDDA 0 VDDD VREF " + " ".join(f"VIN{k}" for k in range(1, 8)) + " CLK EN CAL "
               + " ".join(ports) + f" {therm} rhotrim_core"]
     lines += [f"xload{k} load{k} THERM{k} VDDD 0 sg13g2_inv_1" for k in range(7)]
     lines += [".end"]
@@ -120,8 +120,8 @@ class Harness:
     LADDER = [f"v(xdut.l{n})" if n != 12 else "v(vref)" for n in range(LADDER_TAPS)]
     STRING = [f"v(xdut.f{n})" for n in range(STRING_TAPS)]
 
-    def __init__(self, session, vdd):
-        self.session, self.vdd = session, vdd
+    def __init__(self, session, vdd, vddd):
+        self.session, self.vdd, self.vddd = session, vdd, vddd
         self.levels = {}
         self.conversion = 0
         self.conversions = 0
@@ -142,8 +142,8 @@ class Harness:
         commands = []
         for k, (coarse, fine) in enumerate(codes, 1):
             for b in range(4):
-                commands += self._set(f"vcoarse{k}_{b}", self.vdd if coarse >> b & 1 else 0.0)
-                commands += self._set(f"vfine{k}_{b}", self.vdd if fine >> b & 1 else 0.0)
+                commands += self._set(f"vcoarse{k}_{b}", self.vddd if coarse >> b & 1 else 0.0)
+                commands += self._set(f"vfine{k}_{b}", self.vddd if fine >> b & 1 else 0.0)
         return commands
 
     def _inputs(self, inputs):
@@ -188,7 +188,7 @@ class Harness:
 
     def restart(self, codes, cal, inputs, method=METHOD):
         self.conversion = 0
-        commands = self._codes(codes) + self._set("vcal", self.vdd if cal else 0.0) + self._inputs(inputs)
+        commands = self._codes(codes) + self._set("vcal", self.vddd if cal else 0.0) + self._inputs(inputs)
         if method != self.method:
             commands.append(f"option method={method}")
             self.method = method
@@ -338,7 +338,7 @@ def main():
     try:
         # Plain Newton never reaches the core's operating point, so go straight to gmin stepping.
         session.run("option noopiter")
-        harness = Harness(session, vdd)
+        harness = Harness(session, vdd, float(os.environ["SIGNOFF_VDDD"]))
         if options.calibrate_at is not None:
             harness.set_temperature(calibration)
 

@@ -1,21 +1,23 @@
 * rhotrim slice: comparator with coarse tap choice and calibration switch
 .include comparator.spice
 
-.subckt slice VDDA VSSA VIN CAL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE0 COARSE1 COARSE2 COARSE3 FINE0 FINE1 FINE2 FINE3 PF NT CLK Q
+.subckt slice VDDA VSSA VDDD VIN CAL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 COARSE0 COARSE1 COARSE2 COARSE3 FINE0 FINE1 FINE2 FINE3 PF NT CLK Q
 
-* code and CAL complements
-xinv_c0 COARSE0_B COARSE0 VDDA VSSA sg13g2_inv_1
-xinv_c1 COARSE1_B COARSE1 VDDA VSSA sg13g2_inv_1
-xinv_c2 COARSE2_B COARSE2 VDDA VSSA sg13g2_inv_1
-xinv_c3 COARSE3_B COARSE3 VDDA VSSA sg13g2_inv_1
-xinv_f0 FINE0_B FINE0 VDDA VSSA sg13g2_inv_1
-xinv_f1 FINE1_B FINE1 VDDA VSSA sg13g2_inv_1
-xinv_f2 FINE2_B FINE2 VDDA VSSA sg13g2_inv_1
-xinv_f3 FINE3_B FINE3 VDDA VSSA sg13g2_inv_1
-xinv_cal CAL_B CAL VDDA VSSA sg13g2_inv_1
+* Code and CAL complements on the logic supply, so that the switch gates swing between VSSA and
+* VDDD and no VDDD level reaches a VDDA gate
+xinv_c0 COARSE0_B COARSE0 VDDD VSSA sg13g2_inv_1
+xinv_c1 COARSE1_B COARSE1 VDDD VSSA sg13g2_inv_1
+xinv_c2 COARSE2_B COARSE2 VDDD VSSA sg13g2_inv_1
+xinv_c3 COARSE3_B COARSE3 VDDD VSSA sg13g2_inv_1
+xinv_f0 FINE0_B FINE0 VDDD VSSA sg13g2_inv_1
+xinv_f1 FINE1_B FINE1 VDDD VSSA sg13g2_inv_1
+xinv_f2 FINE2_B FINE2 VDDD VSSA sg13g2_inv_1
+xinv_f3 FINE3_B FINE3 VDDD VSSA sg13g2_inv_1
+xinv_cal CAL_B CAL VDDD VSSA sg13g2_inv_1
 
 * Calibration switch. NMOS alone is enough because both sides sit near 0.2 V, and 2u/0.13u gives
-* about 300 Ohm there, small against the 1 kOhm source that the input already has.
+* about 300 Ohm there with its gate at 1.08 V, small against the 1 kOhm source that the input
+* already has.
 xcal_in VIN CAL_B sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcal_tap T6 CAL sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 

@@ -11,7 +11,9 @@ FROM_REGISTER = ["benches/staircase.sp", "benches/wake.sp"]
 
 def macro_pins(deck):
     line = next(line for line in Path(deck).read_text().splitlines() if line.startswith("xdut "))
-    return line.split()[7:64]
+    # VDDA VSSA VDDD VREF VIN CLK EN ahead of CAL and the codes
+    assert line.split()[3].startswith("VDDD")
+    return line.split()[8:65]
 
 
 @pytest.mark.parametrize("deck", TIED)

@@ -55,10 +55,11 @@ class Recorder:
 
 
 def test_code_bits_go_to_the_right_sources():
-    harness = Harness(Recorder(), 1.2)
+    # code pins swing to the logic supply, not to VDDA
+    harness = Harness(Recorder(), 1.32, 1.08)
     commands = harness._codes([(5, 10)] + [(0, 0)] * 6)
-    assert "alter vcoarse1_0 dc=1.2" in commands and "alter vcoarse1_2 dc=1.2" in commands
-    assert "alter vfine1_1 dc=1.2" in commands and "alter vfine1_3 dc=1.2" in commands
+    assert "alter vcoarse1_0 dc=1.08" in commands and "alter vcoarse1_2 dc=1.08" in commands
+    assert "alter vfine1_1 dc=1.08" in commands and "alter vfine1_3 dc=1.08" in commands
     assert "alter vcoarse1_1 dc=0" in commands and "alter vfine1_0 dc=0" in commands
     # an unchanged level is not sent again
     assert harness._codes([(5, 10)] + [(0, 0)] * 6) == []
@@ -71,7 +72,7 @@ def test_pauses_sit_before_each_falling_edge():
 
 
 def test_only_read_nodes_are_saved():
-    harness = Harness(Recorder(), 1.2)
+    harness = Harness(Recorder(), 1.2, 1.2)
     delete, save = harness._saves()
     # a bare `delete all` would leave ngspice saving every node of the core
     assert delete == "delete all" and save.startswith("save ")
@@ -139,7 +140,7 @@ class StallingHarness(Harness):
     """Decides against fixed trips, and stalls ngspice at the conversions listed."""
 
     def __init__(self, trips, stalls):
-        super().__init__(Recorder(), 1.2)
+        super().__init__(Recorder(), 1.2, 1.2)
         self.true_trips, self.stalls, self.calls, self.restarts = trips, set(stalls), 0, 0
         self.methods = []
 
@@ -196,7 +197,7 @@ class Answering(Recorder):
 
 def test_restart_sets_the_integration_method_once():
     session = Answering()
-    harness = Harness(session, 1.2)
+    harness = Harness(session, 1.2, 1.2)
     harness.restart([(6, 8)] * 7, False, [0.2] * 7)
     harness.restart([(6, 9)] * 7, False, [0.2] * 7)
     assert session.commands.count("option method=trap") == 1
