@@ -83,10 +83,16 @@ layout_png: build/layout/comparator.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
 
 # crossed corners (slow and cold with typical passives, fast and hot at low supply, passives against
-# transistors), outside CI; the results are in the datasheet
+# transistors, logic supply against analog supply), outside CI; the results are in the datasheet
+PASSIVES := ss_cold_typ,ff_hot_lv,ss_cold_fastpass,ss_hot_fastpass,ff_hot_slowpass
 crossed: setup netlist layout
-	signoff sim -j $(shell nproc) benches/crossed.toml latch noise powerdown stability startup staircase trim --out build/crossed
+	signoff sim -j $(shell nproc) benches/crossed.toml latch noise powerdown stability startup staircase trim \
+		--corner $(PASSIVES) --out build/crossed
 	signoff sim -j $(shell nproc) benches/crossed.toml wake --corner ff_hot_lv,ss_cold_fastpass --out build/crossed_wake
+	signoff sim -j $(shell nproc) benches/crossed.toml powerdown staircase switches level_shifter --corner ff_hot_logic_low \
+		--out build/crossed_logic_low
+	signoff sim -j $(shell nproc) benches/crossed.toml staircase wake switches level_shifter --corner ss_cold_logic_high \
+		--out build/crossed_logic_high
 
 # Model against transistors at tt, and its plot of trip against fine code, outside CI
 model_trips: setup netlist layout

@@ -34,12 +34,12 @@ C {lab_pin.sym} 520 -230 0 0 {name=p21 lab=VDDA}
 C {lab_pin.sym} 480 -200 0 0 {name=p22 lab=XB}
 C {lab_pin.sym} 520 -170 0 0 {name=p23 lab=X}
 C {lab_pin.sym} 520 -200 0 0 {name=p24 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPW l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPW l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=p25 lab=VDDA}
 C {lab_pin.sym} 280 -400 0 0 {name=p26 lab=VSSA}
 C {lab_pin.sym} 320 -370 0 0 {name=p27 lab=XB}
 C {lab_pin.sym} 320 -400 0 0 {name=p28 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNW l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNW l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=p29 lab=X}
 C {lab_pin.sym} 480 200 0 0 {name=p30 lab=VDDA}
 C {lab_pin.sym} 520 230 0 0 {name=p31 lab=VSSA}
@@ -71,6 +71,6 @@ C {iopin.sym} -400 -240 0 0 {name=p52 lab=IN}
 C {iopin.sym} -400 -220 0 0 {name=p53 lab=OUT}
 C {iopin.sym} -400 -200 0 0 {name=p54 lab=OUTB}
 T {input inverter on VDDD} -40 -260 0 0 0.2 0.2 {}
-T {pull-downs 4x the cross-coupled PMOS: they win at VDDD 1.08 V against VDDA 1.32 V} 260 60 0 0 0.2 0.2 {}
-T {weak, about 1 uA: XB high and X low while VDDD is absent} 260 -460 0 0 0.2 0.2 {}
-T {outputs drive the EN lines and the clock buffer} 760 -260 0 0 0.2 0.2 {}
+T {pull-downs three times the cross-coupled PMOS, so they win with VDDD at 1.08 V and VDDA at 1.32 V} 260 60 0 0 0.2 0.2 {}
+T {weak 0.15u/12u pair, about 1 uA: X low and XB high while VDDD is still down} 260 -460 0 0 0.2 0.2 {}
+T {outputs sized for the EN lines and the buf_4 of the clock} 760 -260 0 0 0.2 0.2 {}
