@@ -209,5 +209,12 @@ saved or another input, and the changed plan was read by one more reader with no
      - Retained codes from a lower logic supply. At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the
        VDDA code inverters and the clock gate draw 23.2 uA in power-down.
      - serious
-     - Every gate that a VDDD signal reaches sits on VDDD or behind a level shifter.
-     - not built yet (the macro's digital inputs)
+     - Every gate that a VDDD signal reaches sits on VDDD or behind a level shifter. Each slice's code
+       and CAL inverters moved to a new VDDD pin of the macro, the clock is gated on VDDD, and EN and
+       the gated clock cross into VDDA through two level shifters that come up low in either supply
+       order.
+     - ``powerdown`` bench at ff_hot with VDDD at 1.08 V (project row ``powerdown_low_logic_supply``,
+       with the planted fault ``code_inverters_on_vdda``); ``switches`` bench with the switch gates at
+       1.08 V at every corner (``coarse_tap_resistance``, ``trim_well_error``); ``level_shifter`` bench
+       at every corner (``level_shifter_start``); both supply crossings in the datasheet's crossed table
+       (``make crossed``)

@@ -336,17 +336,19 @@ doc/failures.md).
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the code inverters, the clock gate and the level shifters' inputs |
 | VREF | in | 0.20 V | reference from the controller, ladder centre tap |
 | VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
-| CLK | in | CMOS | sampling clock, 200 MHz, latches evaluate while high |
-| EN | in | CMOS | high to convert, low for power-down, changed only while CLK is low |
-| CAL | in | CMOS | high connects each comparator input to its own nominal tap |
-| COARSEk_3..0 | in | CMOS | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
-| FINEk_3..0 | in | CMOS | fine code of slice k, 0 to 15 |
-| THERM0..6 | out | CMOS | decisions, valid from about 1 ns after CLK rises until the next rise |
+| CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
+| EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
+| CAL | in | CMOS, VDDD | high connects each comparator input to its own nominal tap |
+| COARSEk_3..0 | in | CMOS, VDDD | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
+| FINEk_3..0 | in | CMOS, VDDD | fine code of slice k, 0 to 15 |
+| THERM0..6 | out | CMOS, VDDA | decisions, valid from about 1 ns after CLK rises until the next rise |
 
-THERM is captured by the logic on the falling edge of CLK. The code inputs come from the retention
-register at the VDDA level.
+THERM is captured by the logic on the falling edge of CLK. The code and CAL inputs come from the
+retention register at the VDDD level and stay in the VDDD domain up to the switch gates. EN and the
+clock, which is gated with EN on VDDD, cross into VDDA through the `level_shifter` cell.
 
 ## Calibration logic
 

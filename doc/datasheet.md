@@ -4,9 +4,9 @@ rhotrim digitises the error of a power converter's feedback voltage around the 0
 controller. Seven comparators trip at VREF - 24, -16, -8, 0, +8, +16 and +24 mV, and the seven-bit
 thermometer code on THERM0..6 tells the controller which 8 mV bin the input lies in. The converter runs
 at 200 MS/s from a 1.2 V analog supply on IHP SG13G2 low-voltage devices and is powered down between
-control bursts. The IP is two parts: the analog macro `rhotrim_analog` (transistors, VDDA) and the
-calibration logic `rhotrim_logic` (SystemVerilog, always-on VDDD), which holds the trim codes, runs the
-offset calibration and encodes THERM into a 3-bit code.
+control bursts. The IP is two parts: the analog macro `rhotrim_analog` (transistors, VDDA, with its
+code inputs on VDDD) and the calibration logic `rhotrim_logic` (SystemVerilog, always-on VDDD), which
+holds the trim codes, runs the offset calibration and encodes THERM into a 3-bit code.
 
 Each comparator's offset is trimmed through the body of a PMOS source follower. The comparator's
 reference tap passes through that follower, and a fine code moves the follower's own n-well along a
@@ -26,7 +26,8 @@ slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
   L(n_k - 6 … n_k + 6) ─► coarse_mux ─► MIM filter ─► reference follower (well = trim_mux output) ─┘   ▲
   F0…F15 ─► trim_mux (FINE_k) ─► well of the reference follower                                      │
 bias (constant-gm mirror, EN-gated start-up, wake boost) ─► loop amplifier tails                      │
-CLK ─► static AND with EN (kit cells) ─► clock buffer ───────────────────────────────────────────────┘
+CLK ─► static AND with EN (kit cells, VDDD) ─► level shifter ─► clock buffer (VDDA) ─────────────────┘
+EN ─► level shifter ─► EN and its complement on VDDA;  CAL, COARSEk, FINEk ─► inverters on VDDD ─► switch gates
 
 rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM ─► falling-edge capture ─►
                       calibration search ◄─ votes of THERM           majority bubble removal ─► code[2:0]
@@ -40,14 +41,15 @@ rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM �
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | the logic's always-on supply, for the code inverters, the clock gate and the level shifters' inputs |
 | VREF | in | 0.20 V | reference from the controller, ladder centre tap |
 | VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
-| CLK | in | CMOS | sampling clock, 200 MHz, latches evaluate while high |
-| EN | in | CMOS | high to convert, low for power-down, changed only while CLK is low |
-| CAL | in | CMOS | high connects each comparator input to its own nominal tap |
-| COARSEk_3..0 | in | CMOS | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
-| FINEk_3..0 | in | CMOS | fine code of slice k, 0 to 15 |
-| THERM0..6 | out | CMOS | decisions, bit k high when VIN is above trip k |
+| CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
+| EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
+| CAL | in | CMOS, VDDD | high connects each comparator input to its own nominal tap |
+| COARSEk_3..0 | in | CMOS, VDDD | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
+| FINEk_3..0 | in | CMOS, VDDD | fine code of slice k, 0 to 15 |
+| THERM0..6 | out | CMOS, VDDA | decisions, bit k high when VIN is above trip k |
 
 `rhotrim_logic`:
 
@@ -175,8 +177,8 @@ crossing.
 
 EN low switches off R_set, R_tset and the bottom of the ladder, pulls both loop amplifiers' outputs to
 their off rails, holds PF at VDDA and NT at VSSA, and opens the EN switches in series with the bias
-start-up injector and its sense branch. CLK enters through a static AND with EN, so nothing inside VDDA
-toggles while the clock keeps running at the pin. EN must change only while CLK is low, which the logic
+start-up injector and its sense branch. CLK enters through a static AND with EN on VDDD, ahead of its
+level shifter, so nothing inside VDDA toggles while the clock keeps running at the pin. EN must change only while CLK is low, which the logic
 guarantees by launching it on the falling edge. On EN rising, a boost drives the bias lines PF and NT
 towards their levels and is released when the bias reference reaches about 80% of its current.
 
@@ -320,6 +322,28 @@ logic through d_cosim.
 No block stopped working and no figure missed its limit at these crossings once the two decks were
 mended. The wake bench ran only at the two crossings where the string or the bias lines are fastest
 against the wells, and on commit 23de182.
+
+The logic supply and the analog supply were then crossed, each at one end of 1.08 to 1.32 V, by the
+last two commands of `make crossed` on 2026-12-21 on the circuits of commit 422bb89. The staircase and
+wake carried the logic through d_cosim.
+
+| Bench, figure | ff_hot_logic_low | ss_cold_logic_high | Limit |
+|---|---|---|---|
+| Process, supplies, temperature, passives | ff, VDDD 1.08 V, VDDA 1.32 V, 105 C, bcs | ss, VDDD 1.32 V, VDDA 1.08 V, -40 C, wcs | |
+| powerdown, current with the macro's VDDD (uA) | 2.68 | | 5 |
+| staircase, wrong codes at 200 MS/s | 0 | 0 | 0 |
+| staircase, wrong codes over the jumps | 0 | 0 | 0 |
+| staircase, active power with the macro's VDDD (mW) | 2.02 | 1.17 | 2.0 at tt |
+| wake, first correct code (ns) | | 54.8 | 150 at ss_cold |
+| wake, every trip within 0.5 mV (ns) | | 62.3 | 150 at ss_cold |
+| wake, worst well forward bias (mV) | | 80.8 | 150 |
+| switches, ladder and coarse mux at the top slice (Ohm) | 2133 | 2230 | 3000 |
+| switches, well against its string tap (uV) | 5.2 | 0.05 | 100 |
+| switches, off trim PMOS gate above the highest string tap (mV) | 518 | 630 | |
+| level_shifter, wrong states at power-up | 0 | 0 | 0 |
+| level_shifter, clock rise and fall delay (ps) | 46, 143 | 48, 207 | |
+
+No figure missed its limit at either supply crossing.
 
 ## Characteristics
 

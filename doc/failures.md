@@ -396,3 +396,13 @@ the resolution at 47 uV. The pull itself follows the previous decision: a decisi
 trip lower. A 2 pF capacitor on the reference follower's well and 100 Ohm sources in place of the
 bench's 3 kOhm did not change it at ff_hot, so it comes neither from the well nor from the inputs, and
 its cause is still open.
+
+## Power-down current with the logic supply below VDDA
+
+At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the power-down bench drew 23.2 uA against the 5 uA
+limit (run of ea4fdb3). Every configuration had tied VDDD to VDDA, so nothing had shown it. The code
+bits at 1.08 V sat on the gates of the 63 code inverters on VDDA and left their PMOS 0.24 V from off,
+and CLK did the same to the clock gate for half of each period. The fix puts each slice's code and CAL
+inverters on a new VDDD pin of the macro, gates the clock on VDDD, and passes EN and the gated clock
+through level shifters into VDDA. The same case then drew 2.66 uA. The switch gates now swing to VDDD,
+which the switches bench checks at 1.08 V.
