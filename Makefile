@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := ref_drive ladder bias follower trim_string trim_mux coarse_mux preamp strongarm srlatch level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png model_trips model_longrun wake_png clean
+.PHONY: all setup netlist cosim test signoff check staircase crossed layout layout_png model_trips model_longrun wake_png calibrate clean
 
 all: netlist
 
@@ -26,11 +26,15 @@ build/netlist/%.spice: xschem/%.sch
 # calibration logic for d_cosim in the macro benches, and its pins' reset state for the operating point
 COSIM_SOURCES := benches/common/logic_cosim.sv rtl/rhotrim_logic.sv
 
-cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/register_reset.sp
+cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/rhotrim_calibrate_cosim.vvp build/logic/register_reset.sp
 
 build/logic/rhotrim_logic_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -s rhotrim_logic_cosim -o $@ $^
+
+build/logic/rhotrim_calibrate_cosim.vvp: benches/common/calibrate_cosim.sv rtl/rhotrim_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s rhotrim_calibrate_cosim -o $@ $^
 
 build/logic/register_reset.sp: benches/common/logic_cosim_reset.sv $(COSIM_SOURCES)
 	@mkdir -p build/logic
@@ -64,6 +68,17 @@ wake_png: setup netlist layout
 	signoff sim signoff/rhotrim.toml wake --corner ss_cold --at record_ns=304.5 --out build/wake_png
 	$(PYTHON) -m rhotrim.plot_wake build/wake_png/spec/wake/ss_cold*/wake.txt doc/wake_ss_cold.png \
 		--title "wake at ss_cold (make wake_png)"
+
+# One search by the logic on the transistors at tt, one mismatch sample, outside CI. The trim bench runs
+# its search on the model of the same sample first, for comparison. signoff takes 0 or at least 2
+# samples, and the report reads the first. It is written even when a row fails, and make then fails.
+CALIBRATE_SEED := 1
+calibrate: setup netlist layout
+	signoff sim signoff/rhotrim.toml trim --corner tt --samples 2 --seed $(CALIBRATE_SEED) --out build/calibrate_trim
+	signoff sim benches/calibrate.toml calibrate --corner tt --samples 2 --seed $(CALIBRATE_SEED) --out build/calibrate; \
+		status=$$?; \
+		$(PYTHON) -m rhotrim.calibrate_post build/calibrate/spec/calibrate --trim build/calibrate_trim/spec/trim \
+			--plot doc/calibrate_tt.png && exit $$status
 
 # comparator core in Magic, with the EXTBlock that Magic leaves out of the GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -46,19 +46,18 @@ def millivolts(level):
     return f"{(level - VREF) * 1e3:+.1f}"
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    table = read_table(folder / "staircase.txt")
-    results, wrong = check(table, vdd)
+def tally(table, vdd, vddd, window="v(window)", marker="v(jumps)"):
+    """Lines to print and figures of one staircase with its jumps, read in the given window."""
+    results, wrong = check(table, vdd, window=window)
     _, disagreeing = encoder_check(table, results, vddd)
-    staircase, jumps = split_jumps(table, results)
+    staircase, jumps = split_jumps(table, results, marker=marker)
 
+    lines = []
     for start, _, want, got in wrong:
         shown = "".join("x" if bit is None else str(bit) for bit in got)
-        print(f"wrong at {start * 1e9:.2f} ns: expected {''.join(map(str, want))}, got {shown}")
+        lines.append(f"wrong at {start * 1e9:.2f} ns: expected {''.join(map(str, want))}, got {shown}")
     for start, code, count in disagreeing:
-        print(f"encoder wrong at {start * 1e9:.2f} ns: code {'x' if code is None else code}, THERM counts {count}")
+        lines.append(f"encoder wrong at {start * 1e9:.2f} ns: code {'x' if code is None else code}, THERM counts {count}")
 
     # A conversion is wrong when THERM is, or when the logic's code does not count it.
     either = {start for start, *_ in wrong} | {start for start, *_ in disagreeing}
@@ -71,18 +70,30 @@ def main():
         verdicts[-1].append(f"{PLACES[place]} conversion {'wrong' if start in either else 'right'}")
         if start in either:
             missed[place].append(start)
-    for words in verdicts:
-        print(f"{words[0]}: {', '.join(words[1:])}")
+    lines += [f"{words[0]}: {', '.join(words[1:])}" for words in verdicts]
 
-    print(f"conversions = {len(staircase)}")
-    print(f"wrong_therm_codes = {sum(result[0] in staircase_starts for result in wrong)}")
-    print(f"wrong_encoder_codes = {sum(start in staircase_starts for start, *_ in disagreeing)}")
-    print(f"wrong_codes = {len(either & staircase_starts)}")
-    print(f"jump_conversions = {len(jumps)}")
-    print(f"jumps = {sum(place == 1 for _, place, *_ in jumps)}")
-    print(f"jump_first_wrong_codes = {len(missed[1])}")
-    print(f"jump_second_wrong_codes = {len(missed[2])}")
-    print(f"jump_wrong_codes = {len(missed[1]) + len(missed[2])}")
+    figures = {
+        "conversions": len(staircase),
+        "wrong_therm_codes": sum(result[0] in staircase_starts for result in wrong),
+        "wrong_encoder_codes": sum(start in staircase_starts for start, *_ in disagreeing),
+        "wrong_codes": len(either & staircase_starts),
+        "jump_conversions": len(jumps),
+        "jumps": sum(place == 1 for _, place, *_ in jumps),
+        "jump_first_wrong_codes": len(missed[1]),
+        "jump_second_wrong_codes": len(missed[2]),
+        "jump_wrong_codes": len(missed[1]) + len(missed[2]),
+    }
+    return lines, figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    lines, figures = tally(read_table(folder / "staircase.txt"), vdd, vddd)
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
