@@ -12,7 +12,8 @@
 .param t_request={t_start+50*period+0.8*period}
 .param t_second={t_start+52*period+search_periods*period}
 
-* The codes are checked with 4 mV of margin, as in the staircase deck, and this run is 20 times longer.
+* The codes are checked with 4 mV of margin. The run is twenty staircases long, so it takes reltol 1e-3
+* with the staircase deck's 1 TOhm shunt on every node.
 .options reltol=1e-3 rshunt=1e12
 .param lv0=-28m
 .param lv1=-20m
@@ -42,7 +43,7 @@
 .param lv22=12m
 .param lv23=-28m
 
-* each staircase's jumps, and its window, which closes after the code of its last conversion
+* start of each set of jumps, and the end of the record once the last code can be read
 .param t_jumps={t_start+32*period+0.8*period}
 .param t_jumps_second={t_second+32*period+0.8*period}
 .param t_end={t_second+50*period}

@@ -151,6 +151,9 @@ def busy_span(table, vddd):
     inside = [value for time, value in zip(times, table["v(cal)"]) if rises[0] + 0.5e-9 < time < falls[0]]
     if not inside or min(inside) < 0.9 * vddd:
         raise ValueError("CAL fell while the search was busy")
+    second = crossings(times, table["v(window_second)"], 0.5, True)
+    if not second or second[0] < falls[0]:
+        raise ValueError("the second staircase does not start after busy falls")
     return rises[0], falls[0]
 
 

@@ -108,6 +108,7 @@ def test_first_sample_takes_the_lowest(tmp_path):
     ("calibrate_votes_garbled.txt", "calibrate_record.txt", "garbled step line"),
     ("calibrate_votes_order.txt", "calibrate_record.txt", "does not follow"),
     ("calibrate_votes.txt", "calibrate_record_busy.txt", "busy rose 1 and fell 0 times"),
+    ("calibrate_votes.txt", "calibrate_record_late.txt", "does not start after busy falls"),
     (None, "calibrate_record.txt", "calibrate_votes.txt"),
     ("calibrate_votes.txt", None, "calibrate.txt"),
 ])

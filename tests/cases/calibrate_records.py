@@ -19,10 +19,10 @@ def ideal(millivolts):
     return tuple(int(millivolts > 8 * (k - 3)) for k in range(7))
 
 
-def periods():
+def periods(late=False):
     """Each period's level, THERM, markers, busy and CAL: a staircase with its jumps, the search, the same again.
 
-    Before the search THERM misses at the third staircase conversion and at the first after the first jump.
+    With late, the second window opens in the last period of the search. Before the search THERM misses at the third staircase conversion and at the first after the first jump.
     """
     levels = STAIRCASE + JUMPS
     rows = []
@@ -33,8 +33,8 @@ def periods():
         if number == len(STAIRCASE):
             therm = (1, 1, 1, 1, 1, 1, 0)
         rows.append((level, therm, (1, int(number >= len(STAIRCASE)), 0, 0), 0))
-    for _ in range(SEARCH_PERIODS):
-        rows.append((levels[-1], ideal(levels[-1]), (0, 0, 0, 0), 1))
+    for number in range(SEARCH_PERIODS):
+        rows.append((levels[-1], ideal(levels[-1]), (0, 0, int(late and number == SEARCH_PERIODS - 1), 0), 1))
     for number, level in enumerate(levels):
         rows.append((level, ideal(level), (0, 0, 1, int(number >= len(STAIRCASE))), 0))
     return rows
@@ -91,7 +91,8 @@ TRIM_LOG = "".join(f"codes slice {k}: coarse {coarse}, fine {fine}; offset +0.00
 def records():
     found = {"calibrate_record.txt": waveform(periods()), "calibrate_votes.txt": votes_log(),
              "calibrate_votes_unfinished.txt": votes_log(done=False), "calibrate_trim.log": TRIM_LOG,
-             "calibrate_record_busy.txt": waveform(periods(), busy_fall=False)}
+             "calibrate_record_busy.txt": waveform(periods(), busy_fall=False),
+             "calibrate_record_late.txt": waveform(periods(late=True))}
     votes = found["calibrate_votes.txt"].splitlines()
     found["calibrate_votes_garbled.txt"] = "\n".join(votes[:4] + [" ".join(votes[4].split()[:-3])] + votes[5:]) + "\n"
     found["calibrate_votes_order.txt"] = "\n".join(votes[:3] + votes[4:5] + votes[3:4] + votes[5:]) + "\n"
