@@ -192,6 +192,8 @@ def report(folder, trim=None, plot=None):
     for k in range(SLICES):
         flags = " first-code pass" * first_pass[k] + " last-code miss" * last_miss[k]
         print(f"kept slice {k + 1}: coarse {coarse[k]}, fine {fine[k]}{flags}")
+    for address, flags in ((8, first_pass), (9, last_miss)):
+        print(f"register {address}: {sum(flag << k for k, flag in enumerate(flags)):#04x}")
     if trim is not None:
         for k, (trim_coarse, trim_fine) in enumerate(read_trim_codes(trim)):
             print(f"trim bench slice {k + 1}: coarse {trim_coarse}, fine {trim_fine}; "

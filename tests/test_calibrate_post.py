@@ -65,6 +65,7 @@ def test_known_search(tmp_path):
     assert "kept slice 1: coarse 0, fine 1 first-code pass" in lines
     assert "kept slice 7: coarse 0, fine 2 last-code miss" in lines
     assert "kept slice 3: coarse 1, fine 1" in lines
+    assert "register 8: 0x01" in lines and "register 9: 0x40" in lines
     assert "last coarse votes slice 2: 12 of 16 at step 2, 0 of 16 at step 1" in lines
     assert "last fine votes slice 4: 10 of 16 at step 2, 5 of 16 at step 1" in lines
     assert "before calibration: wrong at 10.62 ns: expected 1111100, got 1111000" in lines
