@@ -12,9 +12,10 @@
 .param t_request={t_start+50*period+0.8*period}
 .param t_second={t_start+52*period+search_periods*period}
 
-* The codes are checked with 4 mV of margin. The run is twenty staircases long, so it takes reltol 1e-3
-* with the staircase deck's 1 TOhm shunt on every node.
-.options reltol=1e-3 rshunt=1e12
+* The codes are checked with 4 mV of margin. The run is twenty staircases long, and at reltol 1e-3
+* both samples stopped with a time step too small while the latches regenerated, as the staircase
+* did, so it takes the staircase deck's 5e-4 with a 1 TOhm shunt on every node.
+.options reltol=5e-4 rshunt=1e12
 .param lv0=-28m
 .param lv1=-20m
 .param lv2=-12m

@@ -36,7 +36,7 @@ cclock clock_int 0 40f
 .control
 set noaskquit
 save v(out1) v(out2) v(out3) v(out4) v(outb1) v(outb2) v(outb3) v(outb4) v(clk) v(clock_shifted)
-tran 20p 2.52u
+tran 20p 2.52u 0 0.5n
 
 * With only the first supply up, and again with both, every output must be low and its
 * complement high. The slow pair is read at 1.2 us and 2.4 us, the fast pair at 250 ns and 2.4 us.

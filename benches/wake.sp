@@ -16,6 +16,10 @@
 .param t_end={t_step+14n}
 .csparam t_end={t_end}
 
+* With the level shifters in, the run stopped with a time step too small 13 ns after the request at
+* ss_cold. A 1 TOhm shunt on every node carries it through, as in the staircase deck.
+.options rshunt=1e12
+
 .include ../spice/rhotrim_analog.spice
 
 * supplies and reference

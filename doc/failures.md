@@ -406,3 +406,21 @@ and CLK did the same to the clock gate for half of each period. The fix puts eac
 inverters on a new VDDD pin of the macro, gates the clock on VDDD, and passes EN and the gated clock
 through level shifters into VDDA. The same case then drew 2.66 uA. The switch gates now swing to VDDD,
 which the switches bench checks at 1.08 V.
+
+## Wake bench stopped at ss_cold after the level shifters went in
+
+In the first whole run with the level shifters (commit 7d7671a) the wake at ss_cold stopped with a time
+step too small 34.1 ns in, 13 ns after the enable request, while the bias lines and the first clock
+edges came up. The same wake at ss_cold with VDDD at 1.32 V, and the one at ff_hot, ran through. Run
+again from its own folder to 60 ns, the deck stopped at the same time under the trapezoidal rule and
+ran through with gear or with a 1 TOhm shunt on every node (`rshunt`). The deck now carries the shunt,
+as the staircase does, and keeps the trapezoidal rule, which the wake's figures were compared under.
+The node that stalled was not traced.
+
+## Calibration run stopped at reltol 1e-3
+
+The first `make calibrate` (commit 7d7671a) ran the deck at reltol 1e-3 with the 1 TOhm node shunt.
+Both samples stopped with a time step too small, at 1.758 us and 2.268 us, each about 0.65 ns after a
+rising clock edge while the latches regenerated, which is how the staircase had stopped at 1e-3. The
+first sample had finished its coarse pass by then, with the same coarse codes as the trim bench's
+search on the model. The deck now runs at the staircase's 5e-4.
