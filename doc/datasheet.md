@@ -66,6 +66,36 @@ rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM �
 | therm[6:0] | in | THERM of the macro |
 | en, cal, coarse[27:0], fine[27:0] | out | EN, CAL and the codes of the macro, slice k in bits 4k+3..4k |
 
+## Supplies
+
+VDDA and VDDD may each lie anywhere in 1.08 to 1.32 V, and either may come up first. Every gate that a
+VDDD signal reaches sits on VDDD or behind a level shifter. Each slice inverts its code and CAL bits on
+VDDD, so the bits and their complements reach the coarse mux, the trim mux and the cal switch at the
+VDDD level. Those switches pass voltages near 0.2 V (coarse mux, cal switch) and 0.56 to 0.69 V (trim
+mux), so a gate at 1.08 V turns an NMOS switch fully on and holds an off trim PMOS at least 0.39 V
+above its source. The clock is gated with EN on VDDD, so in power-down nothing on VDDA toggles.
+
+EN and the gated clock cross into VDDA through the `level_shifter` cell. It is a cross-coupled PMOS
+pair on VDDA whose NMOS pull-downs, three times as wide, are driven by the input and its complement on
+VDDD. A weak pair of about 1 uA holds the shifter's output low while VDDD is still down, so EN and the
+internal clock come up low whichever supply rises first. The clock shifter delays the rising edge by
+33 to 70 ps and the falling edge by 116 to 260 ps (level_shifter bench at the four corners). A
+decision starts on the rising edge, so the later fall only shortens the precharge phase. The 400 MS/s
+staircase missed the same 14 codes at ss_cold and ss_hot with the shifter as without it.
+
+THERM leaves the macro at the VDDA level. With VDDA below VDDD, a high THERM bit leaves the PMOS of
+the logic's capture gates slightly on. That current flows in the logic's own supply, outside the
+macro's power-down figure.
+
+| Figure, switch gates at 1.08 V | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Ladder and coarse mux seen from the top slice's reference follower (Ohm) | 2320 | 2598 | 2616 | 2133 | 3000 |
+| Well against its selected string tap (uV) | 0.16 | 0.11 | 9.6 | 5.2 | 100 |
+| Off trim PMOS gate above the highest string tap (mV) | 444 | 390 | 450 | 518 | |
+| Level shifters not low at power-up, either order, 1 us or 10 ns ramps | 0 | 0 | 0 | 0 | 0 |
+
+The figures are from the whole sign-off run of commit 54ab0ef (switches and level_shifter benches).
+
 ## Conversion
 
 A conversion starts on the rising edge of CLK. The StrongARM latches evaluate while CLK is high, the SR
@@ -90,13 +120,13 @@ The input path settles a new input within one conversion. Each follower is 16 um
 weak inversion, so its gm is 0.28 mS at tt (0.21 mS for the first 8 um follower). The preamplifier's
 pair is only 16 um a side, so the followers see little gate and Miller load. The preamp loads are 6.9 kOhm with
 10 fF MIMs. On the drawn comparator a step at the input is complete at the preamp output to within
-3.3% 2.5 ns later and within 10.5% 1.75 ns later (model bench, sign-off run of commit 23de182), so a decision sees
+3.3% 2.5 ns later and within 10.5% 1.75 ns later (model bench, sign-off run of commit 54ab0ef), so a decision sees
 its own input and not the one before it. A slightly underdamped path overshoots at tt, which the model
 bench prints as a negative share.
 
 The staircase bench ends with full-window jumps (+56, -56, +40, -32, +24, -24, +32 and -40 mV, each
 level held two conversions), and every first conversion after a jump gave the right code at all four
-corners at 200 MS/s (sign-off run of commit 23de182). A converter's error input moves far more slowly than this in a closed
+corners at 200 MS/s (sign-off run of commit 54ab0ef). A converter's error input moves far more slowly than this in a closed
 control loop.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
@@ -201,11 +231,11 @@ to the input through the input followers' gain, and finds the last edge at which
 0.5 mV from where it ends the record. The record runs 300 ns after EN, and a settling time counts only
 when every trip then stays settled for as long again.
 
-| Figure (extracted comparator, sign-off run of commit 23de182) | ss_cold | ff_hot | Limit |
+| Figure (extracted comparator, sign-off run of commit 54ab0ef) | ss_cold | ff_hot | Limit |
 |---|---|---|---|
-| EN to first correct code, THERM and code[2:0] (ns) | 54.6 | 49.7 | 150 at ss_cold |
-| EN to every trip within 0.5 mV (ns) | 62.1 | | 150 at ss_cold |
-| Worst forward bias of a well against its source after EN (mV) | 103.6 | 63.2 | 150 |
+| EN to first correct code, THERM and code[2:0] (ns) | 54.7 | 49.8 | 150 at ss_cold |
+| EN to every trip within 0.5 mV (ns) | 62.2 | | 150 at ss_cold |
+| Worst forward bias of a well against its source after EN (mV) | 103.6 | 63.1 | 150 |
 
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
@@ -234,11 +264,11 @@ At each corner the model bench takes h from a DC sweep of one follower's well, t
 the offsets from one trip set at the default codes and the input memory from a step on one slice, and
 then bisects 21 more code points on the transistors: every fine code, and coarse codes 0, 6 and 12.
 
-| Figure (model bench, sign-off run of commit 23de182) | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Figure (model bench, sign-off run of commit 54ab0ef) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Worst model less transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 |
-| Largest fine step on the transistors (mV) | 0.75 | 0.70 | 0.78 | 0.80 | 1.0 |
-| Fine range of slice 1, fine 0 to 15 (mV) | 10.8 | 10.1 | 11.3 | 10.9 | at least one coarse step |
+| Largest fine step on the transistors (mV) | 0.70 | 0.70 | 0.75 | 0.81 | 1.0 |
+| Fine range of slice 1, fine 0 to 15 (mV) | 10.4 | 10.1 | 11.3 | 11.6 | at least one coarse step |
 | Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 |
 | Share of an input step missing 1.75 ns after it (stretch) | 0.048 | 0.075 | 0.104 | 0.021 | 0.12 |
 
@@ -273,7 +303,7 @@ Metal4 in the top cell.
 ![Drawn comparator](comparator_layout.png)
 
 The cell measures 56.1 um by 129.9 um (7288 um2, `comparator.area_um2`) and carries 633 fF of wiring
-capacitance (`comparator.wiring_fF`), in sign-off run of commit 23de182. It is clean in the kit's KLayout DRC deck
+capacitance (`comparator.wiring_fF`), in sign-off run of commit 54ab0ef. It is clean in the kit's KLayout DRC deck
 (density and antenna rules are not run on a single cell) and matches its schematic in netgen. Every
 bench that holds a slice simulates its C-only extraction.
 
@@ -347,7 +377,7 @@ No figure missed its limit at either supply crossing.
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit 23de182 made by `.ci/run` in a clean clone on
+All figures are from the whole sign-off run of commit 54ab0ef made by `.ci/run` in a clean clone on
 2026-12-21, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
@@ -358,22 +388,27 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Wrong codes, 200 MS/s staircase (THERM or code[2:0]) | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
 | Wrong codes, 200 MS/s full-window jumps, from the first conversion | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
 | Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 | extracted, RTL in d_cosim |
-| Active power at 200 MS/s (mW) | 1.52 | 1.14 | 1.21 | 1.99 | 2.0 at tt | extracted |
+| Active power at 200 MS/s, VDDA, VREF and the macro's VDDD (mW) | 1.55 | 1.16 | 1.23 | 2.02 | 2.0 at tt | extracted |
 | Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | | extracted |
-| Worst trip error after trim (mV) | 1.17 | 0.86 | 1.23 | 1.18 | 3.0 | extracted, codes from RTL on the model |
-| Worst trip offset before trim, default codes (mV) | 5.3 to 7.8 | 5.3 to 5.8 | 5.3 to 7.3 | 6.8 to 11.3 | reported only | extracted |
+| Worst trip error after trim (mV) | 1.11 | 0.81 | 1.19 | 1.21 | 3.0 | extracted, codes from RTL on the model |
+| Worst trip offset before trim, default codes, over the samples (mV) | 3.3 to 8.8 | 2.8 to 7.8 | 3.8 to 8.8 | 5.3 to 10.3 | reported only | extracted |
 | Model's predicted trips after trim, worst miss (mV) | 0.56 | 0.19 | 0.56 | 0.94 | | extracted and model |
 | Body-effect slope h'(0) | 0.184 | 0.171 | 0.197 | 0.202 | | schematic follower |
 | Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 | extracted |
 | Model against transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 | extracted and model |
-| Fine step on the transistors, smallest to largest (mV) | 0.71 to 0.75 | 0.65 to 0.70 | 0.71 to 0.78 | 0.66 to 0.80 | 1.0 | extracted |
-| Full fine-code step settled within 0.1 mV (ns) | | 38.7 | | | 80 at ss_cold | extracted |
+| Fine step on the transistors, smallest to largest (mV) | 0.67 to 0.70 | 0.65 to 0.70 | 0.71 to 0.75 | 0.74 to 0.81 | 1.0 | extracted |
+| Full fine-code step settled within 0.1 mV (ns) | | 38.5 | | | 80 at ss_cold | extracted |
 | Input noise, estimate from .noise (mV rms) | 0.45 | 0.34 | 0.53 | 0.63 | 0.6 at ss_hot | extracted |
 | Decision time, 0.5 mV overdrive (ns) | | 1.36 | | | 2.5 at ss_cold | extracted |
-| Enable to first correct code (ns) | | 54.6 | | 49.7 | 150 at ss_cold | extracted, RTL in d_cosim |
-| Enable to every trip within 0.5 mV (ns) | | 62.1 | | | 150 at ss_cold | extracted, RTL in d_cosim |
-| Worst well forward bias at wake-up (mV) | | 103.6 | | 63.2 | 150 | extracted, RTL in d_cosim |
-| Power-down current, VDDA and VREF (uA) | | | | 2.73 | 5 at ff_hot | extracted |
+| Enable to first correct code (ns) | | 54.7 | | 49.8 | 150 at ss_cold | extracted, RTL in d_cosim |
+| Enable to every trip within 0.5 mV (ns) | | 62.2 | | | 150 at ss_cold | extracted, RTL in d_cosim |
+| Worst well forward bias at wake-up (mV) | | 103.6 | | 63.1 | 150 | extracted, RTL in d_cosim |
+| Power-down current, VDDA, VREF and the macro's VDDD (uA) | | | | 2.85 | 5 at ff_hot | extracted |
+| The same with VDDD at 1.08 V (uA) | | | | 2.68 | 5 at ff_hot | extracted |
+| Ladder and coarse mux at the top slice, gates at 1.08 V (Ohm) | 2320 | 2598 | 2616 | 2133 | 3000 | schematic |
+| Well against its string tap, trim mux gates at 1.08 V (uV) | 0.16 | 0.11 | 9.6 | 5.2 | 100 | schematic |
+| Level shifters not low at power-up, either supply first | 0 | 0 | 0 | 0 | 0 | schematic |
+| Clock level shifter, rising and falling delay (ps) | 45, 163 | 70, 260 | 70, 256 | 33, 116 | | schematic |
 | Loop phase margin, worst of A and B (deg) | 76.8 | 79.1 | 78.7 | 73.0 | 60 | schematic |
 | Bias start-up from an EN edge (ns) | 23.2 | 46.5 | 63.1 | 34.1 | 100 | schematic |
 | Bias reference current (uA) | 10.4 | 6.3 | 11.4 | 17.5 | at least 1 | schematic |
@@ -381,13 +416,13 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Drawn comparator alone, trip split after a 2 mV step (mV) | -0.32 | -0.11 | -0.20 | -0.73 | | extracted layout |
 
 The noise bench runs at ss_hot alone in sign-off. Its other figures come from the same deck run by
-`make model_longrun` on the same circuits. At ff_hot the estimate exceeds 0.6 mV: the latch integrates
+`make model_longrun` on the comparator of commit 23de182, which later commits leave as it was. At ff_hot the estimate exceeds 0.6 mV: the latch integrates
 for 34 ps there against 170 ps at ss_cold, so its share (0.43 mV, divided by a preamp gain of
 3.1) grows. The specification sets the noise limit at slow and 105 C, where it is met.
 
-The offsets before trim had a mean of +2.25 mV and a standard deviation of 3.61 mV over the 140 slice
+The offsets before trim had a mean of +1.01 mV and a standard deviation of 3.77 mV over the 140 slice
 offsets of the trim runs (the same five seeds at every corner). With codes found at 27 C, the trips
-stayed within 2.63 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
+stayed within 2.38 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
 trips after trim are bisected to 0.375 mV, so each lies within 0.19 mV of the figure given.
 
 The logic has no corners of its own:
