@@ -47,13 +47,16 @@ names the bench or run in this project that covers the case. A bench that is lis
      - FINE held at 0 during the coarse pass, saturating codes (COARSE 0 to 12, FINE 0 to 15), flags for a
        first-code pass and a last-code miss at the ends of the whole range.
      - ``logic`` bench (cocotb on rhotrim_logic in Icarus: dies at both ends of both codes and with noisy
-       votes near a crossing, row ``logic_bench``), ``tests/test_search.py``, ``trim`` bench
+       votes near a crossing, row ``logic_bench``), ``tests/test_search.py``, ``trim`` bench, and
+       ``make calibrate`` (the search on the whole macro at tt, one mismatch sample, outside CI: every
+       slice crossed inside both ranges, no flag)
    * - DR6
      - Search. Keeping the last code that did not pass leaves a one-sided error of up to a fine step.
      - minor
      - Keep whichever of the two codes around the crossing has its vote count nearer 8 of 16.
      - ``logic`` bench (crossings 0.02 mV below and above a code, votes scripted at 8 and 9 of 16),
-       ``tests/test_search.py``, ``trim`` bench
+       ``tests/test_search.py``, ``trim`` bench, and ``make calibrate`` (codes kept on the transistors
+       against the trim bench's search on the model of the same die, explained in the datasheet)
    * - DR7
      - Fine step across corners. A string current from the constant-gm mirror varies the segment from 0.74
        to 1.62 times typical, and the fine range falls below one coarse step at ss_cold.
@@ -160,7 +163,8 @@ saved or another input, and the changed plan was read by one more reader with no
      - minor
      - A ``codestep`` bench moves all seven fine codes together, and the search's wait covers it.
      - ``codestep`` bench: ``settle_ns`` at ss_cold (project row ``codestep_settle``), at most the
-       search's wait of 16 clocks (80 ns)
+       search's wait of 16 clocks (80 ns); ``make calibrate`` ran the search with that wait on the
+       whole macro at tt and converted without a wrong code afterwards
    * - DR18
      - Memory. The trim harness saved every node of the whole core and one ngspice grew to about 3 GB.
      - serious

@@ -229,7 +229,12 @@ make check
 `make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
 `make crossed` runs the crossed corners of the datasheet outside CI, `make model_trips` and
 `make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores), and
-`make wake_png` renews the wake-up plot (about 8 CPU-minutes).
+`make wake_png` renews the wake-up plot (about 8 CPU-minutes). `make calibrate` runs the calibration
+search on the whole macro at tt for two mismatch samples of seed 1, with a staircase and jumps before
+and after it, compares the kept codes with the trim bench's search on the model of the same dies, and
+renews doc/calibrate_tt.png. Its run of commit 54ab0ef took 2 h 10 min on two cores (4.2 CPU-hours,
+206 MB at peak), and every slice of both samples converted right after calibration (datasheet,
+Calibration on the transistors).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/rhotrim.toml BENCH --corner tt --out build/NAME`.

@@ -195,13 +195,57 @@ the input, then steps back one code. It then steps FINE up from 0 the same way a
 around the crossing has its vote count nearer 8 of 16. Both codes saturate. After each code step the
 search waits WAIT = 16 clocks before it counts, because a well that moves to another string tap settles
 with the string's time constant: all seven fine codes stepped from 0 to 15 at once settle within 0.1 mV
-in 37.8 ns at ss_cold (codestep bench, row `codestep_settle`). When EN was low, or rose less than
+in 38.5 ns at ss_cold (codestep bench, row `codestep_settle`, run of commit 54ab0ef). When EN was low, or rose less than
 WAKE = 32 clocks before, the first wait also covers the rest of WAKE. A calibration takes at most
 13 coarse and 16 fine steps of 33 clocks, plus WAKE, so under 5 us.
 
 A range flag is raised only where no code can place the trip: FINE 0 passing at COARSE 0, or FINE 15
 missing at COARSE 12. The end of one pass alone is not flagged, because the other code still reaches the
 crossing.
+
+### Calibration on the transistors
+
+`make calibrate` runs the whole macro at tt on one mismatch sample, with the logic in Icarus through
+d_cosim, in one transient. The macro first converts the staircase and its jumps at the default codes.
+The controller then requests a calibration, and the logic runs its search on the real cal switches,
+ladder and string, with its wait of 16 clocks. After busy falls the staircase and jumps are converted
+again at the codes that the search kept. The deck puts the same kit transistors ahead of the core as
+the trim bench's deck, and ngspice draws mismatch in netlist order, so its sample 10001 (seed 1) is
+the trim bench's sample 10001. The run of commit 7d7671a stopped at reltol 1e-3 (doc/failures.md).
+The figures below are from the run of commit 54ab0ef on 2026-12-21 at reltol 5e-4, which took 2 hours
+10 minutes of wall time and 4.2 CPU-hours for both samples and the trim runs.
+
+| Slice | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Codes kept by the logic on the transistors (coarse, fine) | 5, 1 | 6, 2 | 7, 1 | 7, 2 | 9, 0 | 8, 1 | 7, 3 |
+| Codes of the trim bench's search on the model | 5, 1 | 6, 1 | 7, 1 | 7, 2 | 8, 3 | 8, 0 | 7, 3 |
+| Last coarse votes, passing and the step before | 16, 0 | 16, 0 | 16, 0 | 16, 0 | 16, 8 | 16, 0 | 16, 0 |
+| Last fine votes, passing and the step before | 16, 0 | 16, 8 | 16, 0 | 16, 0 | 16, 8 | 16, 8 | 16, 8 |
+
+The search took 11 coarse and 5 fine steps, 2.64 us from the request, and raised no flag. Every slice
+crossed inside both ranges. Four slices kept the model's codes. Slices 2 and 6 kept one fine step
+more than the model, about 0.7 mV. On the transistors their kept code drew 8 of 16 votes, so its trip
+sat on the input, and the model had put that trip a fraction of a step lower. Slice 5 drew 8
+of 16 at coarse 9 with FINE 0, so the search stepped back from coarse 10 to 9 and kept fine 0, where
+the votes split again. The model picked coarse 8 and fine 3, whose trip lies about 1.2 mV below that
+of coarse 9 and fine 0, within the model's error at the picked codes (0.56 mV at tt) plus a fine step.
+There is no noise source in the transient. We take the split votes to come from the comparator
+itself, since a previous decision moves the next trip by a few tenths of a millivolt
+(`memory_split_mv` of the latch benches), which would toggle the decisions of an input that sits on
+its trip. That was not traced in this run.
+
+| Staircase and jumps of sample 10001 | Before calibration | After calibration |
+|---|---|---|
+| Wrong codes of 33 staircase conversions | 6 | 0 |
+| Wrong codes of 16 conversions after 8 jumps (first, second) | 5 (2, 3) | 0 |
+
+Before calibration slice 1 read low at the -20 mV level and slice 7 at +28 mV. The second sample of the
+same run (10002) gave 12 wrong staircase codes before calibration and 0 after, with 12 coarse and 6
+fine steps and no flag.
+
+![Codes and votes of the search at tt](calibrate_tt.png)
+
+The plot is drawn by `rhotrim/plot_calibrate.py` from that run by `make calibrate`.
 
 ## Power-down
 
