@@ -26,7 +26,8 @@ slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
   F0…F15 ─► trim_mux (FINE_k) ─► well of the reference follower                                      │
 bias (constant-gm mirror, EN-gated start-up, wake boost) ─► loop amplifier tails                      │
 wake boost ─► loop B's mirror pulled to its level, string pre-charged, F0 and F16 tied to F8     │
-CLK ─► static AND with EN (kit cells) ─► clock buffer ───────────────────────────────────────────────┘
+CLK ─► static AND with EN (kit cells, VDDD) ─► level shifter ─► clock buffer (VDDA) ─────────────────┘
+EN ─► level shifter ─► EN and its complement on VDDA;  CAL, COARSEk, FINEk ─► inverters on VDDD ─► switch gates
 ```
 
 ## Results
@@ -125,6 +126,223 @@ deviation 3.77 mV and the largest magnitude 10.43 mV. The same five seeds serve 
 shifters and the VDDD inverters changed the netlist order in which ngspice draws mismatch, so these
 are other dies than those of the runs before commit 7799410 (3.61 mV then). The coarse code reaches
 about 20 mV either way, which is 4 sigma of 3.77 mV beyond the mean at either end.
+
+## Trim bench and model
+
+Each run of the trim bench (`rhotrim/trim.py`) serves one corner and one mismatch sample. It first
+sweeps the n-well of one reference follower from about 0.15 V forward to 0.15 V reverse of its source,
+in a small deck with the real bias, ref_drive, ladder, string and replicas, and fits the body-effect
+curve to the sweep. It then bisects the seven trips on the whole core at the default codes and reads
+this sample's ladder and string taps from the core at the first conversion. The model takes those taps,
+fits one offset to each slice, and `rhotrim_logic` runs its search on the model in Icarus. The bench
+fails unless the Python copy of the search (`rhotrim/search.py`) picks the same codes and flags on the
+same model. Last, the trips are bisected again at the codes that the logic picked. The first set takes
+6 steps over +-16 mV around the ideal trips and ends at 0.5 mV, so each offset is known within 0.25 mV.
+The second takes 4 steps over +-3 mV around the model's predicted trips and ends at 0.375 mV, so a trip
+there is known within 0.19 mV. Both sets place each input so that the input memory (see the model bench
+below), measured at the start of the run on one slice, cancels, and a run takes 10 conversions. In
+`trimtemp`, whose model belongs to 27 C and whose sets run at two temperatures, the second set takes
+6 steps over +-8 mV around the ideal trips and ends at 0.25 mV, both sets are plain bisections, and a
+run takes 12 conversions. No conversion is spent on bracket checks, so a trip that ends within one
+resolution of its bracket's edge fails the run. The harness
+integrates with the trapezoidal rule, which takes a fifth fewer iterations than gear, and falls back to
+gear for a conversion made again after a stall.
+
+ngspice has no noise, so a bisection step can put an input within microvolts of a trip. The latch then
+may still rest between the rails at the capture edge, or stall ngspice's time step. The first is taken
+by its side of half the supply and counted (`unresolved_decisions`), and the second is made again from a
+fresh operating point, at most three times a run (`retried_conversions`, counted in `conversions`).
+
+The model (`rhotrim/model.py`) gives slice k at coarse code c and fine code f the trip
+
+```
+T_k(c, f) = L(n_k + c - 6) + h(F_f - y) - h(0) + offset_k,   where   y = L(n_k + c - 6) + h(F_f - y)
+h(u) = Vsg0 + gamma * (sqrt(2 phi + u) - sqrt(2 phi))
+```
+
+Here y is the reference follower's source, L and F are the ladder's and the string's taps, and h is
+the follower's source-gate voltage against its well-to-source reverse bias u. h is the body-effect form
+of equation A.12 in "Digitally-Calibrated Reconfigurable Analog-to-Digital Converters" (Appendix A.1.2),
+with u in place of -V_BS for a PMOS. The coarse gain is dT/dL = 1/(1 + h'(u)). In the model bench's run at tt
+of the sign-off run of commit 23de182 the sweep of the resized follower (16 um by 0.5 um) gave h(0) = 0.472 V, gamma = 0.351 V^0.5
+and 2 phi = 0.914 V, with the fit within 2.7 uV of the sweep, so h'(0) = 0.184, the coarse gain is 0.84
+and a fine step on the 4.5 mV string segment is 0.71 to 0.75 mV on the transistors.
+
+The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
+the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
+predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
+the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
+inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the
+sign-off run of commit 23de182 by at most 0.94 mV again (ff_hot, sample 5).
+
+## Model bench and long runs
+
+The model's parameters at a corner all come from block simulations that the bench itself runs at that
+corner, and nothing is carried from one bench to another:
+
+| Parameter | Block simulation |
+|---|---|
+| body-effect curve h(u) | DC sweep of one reference follower's well on the core's reference environment |
+| ladder and string taps | the core at its first conversion (the environment's operating point for the first set) |
+| offset of each slice | one trip set on the core at the default codes |
+| input memory | a 4 mV step on one slice's input, clock held low, on the reference environment |
+| input noise (long runs) | the noise bench's own deck, an estimate from .noise |
+
+**Input memory.** A decision sees its input through the input follower and the preamplifier, which
+must settle a new input in the half period between an input change and the next rising clock edge.
+The first drawn comparator did not: 19 to 26% of a step was still missing at the preamp output when
+the comparator decided (sign-off run of commit fae765c), so a trip followed the previous input by about a
+fifth of its distance, and the latch benches read 0.37 to 0.92 mV between the trips of the two
+directions. The slow mode was the input follower's output against the preamp pair's gate load, and the
+resized comparator (doc/failures.md, "Slow input path") leaves about 2% or less.
+
+The model still carries the share of a step missing at the preamp output 2.7 ns after it, when the
+StrongARM samples in the harness, as `memory_decision`, and a conversion decides on its input less that
+share times the step from the input before it. The harness places its inputs by the same share. An
+input path that overshoots gives a small negative share, as at tt. From the same transient the model
+bench prints the share still missing 2.5 ns after the step as `memory` and 1.75 ns after it as
+`memory_fast`, the half periods at 200 and 400 MS/s. The project row `input_memory` holds `memory` to
+0.05 at every corner, and the stretch row `input_memory_400` holds `memory_fast` to 0.12. Both are
+read on the extracted comparator, here in the sign-off run of commit 23de182:
+
+| Figure (model bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| `memory`, 2.5 ns after the step | -0.0175 | 0.0207 | 0.0324 | 0.0072 | 0.05 |
+| `memory_fast`, 1.75 ns after the step (stretch) | 0.0483 | 0.0753 | 0.1042 | 0.0208 | 0.12 |
+| `memory_decision`, 2.7 ns after the step | -0.0081 | 0.0146 | 0.0229 | 0.0049 | |
+
+**Model bench.** `model` (`rhotrim/agreement.py`) bisects seven trips at once on the whole core, each
+slice at another code point. The first set, at the default codes, is centred on the model without
+offsets and fits each slice's offset. Three more sets measure 21 code points around the model's
+predictions: fine codes 0 to 6 and 9 to 15 at each slice's default coarse code, and coarse codes 0, 6 and
+12 at fine codes 0, 7, 8 and 15. Together they cover every fine code, both ends and the centre of the
+coarse code, and ladder taps L0 to L24. The first set spans +-16 mV like the trim bench's first set, so
+that a mismatched die's offsets (up to 9 mV) fall inside it, and takes 7 steps, so each offset is known
+within 0.125 mV. The code-point sets take 3 steps over +-1.5 mV, so each of their trips is known within
+0.19 mV, and a run takes 16 conversions. Each input after the first of a set is placed beyond the middle
+of its bracket by m/(1 - m) of its move, where m is `memory_decision`, so that the decision is taken on
+the middle itself. Without this, a set at tt put two trips 0.34 mV off.
+
+`agreement_mv` is the worst difference between the model and the middle of a transistor bracket plus
+both half resolutions, 0.31 mV, so it bounds the true difference. A trip that ends next to its
+bracket's edge lies at least 1.125 mV from the model, and the bench then prints that lower bound as
+`agreement_mv` and says so. On the first drawn comparator a run at tt gave 0.5625 mV between the
+middles and a bound of 0.875 mV in 151 CPU-seconds of ngspice, against 106 CPU-seconds and 12
+conversions when the first set took 3 steps over +-1.5 mV. With 6 steps in the first set, as in the
+trim bench, the bound was exactly 1 mV, so the first set takes one step more. On the resized comparator
+the bound was 0.5 mV at tt, ss_cold and ss_hot and 0.875 mV at ff_hot in the sign-off run of commit 23de182, and the two mismatched dies of `signoff sim signoff/rhotrim.toml model --corner
+ss_hot --samples 2 --seed 5`, whose offsets reach 8.3 mV, gave bounds of 0.5 and 0.875 mV (run of 2026-12-21 on commit 63f9ddc).
+
+The bench also prints the fine step of each slice over its widest span of fine codes at its default
+coarse code, and the fine range of slice 1 (fine 0 to 15 at coarse 6). The row `model_fine_step` holds
+the largest step to 1 mV at every corner.
+
+**Long runs.** `make model_longrun` runs the command bench `longrun` of `benches/model.toml` at each
+corner. It makes the model from that corner's block simulations and one trip set on the core, trims the
+die without mismatch with the search, converts a ramp and a sine of 2^20 samples each for the code
+histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
+rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
+model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
+`doc/model_longrun.md`. In the run of 2026-12-21 on the resized comparator (commit 63f9ddc) every one of
+the 1000 dies of each corner trimmed within 1.03 mV of ideal on the model, no die was flagged, and the
+histograms gave DNL within 0.079 LSB and INL within 0.055 LSB. The noise on the votes comes from the
+noise bench's deck at each corner, which gave 0.45 mV at tt and 0.63 mV at ff_hot, where the latch's
+short integration widens its share. An earlier run, whose search flagged the
+end of either pass, flagged 87 to 168 dies a corner with none beyond 3 mV, so the logic now flags only
+the ends of the whole trim range. These statistics hold
+the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.
+
+![Trip against fine code at tt](doc/model_trips.png)
+
+![DNL and INL on the model](doc/model_linearity.png)
+
+![Calibration statistics on the model](doc/model_calibration.png)
+
+## Logic in the macro benches
+
+The staircase and wake benches run the calibration logic (`rtl/rhotrim_logic.sv`) in Icarus Verilog
+inside ngspice, through XSPICE's d_cosim. Its retention register drives CAL and the 56 code pins at its
+reset values, and its encoder's 3-bit code is written beside THERM. In the wake bench the controller
+asks for the macro at `t_enable`, and the logic launches EN on the next falling clock edge through a
+kit buffer. The staircase keeps EN on a kit tie cell, since it starts from an operating point.
+
+| Signal | Direction | Path |
+|---|---|---|
+| CLK, reset, enable request, THERM0..6 | into the logic | adc_bridge at half of VDDD, 10 ps |
+| CAL, COARSEk_3..0, FINEk_3..0 | to the macro | d_cosim 100 ps, hold latch, dac_bridge with 100 ps edges at VDDD levels, 2 kOhm |
+| EN | to the macro | d_cosim 100 ps, dac_bridge, kit buffer |
+| code[2:0] | to the post script | d_cosim 100 ps, dac_bridge |
+
+`make netlist` compiles the wrapper `benches/common/logic_cosim.sv` with the RTL into
+`build/logic/rhotrim_logic_cosim.vvp`. The decks name it through signoff's `$ROOT`, and signoff links it
+into each run folder. Three traps of d_cosim shaped the wrapper and `benches/common/logic_cosim.sp`:
+
+- The Icarus shim of ngspice 45 carries at most 32 bits a port, so the wrapper's outputs are three
+  ports of 28 coarse, 28 fine and 5 status bits, which d_cosim joins into its one output vector. The
+  first node of a d_cosim vector goes to the most significant bit of the first port.
+- d_cosim gives 0 on every output through the operating point. Each pin therefore passes an XSPICE
+  latch that holds the register's reset value until 2 ns, when the register has driven the same value
+  for over a nanosecond. The latches and their initial states are written at build time by
+  `benches/common/logic_cosim_reset.sv`, which resets the logic in Icarus and fails on an unknown pin.
+- With an XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole circuit. The
+  decks set `xtrtol` to 7, the tolerance that they had with tie cells.
+
+The post scripts read the code a quarter period after the rising edge that follows a conversion's
+capture edge, and compare it with the thermometer count of THERM after the encoder's three-input
+majority. A conversion is wrong when THERM or the code is wrong (`wrong_codes`), and the code's own
+misses are printed as `wrong_encoder_codes`. In the wake bench the first correct code must have a right
+code too.
+
+The staircase deck ends with full-window jumps. From the staircase's last level (-28 mV) the input moves
+to +28, -28, +12, -20, +4, -20, +12 and -28 mV, so every new level is a jump, and the eight jumps are
+56, 40, 32 and 24 mV in both directions. Each level is a bin centre held for two conversions, with the
+staircase's edges and timing. A marker node (`jumps`) rises with the first jump. The staircase's
+figures (`conversions`, `wrong_codes`, `active_mw`) cover the staircase alone, and the jumps are counted
+apart:
+
+| Figure | Counts |
+|---|---|
+| `jump_wrong_codes` | wrong conversions over the jumps, THERM or code |
+| `jump_first_wrong_codes` | the first conversion after a jump |
+| `jump_second_wrong_codes` | the second conversion on the same level |
+| `jump_conversions`, `jumps` | 16 conversions and 8 jumps |
+
+The post script also prints one line for each jump that says which of its two conversions missed. The
+project row `jumps` holds `jump_wrong_codes` at 0 at every corner at 200 MS/s. It reads the staircase's
+own runs, so it needs no run of its own. On the first drawn comparator (single runs at tt and ss_cold)
+the first conversion after each 56 mV jump missed, with slice 7 still low on the way up and slice 1
+still high on the way down, and at ss_cold the 40 mV jump up missed as well. Every second conversion was
+right. With the resized comparator every jump gave the right code at its first conversion at all four
+corners at 200 MS/s (sign-off run of commit 23de182). At 400 MS/s the slow corners still miss codes on the staircase
+and at the first conversion after a jump (14 staircase codes and 8 first conversions after a jump at ss_cold and at ss_hot), because the decision itself no longer fits the half
+period there (see Results). The jumps add 17 periods to the record.
+
+A deck with the logic runs exactly one analysis, because every analysis after the first in an ngspice
+session starts d_cosim again, and Icarus then refuses to run its simulation a second time.
+
+### Wait of the search
+
+After each code step the search waits WAIT = 16 clocks before it counts votes, because a well that moves
+to another string tap settles with the string, not with the mux. The `codestep` bench sets that wait. It
+starts from an operating point at ss_cold with the default coarse codes, CAL low and the input at
+VREF + 2 mV, steps the fine codes of all seven slices from 0 to 15 together on a rising clock edge, from
+a kit flop on VDDD through a kit buffer, and steps them back 160 ns later. Each trip is the reference
+follower's output minus the input follower's, divided by the input followers' gain, which a 2 mV step of
+the input at the end gives as in the wake bench. CAL stays low so that the input followers see that
+step. The search raises CAL, which moves only the input followers' gates to their taps.
+
+In one run (`signoff sim signoff/rhotrim.toml codestep --corner ss_cold`, 64 CPU-seconds) every trip
+moved by 11.0 to 11.2 mV over the fine range and came within 0.1 mV of its settled value 36.9 ns after
+the step up and 37.8 ns after the step down (`settle_ns` = 37.8). Sixteen clocks (80 ns) leave a margin
+of two, and 30 steps of 16 + 16 clocks take 4.8 us, under the 10 us planned for a calibration. The
+project row `codestep_settle` holds `settle_ns` under 80 ns at ss_cold, the slowest corner. The same
+deck gave 33.1 ns at ss_hot, 27.4 ns at tt and 19.4 ns at ff_hot. A settling time is trusted only when
+the trips then stay settled as long again, so the 160 ns hold judges up to 80 ns.
+
+The clock gives only the two edges that launch the steps, and each is also a decision. With the
+200 MHz clock running throughout, as in the search, the step down came within 0.1 mV about a clock
+later (near 42 ns), and a record long enough for both steps would take about 17 CPU-minutes (see
+doc/failures.md).
 
 ## Ports of rhotrim_analog
 
