@@ -421,7 +421,8 @@ The project needs these tools, which the machine image provides:
 - xschem 3.4
 - Magic 8.3 and netgen 1.5 with the kit's technology files, and KLayout 0.30 with its Python module
 - the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`)
-- `signoff`, the project's sign-off command (`signoff help`)
+- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off
 - Icarus Verilog 13 (`iverilog`, `vvp`) and ngspice's `ivlng` library, through which XSPICE's d_cosim runs it
 - OpenROAD-flow-scripts under `FLOW_HOME` with the `ihp-sg13g2` platform, OpenROAD and Yosys
 - Python 3.11 with numpy, scipy, matplotlib, klayout, pytest and cocotb 2.1 (installed by `make setup` from
@@ -511,9 +512,9 @@ the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, 
 shunt, see doc/failures.md), and the model bench by four conversions (16 a run), which make
 `model_agreement` a bound.
 
-Every trim run took 10 conversions and every trimtemp run 12, against the limit of 20, and no
-conversion was made again. The trim bench's ngspice peaked at about 124 MB in earlier runs, against 3 GB
-before the harness saved only the nodes that it reads.
+In the run of commit 54ab0ef every trim run took 10 conversions and every trimtemp run 12, against the
+limit of 20, and no conversion was made again. The trim bench's ngspice peaked at 123 MB in that run,
+against 3 GB before the harness saved only the nodes that it reads.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are
