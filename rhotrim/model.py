@@ -12,6 +12,9 @@ SLICES = 7
 LADDER_TAPS = 25
 STRING_TAPS = 17
 
+# calibration target of a macro: its nominal taps, or a quarter LSB (half a ladder unit) below or above
+SHIFTS = {-1: "down", 0: "none", 1: "up"}
+
 
 def nominal_tap(slice_index):
     """Ladder tap n_k that a slice's input sees under CAL, for slices counted from 0."""
@@ -211,9 +214,12 @@ class Model:
         noise = generator.normal(0.0, self.noise, (effective.size, SLICES)) if self.noise > 0 else 0.0
         return np.sum(effective[:, None] + noise > trips[None, :], axis=1)
 
-    def calibration_inputs(self):
-        """Each comparator input while CAL is raised: the slice's own nominal tap."""
-        return [self.ladder[nominal_tap(k)] for k in range(SLICES)]
+    def calibration_inputs(self, shift=0):
+        """Each comparator input while CAL is raised: the slice's own nominal tap, or with a shift of -1
+        or +1 the midpoint of the ladder unit below or above it, which the divider across that unit gives."""
+        if shift not in SHIFTS:
+            raise ValueError(f"shift {shift} is none of {sorted(SHIFTS)}")
+        return [(self.ladder[nominal_tap(k)] + self.ladder[nominal_tap(k) + shift]) / 2 for k in range(SLICES)]
 
     def decide(self, codes, inputs, noise=0.0, generator=None):
         """Votes of 16 per slice that the trip has passed the input, each vote with its own Gaussian noise."""

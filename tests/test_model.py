@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rhotrim.model import BodyEffect, Model, body_curve, fit_body, nominal_tap, sweep_from_table
+from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, BodyEffect, Model, body_curve, fit_body, nominal_tap, sweep_from_table
 from rhotrim.search import search
 
 # a follower near the kit's PMOS at tt
@@ -242,3 +242,15 @@ def test_convert_noise_spreads_decisions_at_a_trip():
     # one sigma above the trip, 84% decide high
     result = model.convert(np.full(20000, trip + 0.5e-3), codes, np.random.default_rng(3))
     assert np.mean(result == 4) == pytest.approx(0.841, abs=0.02)
+
+
+def test_shifted_calibration_inputs_are_unit_midpoints():
+    ladder = [0.2 + 0.004 * (n - 12) + 1e-5 * n * n for n in range(LADDER_TAPS)]
+    model = Model(BodyEffect(0.5, 0.3, 0.4), ladder, [0.6 + 0.01 * n for n in range(STRING_TAPS)])
+    for k in range(SLICES):
+        n = 6 + 2 * k
+        assert model.calibration_inputs()[k] == ladder[n]
+        assert model.calibration_inputs(-1)[k] == pytest.approx((ladder[n - 1] + ladder[n]) / 2)
+        assert model.calibration_inputs(1)[k] == pytest.approx((ladder[n] + ladder[n + 1]) / 2)
+    with pytest.raises(ValueError):
+        model.calibration_inputs(2)
