@@ -1,0 +1,151 @@
+"""Shift bench: trips after trim at the 4-bit targets, a quarter LSB below and above the 3-bit ones."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from rhotrim.blocks import input_memory
+from rhotrim.codes import TRIPS, VREF
+from rhotrim.defaults import DEFAULT_CODES
+from rhotrim.model import SHIFTS, SLICES, Model, nominal_tap
+from rhotrim.ngspice import Failed, Session
+from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, deck_text, inside_or_fail,
+                          search_in_icarus, worst_mv)
+
+QUARTER_LSB = 0.002
+
+# The trips at the picked codes are bisected around the model's prediction to 0.15 mV, so each is known
+# within 0.075 mV. A prediction more than 2.3 mV off the transistors fails the run.
+SHIFTED_BRACKET, SHIFTED_STEPS = 0.0024, 5
+
+# Offset spread that the coarse reach must cover four times over: the trim budget's sigma, above the
+# trim bench's measured 3.8 mV.
+OFFSET_SIGMA = 4.8e-3
+REACH_SIGMAS = 4
+
+# the divider across ladder unit n, from L(n) to L(n + 1)
+MIDPOINT_UNITS = range(nominal_tap(0) - 1, nominal_tap(SLICES - 1) + 1)
+
+
+def shifted_trips(shift):
+    return [trip + shift * QUARTER_LSB for trip in TRIPS]
+
+
+class ShiftHarness(Harness):
+    """The trim harness, reading the dividers' midpoints at its first conversion with the ladder taps."""
+
+    MIDPOINTS = [f"v(xdut.m{n})" for n in MIDPOINT_UNITS]
+
+    def __init__(self, session, vdd, vddd):
+        super().__init__(session, vdd, vddd)
+        self.midpoints = None
+
+    def _saves(self):
+        commands = super()._saves()
+        if self.midpoints is None:
+            commands[-1] += " " + " ".join(self.MIDPOINTS)
+        return commands
+
+    def _read(self):
+        above = super()._read()
+        if self.midpoints is None:
+            self.midpoints = dict(zip(MIDPOINT_UNITS, self._probe(self.MIDPOINTS)))
+        return above
+
+    def midpoint_errors(self):
+        """Each divider's midpoint against the middle of its two ladder taps."""
+        return {n: value - (self.ladder[n] + self.ladder[n + 1]) / 2 for n, value in self.midpoints.items()}
+
+
+def coarse_reach(model, slice_index, target):
+    """How far an offset may push the slice's trip down and up before no code brings it back to target."""
+    table = model.table()[slice_index]
+    return target - table.min(), table.max() - target
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    body, _, _ = body_effect(folder, header, netlist, vdd, temperature)
+    memory = input_memory(folder, header, netlist)
+    print(f"body effect: h(0) = {body(0.0):.4f} V, gamma = {body.gamma:.4f} V^0.5, 2 phi = {2 * body.phi:.4f} V; "
+          f"input memory {memory:.3f}")
+
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(Path.cwd(), header, netlist))
+    session = Session(deck, folder)
+    picked, after, predicted, halves = {}, {}, {}, []
+    try:
+        session.run("option noopiter")
+        harness = ShiftHarness(session, vdd, vddd)
+
+        # offsets at the default codes, and the taps and midpoints of the first conversion
+        first = bisect_set(harness, DEFAULT_CODES, TRIPS, BEFORE_BRACKET, BEFORE_STEPS, memory)
+        midpoints = harness.midpoint_errors()
+        before = inside_or_fail(first, BEFORE_BRACKET)
+        model = Model(body, harness.ladder, harness.string)
+        model.fit_offsets(DEFAULT_CODES, before)
+        print("offsets: " + ", ".join(f"{offset * 1e3:+.3f}" for offset in model.offsets) + " mV")
+
+        for shift in (-1, 1):
+            name = SHIFTS[shift]
+            result = search_in_icarus(model, folder / f"logic_{name}", shift=shift)["result"]
+            codes = list(zip(result.coarse, result.fine))
+            picked[shift] = codes
+            predicted[shift] = model.trips(codes)
+            found = bisect_set(harness, codes, predicted[shift], SHIFTED_BRACKET, SHIFTED_STEPS, memory)
+            after[shift] = inside_or_fail(found, SHIFTED_BRACKET)
+            ideal = shifted_trips(shift)
+            for k, (coarse, fine) in enumerate(codes):
+                half = model.fine_step(k, coarse, min(fine, 14)) / 2
+                halves.append(half)
+                flags = " first-code pass" * result.first_code_pass[k] + " last-code miss" * result.last_code_miss[k]
+                print(f"shift {name} slice {k + 1}: coarse {coarse}, fine {fine}{flags}; trip "
+                      f"{(after[shift][k] - VREF) * 1e3:+.3f} mV from VREF, {(after[shift][k] - ideal[k]) * 1e3:+.3f} mV "
+                      f"from its target, model {(predicted[shift][k] - ideal[k]) * 1e3:+.3f} mV, half a fine step "
+                      f"{half * 1e3:.3f} mV")
+    finally:
+        session.close()
+
+    # coarse reach of the outer slices, whose shifted targets lie furthest out
+    reaches = []
+    for shift, k in ((-1, 0), (1, 0), (-1, SLICES - 1), (1, SLICES - 1)):
+        down, up = coarse_reach(model, k, shifted_trips(shift)[k])
+        reaches += [down, up]
+        print(f"coarse reach of slice {k + 1} shifted {SHIFTS[shift]}: an offset of {-up * 1e3:+.2f} to "
+              f"{down * 1e3:+.2f} mV is trimmed")
+
+    worst_midpoint = max(midpoints, key=lambda n: abs(midpoints[n]))
+    errors = [worst_mv(after[shift], shifted_trips(shift)) for shift in (-1, 1)]
+    model_errors = [worst_mv(after[shift], predicted[shift]) for shift in (-1, 1)]
+    bisection = found.resolution / 2
+    terms = {"half_step_mv": max(halves) * 1e3, "model_error_mv": max(model_errors),
+             "bisection_mv": bisection * 1e3, "midpoint_mv": abs(midpoints[worst_midpoint]) * 1e3}
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice and Icarus took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, "
+          f"at most {usage.ru_maxrss / 1024:.0f} MB resident")
+    print(f"worst midpoint: M{worst_midpoint}, between L{worst_midpoint} and L{worst_midpoint + 1}")
+    print(f"conversions = {harness.conversions}")
+    print(f"unresolved_decisions = {harness.unresolved}")
+    print(f"retried_conversions = {harness.retries}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.4f}")
+    print(f"budget_mv = {sum(terms.values()):.4f}")
+    print(f"reach_sigmas = {min(reaches) / OFFSET_SIGMA:.3f}")
+    print(f"reach_mv = {min(reaches) * 1e3:.3f}")
+    print(f"error_down_mv = {errors[0]:.4f}")
+    print(f"error_up_mv = {errors[1]:.4f}")
+    print(f"error_mv = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failed, KeyError, OSError, ValueError) as error:
+        print(f"shift bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
