@@ -83,9 +83,13 @@ def calibrate(dies, folder, encoder=False, source=SOURCE, parameters=None):
     return record, failures
 
 
-def search_in_icarus(model, folder):
-    """Codes that rhotrim_logic picks on a model without noise, after the bench's checks of that search."""
-    record, failures = calibrate([Die("trim", model, model.calibration_inputs())], folder)
+def search_in_icarus(model, folder, noise=0.0, seed=0, shift=0):
+    """Codes that rhotrim_logic picks on a model, after the bench's checks of that search.
+
+    Each decision gets `noise` volts rms drawn from `seed`, as a logic-bench die does, and the
+    comparators are calibrated against the target of `shift` (-1 down, 0 none, +1 up).
+    """
+    record, failures = calibrate([Die("trim", model, model.calibration_inputs(shift), noise, seed)], folder)
     if failures:
         raise Failed("the logic failed its checks on this model: " + "; ".join(failures))
     found = record["results"][0]

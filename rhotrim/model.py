@@ -15,6 +15,11 @@ STRING_TAPS = 17
 # calibration target of a macro: its nominal taps, or a quarter LSB (half a ladder unit) below or above
 SHIFTS = {-1: "down", 0: "none", 1: "up"}
 
+# Input noise of one decision, for searches on the model that stand in for the transistors. It is the
+# noise bench's estimate from .noise at ss_hot, the worst corner of the noise row, in the sign-off run
+# of commit 54ab0ef.
+DECISION_NOISE = 0.528e-3
+
 
 def nominal_tap(slice_index):
     """Ladder tap n_k that a slice's input sees under CAL, for slices counted from 0."""
@@ -203,16 +208,20 @@ class Model:
         previous = np.concatenate([levels[:1], levels[:-1]])
         return levels - self.memory * (levels - previous)
 
-    def convert(self, levels, codes, generator):
-        """Output codes 0..7 of a run of conversions: the count of slices whose trip the input passes.
-
-        Each decision gets its own Gaussian input noise. A bubble in the thermometer code is counted
-        as the encoder's majority vote would count it, which for trips 8 mV apart is the count of ones.
-        """
+    def decisions(self, levels, codes, generator):
+        """Thermometer code of each conversion, [conversion, slice], each decision with its own Gaussian noise."""
         trips = np.asarray(self.trips(codes))
         effective = self.effective(levels)
         noise = generator.normal(0.0, self.noise, (effective.size, SLICES)) if self.noise > 0 else 0.0
-        return np.sum(effective[:, None] + noise > trips[None, :], axis=1)
+        return effective[:, None] + noise > trips[None, :]
+
+    def convert(self, levels, codes, generator):
+        """Output codes 0..7 of a run of conversions: the count of slices whose trip the input passes.
+
+        A bubble in the thermometer code is counted as the encoder's majority vote would count it,
+        which for trips 8 mV apart is the count of ones.
+        """
+        return np.sum(self.decisions(levels, codes, generator), axis=1)
 
     def calibration_inputs(self, shift=0):
         """Each comparator input while CAL is raised: the slice's own nominal tap, or with a shift of -1

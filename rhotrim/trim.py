@@ -13,7 +13,8 @@ from rhotrim.bisect import bisect_trips
 from rhotrim.blocks import CELLS, input_memory, well_sweep
 from rhotrim.codes import PERIOD, TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, Model
+from rhotrim.dies import Die
+from rhotrim.model import DECISION_NOISE, LADDER_TAPS, SLICES, STRING_TAPS, Model
 from rhotrim.ngspice import Failed, Session, inline, subcircuits
 from rhotrim.search import search
 
@@ -31,6 +32,9 @@ AFTER_BRACKET, AFTER_STEPS = 0.008, 6
 # known within 0.19 mV, and a trip beyond 2.6 mV of its prediction fails the run. Before the memory was
 # taken out of both sets the predictions came within 1.4 mV over every corner and sample.
 PREDICTED_BRACKET, PREDICTED_STEPS = 0.003, 4
+
+# seed of the decision noise in a run without mismatch; a mismatch sample draws with its own seed
+NOMINAL_SEED = 0
 
 # conversions made again after ngspice stalled, within the 20 of a run
 RETRIES = 3
@@ -281,21 +285,24 @@ def report(name, trips, predicted=None):
         print(line)
 
 
-def search_in_icarus(model, folder):
+def search_in_icarus(model, folder, noise, seed, shift=0):
     """Codes that rhotrim_logic picks in Icarus on the model, checked against the Python search.
 
-    ngspice's devices are silent in a transient, so the model votes without noise as well.
+    ngspice's devices are silent in a transient, so the model's decisions get the noise of the
+    transistors' input instead. The search then keeps the nearer of the two codes around a crossing,
+    as on silicon, where votes without noise would tie and leave the lower one.
     """
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     try:
-        result = logic.search_in_icarus(model, folder)
+        result = logic.search_in_icarus(model, folder, noise, seed, shift)
     except logic.Failed as error:
         raise Failed(f"search in Icarus: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-    inputs = model.calibration_inputs()
-    reference = search(lambda codes: model.decide(codes, inputs), SLICES)
+    # the same seeded votes as the die in Icarus
+    die = Die("trim", model, model.calibration_inputs(shift), noise, seed)
+    reference = search(die.votes, SLICES)
     found = (result.coarse, result.fine, result.first_code_pass, result.last_code_miss)
     if found != (reference.coarse, reference.fine, reference.first_code_pass, reference.last_code_miss):
         raise Failed(f"the logic in Icarus picked coarse {result.coarse} and fine {result.fine}, "
@@ -303,6 +310,13 @@ def search_in_icarus(model, folder):
     print(f"search in Icarus: {time.monotonic() - started:.1f} s, {cpu:.1f} CPU-seconds, "
           f"the same codes and flags as the Python search")
     return {"result": result, "cpu": cpu}
+
+
+def vote_seed(sample_seed):
+    """Seed of the model's decision noise: the sample's own mismatch seed, or NOMINAL_SEED without mismatch."""
+    if sample_seed.strip() == "":
+        return NOMINAL_SEED
+    return int(sample_seed)
 
 
 def worst_mv(values, references):
@@ -357,7 +371,10 @@ def main():
         # model of this sample, and the logic's search on it in Icarus
         model = Model(body, harness.ladder, harness.string)
         model.fit_offsets(DEFAULT_CODES, before)
-        icarus = search_in_icarus(model, folder / "logic")
+        seed = vote_seed(os.environ["SIGNOFF_SEED"])
+        print(f"search on the model with {DECISION_NOISE * 1e3:.3f} mV rms of noise on every decision, "
+              f"votes drawn with seed {seed}")
+        icarus = search_in_icarus(model, folder / "logic", DECISION_NOISE, seed)
         result = icarus["result"]
         codes = list(zip(result.coarse, result.fine))
         predicted = model.trips(codes)

@@ -254,3 +254,14 @@ def test_shifted_calibration_inputs_are_unit_midpoints():
         assert model.calibration_inputs(1)[k] == pytest.approx((ladder[n] + ladder[n + 1]) / 2)
     with pytest.raises(ValueError):
         model.calibration_inputs(2)
+
+
+def test_decisions_are_the_thermometer_code_that_convert_counts():
+    model = Model(BodyEffect(SOURCE_GATE_0, GAMMA, PHI), LADDER, STRING, noise=0.5e-3)
+    codes = [(6, 8)] * 7
+    trips = model.trips(codes)
+    levels = np.linspace(trips[0] - 2e-3, trips[-1] + 2e-3, 500)
+    bits = model.decisions(levels, codes, np.random.default_rng(4))
+    assert bits.shape == (500, 7)
+    assert list(bits[0]) == [False] * 7 and list(bits[-1]) == [True] * 7
+    assert list(bits.sum(axis=1)) == list(model.convert(levels, codes, np.random.default_rng(4)))
