@@ -115,14 +115,15 @@ model_trips: setup netlist layout
 	$(PYTHON) -m rhotrim.plot_model --command "make model_trips" trips \
 		build/model_trips/spec/model/tt/points.json doc/model_trips.png
 
-# Code histograms, DNL and INL, and calibration statistics over 1000 dies on the model of each
-# corner, outside CI. The table records failures too.
+# Code histograms, DNL and INL, and calibration statistics over 1000 dies and 1000 pairs shifted down
+# and up on the model of each corner, outside CI. The table records failures too.
 LONGRUN := build/model_longrun/spec/longrun
 model_longrun: setup netlist layout
 	signoff sim -j 2 benches/model.toml longrun --out build/model_longrun | tee build/model_longrun.log
 	$(PYTHON) -m rhotrim.plot_model --command "make model_longrun" longrun \
 		$(LONGRUN)/tt $(LONGRUN)/ss_cold $(LONGRUN)/ss_hot $(LONGRUN)/ff_hot \
-		--table doc/model_longrun.md --linearity doc/model_linearity.png --calibration doc/model_calibration.png
+		--table doc/model_longrun.md --linearity doc/model_linearity.png --calibration doc/model_calibration.png \
+		--linearity4 doc/model_linearity4.png
 
 clean:
 	rm -rf build

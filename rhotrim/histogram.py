@@ -6,14 +6,19 @@ import math
 import numpy as np
 
 from rhotrim.codes import LSB, TRIPS
+from rhotrim.merge import LEVELS
 
 CODES = len(TRIPS) + 1
 
+# merged code of a shifted pair of macros: 15 levels, 4 mV apart
+CODES4 = LEVELS
+LSB4 = LSB / 2
 
-def _counts(counts):
+
+def _counts(counts, codes=CODES):
     counts = np.asarray(counts)
-    if counts.shape != (CODES,):
-        raise ValueError(f"a histogram needs {CODES} counts, one for each code, got shape {counts.shape}")
+    if counts.shape != (codes,):
+        raise ValueError(f"a histogram needs {codes} counts, one for each code, got shape {counts.shape}")
     if not np.all(np.isfinite(counts)) or np.any(counts < 0) or np.any(counts != np.round(counts)):
         raise ValueError("histogram counts must be whole numbers of at least 0")
     if counts[0] == 0 or counts[-1] == 0:
@@ -22,36 +27,36 @@ def _counts(counts):
     return counts.astype(np.int64)
 
 
-def ramp_transitions(counts, start, step):
+def ramp_transitions(counts, start, step, codes=CODES):
     """Transition levels from the histogram of a ramp sampled at start + i * step, i = 0, 1, ...
 
     Transition k (code k - 1 to k) lies half a step below the first sample of code k or above, which
     is sample number C_k, the count of all samples below code k.
     """
-    counts = _counts(counts)
+    counts = _counts(counts, codes)
     if not step > 0:
         raise ValueError("the ramp must rise")
     below = np.cumsum(counts)[:-1]
     return start + step * (below - 0.5)
 
 
-def sine_transitions(counts, amplitude, offset):
+def sine_transitions(counts, amplitude, offset, codes=CODES):
     """Transition levels from the histogram of a sine of known amplitude and offset.
 
     A sine spends the share arccos(-(T - offset) / amplitude) / pi of its period below the level T, so
     transition k lies at offset - amplitude * cos(pi * C_k / N) for C_k samples below code k of N.
     The sine must be sampled incoherently over whole periods.
     """
-    counts = _counts(counts)
+    counts = _counts(counts, codes)
     if not amplitude > 0:
         raise ValueError("the sine amplitude must be positive")
     below = np.cumsum(counts)[:-1]
     return offset - amplitude * np.cos(np.pi * below / counts.sum())
 
 
-def dnl(transitions, lsb=LSB):
+def dnl(transitions, lsb=LSB, codes=CODES):
     """Width of each inner code against the ideal step, in LSB, less one."""
-    transitions = _transitions(transitions)
+    transitions = _transitions(transitions, codes)
     return np.diff(transitions) / lsb - 1
 
 
@@ -61,14 +66,14 @@ def inl(transitions, ideal=TRIPS, lsb=LSB):
     The trips of this converter are trimmed to fixed levels around VREF, so the INL is taken against
     those levels and includes offset and gain error.
     """
-    transitions = _transitions(transitions)
+    transitions = _transitions(transitions, len(ideal) + 1)
     return (transitions - np.asarray(ideal)) / lsb
 
 
-def _transitions(transitions):
+def _transitions(transitions, codes=CODES):
     transitions = np.asarray(transitions, dtype=float)
-    if transitions.shape != (CODES - 1,):
-        raise ValueError(f"{CODES - 1} transition levels expected, got shape {transitions.shape}")
+    if transitions.shape != (codes - 1,):
+        raise ValueError(f"{codes - 1} transition levels expected, got shape {transitions.shape}")
     if not np.all(np.isfinite(transitions)):
         raise ValueError("a transition level is not a number")
     return transitions

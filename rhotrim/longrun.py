@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from rhotrim.blocks import input_memory, input_noise, reference_sweep
-from rhotrim.calibration import TRIM_LIMIT, calibrate, histograms, population, summary
+from rhotrim.calibration import TRIM_LIMIT, calibrate, histograms, histograms4, pair_population, population, summary
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.histogram import worst
 from rhotrim.model import Model
@@ -79,6 +79,20 @@ def main():
                 for number, die in enumerate(dies) if die.worst > TRIM_LIMIT or die.flagged]
     errors = np.array([die.errors for die in dies]) * 1e3
 
+    # Pairs of macros shifted down and up, whose merged code has 15 levels. They draw from a generator
+    # of their own, so the 3-bit figures stay those of the same seed without them.
+    generator = np.random.default_rng([SEED, 4])
+    down = calibrate(model, model.offsets, generator, -1)
+    up = calibrate(model, model.offsets, generator, 1)
+    records4 = histograms4(model, down.codes, up.codes, generator)
+    pairs = pair_population(model, options.dies, options.offset_sigma_mv * 1e-3, generator)
+    statistics4 = summary(pairs)
+    failures4 = [{"pair": number, "codes": [pair.down.codes, pair.up.codes],
+                  "errors_mv": [[e * 1e3 for e in pair.down.errors], [e * 1e3 for e in pair.up.errors]],
+                  "first_code_pass": pair.first_code_pass, "last_code_miss": pair.last_code_miss}
+                 for number, pair in enumerate(pairs) if pair.worst > TRIM_LIMIT or pair.flagged]
+    errors4 = np.array([pair.errors for pair in pairs]) * 1e3
+
     result = {
         "corner": corner, "seed": SEED, "offset_sigma_mv": options.offset_sigma_mv,
         "model": {"h0_v": model.body(0.0), "gamma": model.body.gamma, "two_phi_v": 2 * model.body.phi,
@@ -91,6 +105,14 @@ def main():
         "error_histogram_mv": np.histogram(errors, bins=np.linspace(-3, 3, 61))[0].tolist(),
         "worst_histogram_mv": np.histogram([die.worst * 1e3 for die in dies], bins=np.linspace(0, 3, 31))[0].tolist(),
         "failures": failures,
+        "four_bit": {
+            "nominal": {"down": {"codes": down.codes, "errors_mv": [e * 1e3 for e in down.errors]},
+                        "up": {"codes": up.codes, "errors_mv": [e * 1e3 for e in up.errors]}},
+            "histograms": records4,
+            "calibration": statistics4,
+            "error_histogram_mv": np.histogram(errors4, bins=np.linspace(-3, 3, 61))[0].tolist(),
+            "failures": failures4,
+        },
     }
     (folder / "longrun.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -101,12 +123,23 @@ def main():
         _, inl_worst = worst(records[name]["inl_lsb"])
         print(f"{name}_dnl_lsb = {abs(dnl_worst):.4f}")
         print(f"{name}_inl_lsb = {abs(inl_worst):.4f}")
+    for name in ("ramp", "sine"):
+        _, dnl_worst = worst(records4[name]["dnl_lsb"])
+        _, inl_worst = worst(records4[name]["inl_lsb"])
+        print(f"{name}4_dnl_lsb = {abs(dnl_worst):.4f}")
+        print(f"{name}4_inl_lsb = {abs(inl_worst):.4f}")
     print(f"dies = {statistics['dies']}")
     print(f"yield = {statistics['yield']:.4f}")
     print(f"failed_dies = {statistics['failures']}")
     print(f"flagged_dies = {statistics['flagged']}")
     print(f"error_rms_mv = {statistics['error_rms_mv']:.4f}")
     print(f"error_worst_mv = {statistics['error_worst_mv']:.4f}")
+    print(f"pairs = {statistics4['dies']}")
+    print(f"pair_failed = {statistics4['failures']}")
+    print(f"pair_flagged = {statistics4['flagged']}")
+    print(f"pair_error_rms_mv = {statistics4['error_rms_mv']:.4f}")
+    print(f"pair_error_p99_mv = {statistics4['error_p99_mv']:.4f}")
+    print(f"pair_error_worst_mv = {statistics4['error_worst_mv']:.4f}")
 
 
 if __name__ == "__main__":

@@ -95,6 +95,27 @@ def plot_linearity(runs, picture, command):
     figure.savefig(picture, metadata={"Source": command})
 
 
+def plot_linearity4(runs, picture, command):
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
+    for number, run in enumerate(runs):
+        for record, marker in (("ramp", "o-"), ("sine", "x--")):
+            values = run["four_bit"]["histograms"][record]
+            axes[0].plot(range(1, len(values["dnl_lsb"]) + 1), values["dnl_lsb"], marker, color=COLOURS[number],
+                         markersize=3, label=f"{run['corner']} {record}")
+            axes[1].plot(range(1, len(values["inl_lsb"]) + 1), values["inl_lsb"], marker, color=COLOURS[number],
+                         markersize=3)
+    axes[0].set_xlabel("code")
+    axes[0].set_ylabel("DNL (4 mV LSB)")
+    axes[1].set_xlabel("transition")
+    axes[1].set_ylabel("INL against ideal trips (4 mV LSB)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=6, ncol=2)
+    figure.suptitle("Model, merged 15-level code of a pair shifted down and up, from code histograms", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, metadata={"Source": command})
+
+
 def plot_calibration(runs, picture, command):
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     edges = np.linspace(-3, 3, 61)
@@ -143,7 +164,50 @@ def table(runs, command):
             flags = [f"slice {k + 1} first-code pass" for k, flag in enumerate(failure["first_code_pass"]) if flag]
             flags += [f"slice {k + 1} last-code miss" for k, flag in enumerate(failure["last_code_miss"]) if flag]
             lines.append(f"  - die {failure['die']}: errors {errors} mV; {'; '.join(flags) or 'no flag'}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + table4(runs)) + "\n"
+
+
+def table4(runs):
+    lines = ["", "## Pairs shifted down and up", "",
+             "Each pair holds two macros calibrated a quarter LSB (2 mV) below and above their nominal taps, "
+             "whose thermometer codes are merged into the 15-level code. DNL and INL are in the 4 mV LSB of that "
+             "code, and trip errors are taken against the shifted ideal trips.", "",
+             "| Corner | Ramp DNL, INL (LSB) | Sine DNL, INL (LSB) | Pairs | Over 3 mV | Flagged (first pass, last miss) "
+             "| Error rms, 99th percentile of trips, 99th percentile of pairs' worst, worst (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        four = run["four_bit"]
+        statistics = four["calibration"]
+        cells = [run["corner"]]
+        for record in ("ramp", "sine"):
+            values = four["histograms"][record]
+            cells.append(f"{worst(values['dnl_lsb'])[1]:+.3f}, {worst(values['inl_lsb'])[1]:+.3f}")
+        cells += [str(statistics["dies"]), str(statistics["failures"]),
+                  f"{statistics['flagged']} ({statistics['first_code_pass']}, {statistics['last_code_miss']})",
+                  f"{statistics['error_rms_mv']:.3f}, {statistics['trip_p99_mv']:.3f}, {statistics['error_p99_mv']:.3f}, "
+                  f"{statistics['error_worst_mv']:.3f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "Trip errors of the pair without mismatch, down then up, slices 1 to 7 (mV):", "",
+              "| Corner | Down | Up |", "|---|---|---|"]
+    for run in runs:
+        nominal = run["four_bit"]["nominal"]
+        lines.append(f"| {run['corner']} | " + " | ".join(" ".join(f"{e:+.2f}" for e in nominal[side]["errors_mv"])
+                                                          for side in ("down", "up")) + " |")
+    lines += ["", "Histogram counts of the pair without mismatch, codes 0 to 14:", "",
+              "| Corner | Record | Counts |", "|---|---|---|"]
+    for run in runs:
+        for record in ("ramp", "sine"):
+            counts = run["four_bit"]["histograms"][record]["counts"]
+            lines.append(f"| {run['corner']} | {record} | {' '.join(str(c) for c in counts)} |")
+    lines += ["", "Pairs over the 3 mV limit or flagged by the search, by corner (first ten of each):", ""]
+    for run in runs:
+        failures = run["four_bit"]["failures"]
+        lines.append(f"- {run['corner']}: {len(failures)} pairs")
+        for failure in failures[:10]:
+            errors = "; ".join(", ".join(f"{e:+.2f}" for e in side) for side in failure["errors_mv"])
+            flagged = sum(failure["first_code_pass"]) + sum(failure["last_code_miss"])
+            lines.append(f"  - pair {failure['pair']}: errors down, up {errors} mV; {flagged} flags")
+    return lines
 
 
 def main():
@@ -158,6 +222,7 @@ def main():
     longrun.add_argument("--table", required=True)
     longrun.add_argument("--linearity", required=True)
     longrun.add_argument("--calibration", required=True)
+    longrun.add_argument("--linearity4", required=True)
     options = parser.parse_args()
 
     if options.what == "trips":
@@ -166,6 +231,7 @@ def main():
         runs = _runs(options.folders)
         plot_linearity(runs, options.linearity, options.command)
         plot_calibration(runs, options.calibration, options.command)
+        plot_linearity4(runs, options.linearity4, options.command)
         Path(options.table).write_text(table(runs, options.command))
 
 

@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from rhotrim.blocks import MEMORY_FIGURES, memory_from_output
-from rhotrim.calibration import calibrate, histograms, population, summary
+from rhotrim.calibration import (TRIPS4, calibrate, histograms, histograms4, merged_codes, pair_population, population,
+                                  shifted_trips, summary)
 from rhotrim.codes import TRIPS
 from rhotrim.defaults import DEFAULT_CODES
+from rhotrim.merge import merge
 from rhotrim.model import BodyEffect, Model
 from rhotrim.ngspice import Failed
 
@@ -111,3 +113,58 @@ def test_garbled_memory_records_fail(tmp_path, output, text):
     path.write_text(text)
     with pytest.raises((ValueError, Failed)):
         memory_from_output(output, path, [2e-9, 3e-9], start=1e-9)
+
+
+def test_shifted_dies_trim_to_their_own_targets():
+    model = corner_model()
+    down = calibrate(model, model.offsets, np.random.default_rng(1), -1)
+    up = calibrate(model, model.offsets, np.random.default_rng(1), 1)
+    # without noise each trip ends within a fine step below its shifted ideal trip
+    for die, shift in ((down, -1), (up, 1)):
+        assert all(-0.8e-3 < error <= 0 for error in die.errors)
+        assert all(shift * (trip - ideal) > 1.2e-3 for trip, ideal in zip(die.trips, TRIPS))
+    assert shifted_trips(-1)[3] == pytest.approx(0.198) and shifted_trips(1)[3] == pytest.approx(0.202)
+    assert TRIPS4[0] == pytest.approx(0.174) and TRIPS4[-1] == pytest.approx(0.226)
+
+
+def test_pairs_are_seeded_and_hold_both_macros():
+    model = corner_model(noise=0.5e-3)
+    pairs = pair_population(model, 30, 4.4e-3, np.random.default_rng(5))
+    again = pair_population(model, 30, 4.4e-3, np.random.default_rng(5))
+    assert summary(pairs) == summary(again)
+    assert [pair.down.shift for pair in pairs] == [-1] * 30 and [pair.up.shift for pair in pairs] == [1] * 30
+    assert len(pairs[0].errors) == 14
+    assert pairs[0].worst == max(abs(error) for error in pairs[0].errors)
+    # the two macros of a pair draw their own offsets
+    assert pairs[0].down.offsets != pairs[0].up.offsets
+    with pytest.raises(ValueError):
+        pair_population(model, 0, 4.4e-3, np.random.default_rng(5))
+
+
+def test_merged_codes_follow_the_merge_in_both_orders():
+    generator = np.random.default_rng(3)
+    down, up = generator.random((500, 7)) > 0.5, generator.random((500, 7)) > 0.5
+    found = merged_codes(down, up)
+    assert list(found) == [merge([int(b) for b in d], [int(b) for b in u]) for d, u in zip(down, up)]
+    swapped = merged_codes(up, down)
+    assert list(swapped) == [merge([int(b) for b in u], [int(b) for b in d]) for d, u in zip(down, up)]
+    assert list(found) != list(swapped)
+    with pytest.raises(ValueError):
+        merged_codes(down[:, :6], up[:, :6])
+    with pytest.raises(ValueError):
+        merged_codes(down, up[:-1])
+
+
+def test_merged_histograms_of_a_trimmed_pair_are_near_ideal():
+    model = corner_model(noise=0.3e-3, memory=0.02)
+    down = calibrate(model, model.offsets, np.random.default_rng(1), -1)
+    up = calibrate(model, model.offsets, np.random.default_rng(1), 1)
+    records = histograms4(model, down.codes, up.codes, np.random.default_rng(2))
+    trips = np.sort(down.trips + up.trips)
+    for name in ("ramp", "sine"):
+        record = records[name]
+        assert sum(record["counts"]) == 1 << 20 and len(record["counts"]) == 15
+        found = np.array(record["transitions_mv"]) * 1e-3 + 0.2
+        assert found == pytest.approx(trips, abs=0.05e-3)
+        assert record["inl_lsb"] == pytest.approx((trips - np.array(TRIPS4)) / 0.004, abs=0.02)
+        assert record["dnl_lsb"] == pytest.approx(np.diff(trips) / 0.004 - 1, abs=0.03)

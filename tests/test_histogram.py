@@ -1,18 +1,18 @@
 import numpy as np
 import pytest
 
-from rhotrim.codes import LSB, TRIPS
-from rhotrim.histogram import (dnl, inl, ramp_transitions, read_histogram, sine_transitions, worst,
+from rhotrim.codes import LSB, TRIPS, VREF
+from rhotrim.histogram import (CODES4, LSB4, dnl, inl, ramp_transitions, read_histogram, sine_transitions, worst,
                                write_histogram)
 
 # trips of a known converter: code 3 one LSB wide, code 2 half a LSB too wide, the top trip 2 mV high
 KNOWN = np.array(TRIPS) + np.array([0.0, 0.0, 0.004, 0.004, 0.004, 0.004, 0.006])
 
 
-def ramp_counts(trips, start, step, samples):
+def ramp_counts(trips, start, step, samples, codes=8):
     levels = start + step * np.arange(samples)
-    codes = np.searchsorted(np.sort(trips), levels, side="left")
-    return np.bincount(codes, minlength=8)
+    found = np.searchsorted(np.sort(trips), levels, side="left")
+    return np.bincount(found, minlength=codes)
 
 
 def test_ramp_gives_the_trips_back():
@@ -132,3 +132,48 @@ def test_missing_histogram_file_fails(tmp_path):
 
 def test_lsb_is_the_converter_step():
     assert LSB == pytest.approx(0.008)
+
+
+# merged code of a shifted pair: transition 6 (code 5 to 6) 1 mV high
+KNOWN4 = np.array([VREF + (n - 6.5) * 0.004 for n in range(14)]) + np.where(np.arange(14) == 5, 0.001, 0.0)
+
+
+def test_merged_ramp_dnl_and_inl_in_four_bit_lsb():
+    step = 1e-6
+    levels = ramp_transitions(ramp_counts(KNOWN4, 0.15, step, 100000, CODES4), 0.15, step, CODES4)
+    assert levels == pytest.approx(KNOWN4, abs=step)
+    # code 5 is 5 mV wide and code 6 is 3 mV wide, a quarter of the 4 mV LSB either way
+    expected = np.zeros(13)
+    expected[4], expected[5] = 0.25, -0.25
+    assert dnl(levels, LSB4, CODES4) == pytest.approx(expected, abs=2e-3)
+    ideal = [VREF + (n - 6.5) * 0.004 for n in range(14)]
+    assert inl(levels, ideal, LSB4) == pytest.approx(np.where(np.arange(14) == 5, 0.25, 0.0), abs=2e-3)
+
+
+def test_merged_dnl_of_a_low_transition_has_the_other_sign():
+    lowered = KNOWN4 - np.where(np.arange(14) == 5, 0.002, 0.0)
+    widths = dnl(lowered, LSB4, CODES4)
+    assert widths[4] == pytest.approx(-0.25) and widths[5] == pytest.approx(0.25)
+
+
+def test_merged_sine_gives_the_transitions_back():
+    samples = 400000
+    phase = 2 * np.pi * np.arange(samples) * (1001 / samples + 1e-9)
+    levels = VREF + 0.040 * np.sin(phase)
+    counts = np.bincount(np.searchsorted(KNOWN4, levels, side="left"), minlength=CODES4)
+    assert sine_transitions(counts, 0.040, VREF, CODES4) == pytest.approx(KNOWN4, abs=3e-5)
+
+
+def test_merged_histograms_of_the_wrong_size_fail():
+    with pytest.raises(ValueError):
+        ramp_transitions([10] * 8, 0.15, 1e-6, CODES4)
+    with pytest.raises(ValueError):
+        sine_transitions([10] * 14 + [0], 0.04, 0.2, CODES4)
+    with pytest.raises(ValueError):
+        dnl(TRIPS, LSB4, CODES4)
+    with pytest.raises(ValueError):
+        inl(KNOWN4[:-1], list(KNOWN4), LSB4)
+
+
+def test_four_bit_lsb_is_half_the_converter_step():
+    assert LSB4 == pytest.approx(0.004) and CODES4 == 15
