@@ -106,13 +106,16 @@ def plot_linearity4(runs, picture, command):
                          markersize=3)
     axes[0].set_xlabel("code")
     axes[0].set_ylabel("DNL (4 mV LSB)")
+    axes[0].set_xticks(range(1, 14))
     axes[1].set_xlabel("transition")
     axes[1].set_ylabel("INL against ideal trips (4 mV LSB)")
+    axes[1].set_xticks(range(1, 15))
     for axis in axes:
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=6, ncol=2)
+        axis.tick_params(labelsize=7)
+    figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=6)
     figure.suptitle("Model, merged 15-level code of a pair shifted down and up, from code histograms", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.12, 1, 1))
     figure.savefig(picture, metadata={"Source": command})
 
 
