@@ -8,10 +8,10 @@ from pathlib import Path
 from rhotrim.blocks import input_memory
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.model import SHIFTS, SLICES, Model, nominal_tap
+from rhotrim.model import DECISION_NOISE, SHIFTS, SLICES, Model, nominal_tap
 from rhotrim.ngspice import Failed, Session
 from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, deck_text, inside_or_fail,
-                          search_in_icarus, worst_mv)
+                          search_in_icarus, vote_seed, worst_mv)
 
 QUARTER_LSB = 0.002
 
@@ -90,10 +90,13 @@ def main():
         model = Model(body, harness.ladder, harness.string)
         model.fit_offsets(DEFAULT_CODES, before)
         print("offsets: " + ", ".join(f"{offset * 1e3:+.3f}" for offset in model.offsets) + " mV")
+        seed = vote_seed(os.environ.get("SIGNOFF_SEED", ""))
+        print(f"search on the model with {DECISION_NOISE * 1e3:.3f} mV rms of noise on every decision, "
+              f"votes drawn with seed {seed}")
 
         for shift in (-1, 1):
             name = SHIFTS[shift]
-            result = search_in_icarus(model, folder / f"logic_{name}", shift=shift)["result"]
+            result = search_in_icarus(model, folder / f"logic_{name}", DECISION_NOISE, seed, shift)["result"]
             codes = list(zip(result.coarse, result.fine))
             picked[shift] = codes
             predicted[shift] = model.trips(codes)
