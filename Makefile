@@ -119,7 +119,8 @@ model_trips: setup netlist layout
 # and up on the model of each corner, outside CI. The table records failures too.
 LONGRUN := build/model_longrun/spec/longrun
 model_longrun: setup netlist layout
-	signoff sim -j 2 benches/model.toml longrun --out build/model_longrun | tee build/model_longrun.log
+	signoff sim -j 2 benches/model.toml longrun --out build/model_longrun > build/model_longrun.log 2>&1; \
+		status=$$?; cat build/model_longrun.log; exit $$status
 	$(PYTHON) -m rhotrim.plot_model --command "make model_longrun" longrun \
 		$(LONGRUN)/tt $(LONGRUN)/ss_cold $(LONGRUN)/ss_hot $(LONGRUN)/ff_hot \
 		--table doc/model_longrun.md --linearity doc/model_linearity.png --calibration doc/model_calibration.png \
