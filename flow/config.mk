@@ -1,11 +1,12 @@
-# rhotrim_logic through the stock flow on ihp-sg13g2, timed at 200 MHz at the slow and fast corners
+# rhotrim_logic with its merge encoder through the stock flow on ihp-sg13g2, timed at 200 MHz at the slow
+# and fast corners
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
 export DESIGN_NAME = rhotrim_logic
 export DESIGN_NICKNAME = rhotrim_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/rhotrim_logic.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/rhotrim_logic.sv $(FLOW_DIR)/../rtl/rhotrim_merge.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

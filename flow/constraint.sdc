@@ -9,15 +9,17 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set controller_inputs [get_ports {rst_n enable calibrate reg_write reg_address* reg_write_data*}]
 set_input_delay -max [expr 0.3 * $period] -clock clk $controller_inputs
 set_input_delay -min 0.2 -clock clk $controller_inputs
-set_output_delay -max [expr 0.3 * $period] -clock clk [get_ports {reg_read_data* busy code*}]
-set_output_delay -min 0.0 -clock clk [get_ports {reg_read_data* busy code*}]
+set controller_outputs [get_ports {reg_read_data* busy code* merged_code*}]
+set_output_delay -max [expr 0.3 * $period] -clock clk $controller_outputs
+set_output_delay -min 0.0 -clock clk $controller_outputs
 
-# THERM settles about 1.3 ns after the rising edge at the slow corner and is captured on the falling edge
-set_input_delay -max 1.4 -clock clk [get_ports therm*]
-set_input_delay -min 0.3 -clock clk [get_ports therm*]
+# THERM of both macros settles about 1.3 ns after the rising edge at the slow corner and is captured on
+# the falling edge
+set_input_delay -max 1.4 -clock clk [get_ports {therm* partner_therm*}]
+set_input_delay -min 0.3 -clock clk [get_ports {therm* partner_therm*}]
 
-# EN, CAL and the codes go to the macro, which samples none of them before the next rising edge
-set macro_outputs [get_ports {en cal coarse* fine*}]
+# EN, CAL, SHIFT and the codes go to the macro, which samples none of them before the next rising edge
+set macro_outputs [get_ports {en cal shift_down shift_up coarse* fine*}]
 set_output_delay -max 1.0 -clock clk $macro_outputs
 set_output_delay -min 0.0 -clock clk $macro_outputs
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from rhotrim.model import LADDER_TAPS, SLICES, STRING_TAPS, BodyEffect, Model
+from rhotrim.model import LADDER_TAPS, SHIFTS, SLICES, STRING_TAPS, BodyEffect, Model
 from rhotrim.search import COARSE_MAX, FINE_MAX, VOTES
 
 # offset spread of one comparator before trim (architecture's offset budget), and its input noise
@@ -130,7 +130,11 @@ def rules_on_trips(trip, level):
 
 @dataclass
 class Die:
-    """One die: its model, each comparator's input under CAL, its decision noise and its own seed."""
+    """One die: its model, each comparator's input under CAL, its decision noise and its own seed.
+
+    shift is the calibration target that the inputs belong to (-1 down, 0 none, +1 up), which the
+    bench writes to the SHIFT field before the search and expects on the SHIFT pins.
+    """
 
     name: str
     model: Model
@@ -140,6 +144,7 @@ class Die:
     scripts: dict = field(default_factory=dict)
     # EN before the request: "off", "on" long before, or "late", raised one clock before
     enable: str = "on"
+    shift: int = 0
 
     def __post_init__(self):
         self._trips = {}
@@ -148,6 +153,8 @@ class Die:
             raise ValueError(f"die {self.name} needs {SLICES} inputs")
         if self.noise < 0:
             raise ValueError(f"die {self.name} has negative noise")
+        if self.shift not in SHIFTS:
+            raise ValueError(f"die {self.name} has shift {self.shift}, none of {sorted(SHIFTS)}")
 
     def trip(self, slice_index, coarse, fine):
         key = (slice_index, coarse, fine)
@@ -213,7 +220,7 @@ class Die:
                   for c in range(COARSE_MAX + 1)] for k in range(SLICES)]
         lagging = [[[self.lagging(k, (c, f)) for f in range(FINE_MAX + 1)] for c in range(COARSE_MAX + 1)]
                    for k in range(SLICES)]
-        return {"name": self.name, "enable": self.enable, "words": words, "lagging": lagging}
+        return {"name": self.name, "enable": self.enable, "shift": self.shift, "words": words, "lagging": lagging}
 
 
 def offset_for(corner, slice_index, coarse, fine, margin):
@@ -276,6 +283,24 @@ def bench_dies(corners, seed=1, mismatch=3):
     # every way of enabling, in turn
     for number, die in enumerate(dies[:-3]):
         die.enable = ("off", "on", "late")[number % 3]
+    return dies + shifted_dies(corners)
+
+
+def shifted_dies(corners, seed=2):
+    """Dies calibrated to the targets of a pair: at every corner, shifted down and up, as printed and
+    with mismatch, each with noisy votes."""
+    generator = np.random.default_rng(seed)
+    dies = []
+    for corner in corners.values():
+        for shift in (-1, 1):
+            label = f"{corner.name} shifted {SHIFTS[shift]}"
+            mismatched = np.array(corner.offsets) + generator.normal(0.0, OFFSET_SIGMA, SLICES)
+            for name, model in ((f"{label}, noisy", corner.model()),
+                                (f"{label}, mismatch noisy", corner.model(mismatched))):
+                dies.append(Die(name, model, model.calibration_inputs(shift), NOISE,
+                                int(generator.integers(1 << 30)), shift=shift))
+    for number, die in enumerate(dies):
+        die.enable = ("late", "off", "on")[number % 3]
     return dies
 
 

@@ -1,4 +1,5 @@
-"""Flow bench: rhotrim_logic through the stock OpenROAD flow, and its slack at the slow and fast corners."""
+"""Flow bench: rhotrim_logic with its merge encoder through the stock OpenROAD flow, and its slack at the slow
+and fast corners."""
 
 import os
 import re
@@ -9,6 +10,7 @@ from pathlib import Path
 
 DESIGN = "rhotrim_logic"
 PLATFORM = "ihp-sg13g2"
+PAIR_PORTS = [f"partner_therm[{k}]" for k in range(7)] + [f"merged_code[{k}]" for k in range(4)]
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 # One thread: the bench shares the machine with the ngspice benches of the same sign-off, and the router
@@ -41,6 +43,21 @@ def antenna_violations(logs):
     if len(counts) < 2:
         raise Failed("the routing log has no antenna check")
     return int(counts[-1]) + int(counts[-2])
+
+
+def unconnected_pair_ports(netlist):
+    """Ports of the merge encoder that no cell pin or assignment of the routed netlist reaches."""
+    if not netlist.exists():
+        raise Failed(f"no routed netlist {netlist}")
+    text = netlist.read_text()
+    if not re.search(r"^\s*module\s+" + DESIGN + r"\b", text, re.MULTILINE):
+        raise Failed(f"{netlist} holds no module {DESIGN}")
+    unconnected = []
+    for port in PAIR_PORTS:
+        name = re.escape(port)
+        if not re.search(rf"\.\w+\(\s*{name}\s*\)|\bassign\s+{name}\s*=|=\s*{name}\s*;", text):
+            unconnected.append(port)
+    return unconnected
 
 
 def check_counts(report):
@@ -86,6 +103,12 @@ def main():
     tail = Path(PLATFORM) / DESIGN / "base"
     results, reports, logs = work / "results" / tail, work / "reports" / tail, work / "logs" / tail
     violations = {"route": route_violations(reports / "5_route_drc.rpt"), "antenna": antenna_violations(logs)}
+
+    # A merge encoder that synthesis dropped would leave its ports hanging.
+    unconnected = unconnected_pair_ports(results / "6_final.v")
+    if unconnected:
+        raise Failed("the routed logic leaves the merge encoder's ports " + ", ".join(unconnected) + " unconnected")
+    print(f"merge encoder: all {len(PAIR_PORTS)} ports of the pair connected in the routed netlist")
     violations.update(check_counts(reports / "6_finish.rpt"))
 
     setup, hold = [], []

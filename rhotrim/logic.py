@@ -8,10 +8,12 @@ import sys
 from pathlib import Path
 
 from rhotrim.dies import Die, bench_dies, read_corners, result_failures
+from rhotrim.logic_checks import merge_cases
 from rhotrim.search import Result, search
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "rhotrim_logic.sv"
+MERGE_SOURCE = ROOT / "rtl" / "rhotrim_merge.sv"
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.toml"
 TOP = "rhotrim_logic"
 
@@ -27,7 +29,7 @@ class Failed(Exception):
     pass
 
 
-def run(job, folder, source=SOURCE, parameters=None):
+def run(job, folder, source=SOURCE, parameters=None, merge_source=MERGE_SOURCE):
     """Build the logic and run the cocotb bench on the job's dies; the bench's own record comes back."""
     try:
         from cocotb_tools.runner import get_runner
@@ -46,7 +48,7 @@ def run(job, folder, source=SOURCE, parameters=None):
     runner = get_runner("icarus")
     build = folder / "sim_build"
     try:
-        runner.build(sources=[source], hdl_toplevel=TOP, build_dir=build, parameters=parameters or {}, always=True,
+        runner.build(sources=[source, merge_source], hdl_toplevel=TOP, build_dir=build, parameters=parameters or {}, always=True,
                      log_file=folder / "build.log")
     except Exception as error:
         raise Failed(f"the logic did not compile: {error}; see {folder / 'build.log'}") from error
@@ -72,10 +74,12 @@ def as_result(found):
     return Result(found["coarse"], found["fine"], found["first_code_pass"], found["last_code_miss"])
 
 
-def calibrate(dies, folder, encoder=False, source=SOURCE, parameters=None):
+def calibrate(dies, folder, encoder=False, source=SOURCE, parameters=None, merge=(), merge_source=MERGE_SOURCE):
     """Each die's search in Icarus, and every failed check: the bench's own, then the results' against
-    the Python search with the same votes and against the model."""
-    record = run({"dies": [die.table() for die in dies], "encoder": encoder}, folder, source, parameters)
+    the Python search with the same votes and against the model. merge holds (down, up) THERM word
+    pairs for the merge encoder, run before the searches."""
+    job = {"dies": [die.table() for die in dies], "encoder": encoder, "merge": [list(case) for case in merge]}
+    record = run(job, folder, source, parameters, merge_source)
     failures = list(record["failures"])
     for die, found in zip(dies, record["results"]):
         if found is not None:
@@ -110,11 +114,13 @@ def coverage(results):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     dies = bench_dies(read_corners(CORNERS))
+    shifted = sum(die.shift != 0 for die in dies)
+    cases = merge_cases()
 
     counted = []
     for parameters in PARAMETER_SETS:
         label = " ".join(f"{name} {value}" for name, value in parameters.items()) or "own parameters"
-        record, failures = calibrate(dies, folder / label.replace(" ", "_"), True, SOURCE, parameters)
+        record, failures = calibrate(dies, folder / label.replace(" ", "_"), True, SOURCE, parameters, cases)
         for failure in failures:
             reason = next((why for case, why in LISTED_MISSES.items() if failure.startswith(case)), None)
             if reason is None:
@@ -123,9 +129,9 @@ def main():
             else:
                 print(f"listed miss at {label}: {failure} ({reason})")
         ends = ", ".join(f"{name} {count}" for name, count in coverage(record["results"]).items())
-        print(f"{label}: {len(dies)} dies, {record['checks']} pin-level checks and the codes of {7 * len(dies)} "
-              f"slices against the rules and the model, {record['clocks']} clocks at WAIT {record['wait']} "
-              f"and WAKE {record['wake']}")
+        print(f"{label}: {len(dies)} dies ({shifted} shifted), {record['checks']} pin-level checks, the codes of "
+              f"{7 * len(dies)} slices against the rules and the model, {record['merge_words']} merged codes "
+              f"({len(cases)} merge cases), {record['clocks']} clocks at WAIT {record['wait']} and WAKE {record['wake']}")
         print(f"{label}: slices ending at {ends}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,6 +2,7 @@
 
 import json
 import os
+import random
 
 import cocotb
 from cocotb.clock import Clock
@@ -9,12 +10,19 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChang
 from cocotb.types import LogicArray
 
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.logic_checks import SLICES, STEPS, Sample, encode, split_codes, trace_failures
+from rhotrim.logic_checks import (SHIFT_FIELD, SHIFT_PINS, SLICES, STEPS, Sample, encode, merge_code, split_codes,
+                                  trace_failures)
 from rhotrim.search import COARSE_MAX as COARSE_TOP, VOTES
 
 PERIOD_NS = 5
 THERM_DELAY_NS = 1
-ADDRESS_FIRST_PASS, ADDRESS_LAST_MISS = 8, 9
+ADDRESS_SHIFT, ADDRESS_FIRST_PASS, ADDRESS_LAST_MISS = 7, 8, 9
+
+# rising edges from a decision to the merged code of its capture, one more than the 3-bit code
+MERGE_DELAY = 2
+
+# seed of the partner macro's THERM words outside the merge cases
+PARTNER_SEED = 7
 
 # input above every trip while CAL is low, so no slice votes
 IDLE_WORD = (1 << SLICES) - 1
@@ -33,6 +41,9 @@ class Macro:
     and the old codes' decision without noise before that. While EN is low, and for WAKE clocks after
     it rises, every slice votes, which no correct search counts. THERM is unknown from each rising edge
     until the new decision, so a capture on the wrong edge shows.
+
+    The partner macro of a pair drives its THERM in the same way, with the words of the merge cases
+    or with seeded random words.
     """
 
     def __init__(self, dut, wait, wake):
@@ -40,9 +51,13 @@ class Macro:
         self.edge = 0
         self.die = None
         self.words = []
+        self.partner_words = []
+        self.partner_random = random.Random(PARTNER_SEED)
         self.samples = []
         self.driven = {}
+        self.partner_driven = {}
         self.code = {}
+        self.merged = {}
         self.codes = [None] * SLICES
         self.previous = [None] * SLICES
         self.changed = [0] * SLICES
@@ -82,7 +97,8 @@ class Macro:
         dut = self.dut
         coarse, fine = known(dut.coarse), known(dut.fine)
         sample = Sample(self.edge, None if coarse is None else split_codes(coarse),
-                        None if fine is None else split_codes(fine), known(dut.cal), known(dut.en), known(dut.busy))
+                        None if fine is None else split_codes(fine), known(dut.cal), known(dut.en), known(dut.busy),
+                        (known(dut.shift_down), known(dut.shift_up)))
         if sample.coarse is not None and sample.fine is not None:
             for k, codes in enumerate(sample.codes()):
                 if codes != self.codes[k]:
@@ -92,6 +108,7 @@ class Macro:
             self.en_rise = self.edge
         self.samples.append(sample)
         self.code[self.edge] = known(dut.code)
+        self.merged[self.edge] = known(dut.merged_code)
 
     async def run(self):
         dut = self.dut
@@ -99,10 +116,14 @@ class Macro:
             await RisingEdge(dut.clk)
             self.edge += 1
             word = self.decide()
+            partner = self.partner_words.pop(0) if self.partner_words else self.partner_random.randrange(1 << SLICES)
             dut.therm.value = LogicArray("X" * SLICES)
+            dut.partner_therm.value = LogicArray("X" * SLICES)
             await Timer(THERM_DELAY_NS, "ns")
             dut.therm.value = word
+            dut.partner_therm.value = partner
             self.driven[self.edge] = word
+            self.partner_driven[self.edge] = partner
             await FallingEdge(dut.clk)
             await ReadOnly()
             self.sample()
@@ -116,6 +137,7 @@ class Bench:
         self.macro = Macro(dut, self.wait, self.wake)
         self.failures = []
         self.checks = 0
+        self.merge_words = 0
         self.en_edges = []
 
     def check(self, failures):
@@ -139,11 +161,19 @@ class Bench:
         for name in ("enable", "calibrate", "reg_write", "reg_address", "reg_write_data"):
             getattr(dut, name).value = 0
         await self.clocks(3)
+        held = self.macro.samples[-1]
+        codes = (self.macro.code[held.index], self.macro.merged[held.index])
+        field = await self.read_register(ADDRESS_SHIFT)
+        dut.reg_address.value = 0
         dut.rst_n.value = 1
         await self.clocks(2)
         last = self.macro.samples[-1]
-        codes = None if last.coarse is None or last.fine is None else last.codes()
         failures = []
+        if codes != (0, 0):
+            failures.append(f"reset: 3-bit and merged codes are {codes} in reset, not 0")
+        if held.shift != (0, 0) or last.shift != (0, 0) or field != 0:
+            failures.append(f"reset: SHIFT pins {held.shift} in reset and {last.shift} after, field {field}, not none")
+        codes = None if last.coarse is None or last.fine is None else last.codes()
         if codes != tuple(DEFAULT_CODES):
             failures.append(f"reset: codes {codes}, not the default codes {DEFAULT_CODES}")
         if (last.en, last.cal, last.busy) != (0, 0, 0):
@@ -155,12 +185,42 @@ class Bench:
         await Timer(1, "ns")
         return known(self.dut.reg_read_data)
 
+    async def write_register(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = value
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk)
+        dut.reg_write.value = 0
+        dut.reg_address.value = 0
+
+    async def set_shift(self, die):
+        """The die's SHIFT written and read back, then a write of both bits, which must be refused."""
+        name, shift = die["name"], die["shift"]
+        field, pins = SHIFT_FIELD[shift], SHIFT_PINS[shift]
+        failures = []
+        await self.write_register(ADDRESS_SHIFT, 0b11111100 | field)
+        read = await self.read_register(ADDRESS_SHIFT)
+        if read != field or self.macro.samples[-1].shift != pins:
+            failures.append(f"{name}: SHIFT {field:02b} written, the field reads {read} and the pins "
+                            f"{self.macro.samples[-1].shift}, not {pins}")
+        await self.write_register(ADDRESS_SHIFT, 0b11)
+        read = await self.read_register(ADDRESS_SHIFT)
+        if read != field or self.macro.samples[-1].shift != pins:
+            failures.append(f"{name}: after the refused write of 11 the field reads {read} and the pins "
+                            f"{self.macro.samples[-1].shift}, not {field} and {pins}")
+        self.dut.reg_address.value = 0
+        self.check(failures)
+
     async def calibrate(self, die):
-        """One calibration with EN off, long on, or raised one clock before the request."""
+        """One calibration with EN off, long on, or raised one clock before the request, at the die's
+        SHIFT, with a write of another SHIFT during the search that must be ignored."""
         dut, macro = self.dut, self.macro
         enable = die["enable"]
         if enable not in ("off", "on", "late"):
             raise ValueError(f"{die['name']}: no enable order {enable}")
+        await self.set_shift(die)
         await FallingEdge(dut.clk)
         dut.enable.value = enable != "off"
         await self.clocks(self.wake + 8 if enable == "on" else 1)
@@ -170,6 +230,11 @@ class Bench:
         await self.clocks(1)
         dut.calibrate.value = 0
 
+        # another SHIFT during the search
+        await self.clocks(2)
+        busy_at_write = macro.samples[-1].busy
+        await self.write_register(ADDRESS_SHIFT, SHIFT_FIELD[1] if die["shift"] != 1 else SHIFT_FIELD[-1])
+
         limit = self.wake + STEPS * (self.wait + VOTES + 1) + 40
         for _ in range(limit):
             await self.clocks(1)
@@ -178,6 +243,17 @@ class Bench:
         await self.clocks(4)
         samples = macro.samples[start:]
         self.check(trace_failures(samples, self.wait, self.wake, die["name"]))
+
+        # SHIFT held through the search and after, and the write during the search ignored
+        pins = SHIFT_PINS[die["shift"]]
+        moved = [s.index for s in samples if s.shift != pins]
+        read = await self.read_register(ADDRESS_SHIFT)
+        failures = [] if busy_at_write == 1 else [f"{die['name']}: the search was over before the SHIFT write"]
+        if moved or read != SHIFT_FIELD[die["shift"]]:
+            first = f", first after edge {moved[0]}" if moved else ""
+            failures.append(f"{die['name']}: SHIFT pins moved off {pins}{first}, and the field reads {read} "
+                            f"after the search")
+        self.check(failures)
 
         # results from the register, against the pins
         words = [await self.read_register(k) for k in range(SLICES)]
@@ -200,6 +276,28 @@ class Bench:
                  and self.macro.code[edge + 1] != encode(self.macro.driven[edge])]
         self.check([f"{name}: {len(wrong)} wrong codes, first for THERM {self.macro.driven[wrong[0]]:07b} "
                     f"after edge {wrong[0]}"] if wrong else [])
+
+    def check_merge(self, first, last, name):
+        """Merged code MERGE_DELAY rising edges after each decision edge from first to last."""
+        macro = self.macro
+        wrong = [edge for edge in range(first, last)
+                 if macro.merged.get(edge + MERGE_DELAY) != merge_code(macro.driven[edge], macro.partner_driven[edge])]
+        self.merge_words += max(last - first, 0)
+        if wrong:
+            edge = wrong[0]
+            self.check([f"{name}: {len(wrong)} wrong merged codes of {last - first}, first "
+                        f"{macro.merged.get(edge + MERGE_DELAY)} for THERM {macro.driven[edge]:07b} and partner "
+                        f"THERM {macro.partner_driven[edge]:07b} after edge {edge}"])
+        else:
+            self.check([])
+
+    async def merge(self, cases):
+        macro = self.macro
+        first = macro.edge + 1
+        macro.words = [down for down, _ in cases]
+        macro.partner_words = [up for _, up in cases]
+        await self.clocks(len(cases) + MERGE_DELAY + 2)
+        self.check_merge(first, first + len(cases), "merge")
 
     async def encoder(self):
         macro = self.macro
@@ -229,14 +327,18 @@ async def bench(dut):
     await bench.reset()
     if job.get("encoder"):
         await bench.encoder()
+    if job.get("merge"):
+        await bench.merge([tuple(case) for case in job["merge"]])
 
     results = []
     first_edge = bench.macro.edge
     for die in job["dies"]:
         results.append(await bench.calibrate(die))
     bench.check_encoder(first_edge + 1, bench.macro.edge - 1, "encoder during the searches")
+    bench.check_merge(first_edge + 1, bench.macro.edge - MERGE_DELAY, "merge during the searches")
     bench.check_en()
 
     with open(os.environ["RHOTRIM_LOGIC_RESULT"], "w") as handle:
         json.dump({"results": results, "failures": bench.failures, "checks": bench.checks,
+                   "merge_words": bench.merge_words,
                    "clocks": bench.macro.edge, "wait": bench.wait, "wake": bench.wake}, handle, indent=1)

@@ -1,11 +1,16 @@
-"""Checks of the logic's pins over one calibration, and the encoder's expected code."""
+"""Checks of the logic's pins over one calibration, and the encoders' expected codes."""
 
 from dataclasses import dataclass
 
+from rhotrim.merge import LEVELS, merge
 from rhotrim.search import COARSE_MAX, FINE_MAX, VOTES
 
 SLICES = 7
 STEPS = COARSE_MAX + 1 + FINE_MAX + 1
+
+# SHIFT field (bit 0 down, bit 1 up) and pins (shift_down, shift_up) of each shift
+SHIFT_FIELD = {-1: 0b01, 0: 0b00, 1: 0b10}
+SHIFT_PINS = {-1: (1, 0), 0: (0, 0), 1: (0, 1)}
 
 
 def encode(therm):
@@ -14,6 +19,47 @@ def encode(therm):
         raise ValueError(f"THERM word {therm} is not seven bits")
     bits = [1] + [therm >> k & 1 for k in range(SLICES)] + [0]
     return sum(bits[k] + bits[k + 1] + bits[k + 2] >= 2 for k in range(SLICES))
+
+
+def _bits(therm):
+    if not 0 <= therm < 1 << SLICES:
+        raise ValueError(f"THERM word {therm} is not seven bits")
+    return [therm >> k & 1 for k in range(SLICES)]
+
+
+def merge_code(down, up):
+    """15-level code of the THERM words of the macro shifted down and of the one shifted up."""
+    return merge(_bits(down), _bits(up))
+
+
+def level_words(level):
+    """THERM words of the down and up macros at a merged level of 0 to 14, without bubbles.
+
+    The trips rise down slice 1, up slice 1, down slice 2 and so on, and the lowest `level` of them
+    have passed.
+    """
+    if not 0 <= level < LEVELS:
+        raise ValueError(f"level {level} is outside 0 to {LEVELS - 1}")
+    down = sum(1 << position // 2 for position in range(0, level, 2))
+    up = sum(1 << position // 2 for position in range(1, level, 2))
+    return down, up
+
+
+def merge_cases():
+    """Word pairs for the merge: every level, then each with one wrong bit or two adjacent wrong bits
+    of either macro, then with one wrong bit in each macro on neighbouring trips."""
+    flips = [1 << k for k in range(SLICES)] + [3 << k for k in range(SLICES - 1)]
+    cases = []
+    for level in range(LEVELS):
+        down, up = level_words(level)
+        cases.append((down, up))
+        for mask in flips:
+            cases += [(down ^ mask, up), (down, up ^ mask)]
+        for k in range(SLICES):
+            cases.append((down ^ 1 << k, up ^ 1 << k))
+            if k + 1 < SLICES:
+                cases.append((down ^ 1 << k + 1, up ^ 1 << k))
+    return list(dict.fromkeys(cases))
 
 
 @dataclass(frozen=True)
@@ -26,6 +72,7 @@ class Sample:
     cal: int
     en: int
     busy: int
+    shift: tuple = None
 
     def codes(self):
         return tuple(zip(self.coarse, self.fine))

@@ -1,11 +1,13 @@
 // rhotrim_logic: trim-code retention, offset calibration search and thermometer encoder of rhotrim.
 //
-// The retention register holds each comparator's coarse and fine code, resets to the default codes,
-// and drives the macro's code pins. A calibration raises CAL and steps the codes of all seven
-// comparators together: COARSE up from 0 with FINE held at 0 until a majority of 16 decisions says
-// the reference has passed the input, one code back, then FINE up from 0, keeping the code of the two
-// around the crossing whose vote count is nearer 8 of 16. The encoder captures THERM on the falling
-// edge, removes bubbles with a three-input majority and counts the ones into a 3-bit code.
+// The retention register holds each comparator's coarse and fine code and the macro's SHIFT field,
+// resets to the default codes and no shift, and drives the macro's pins. A calibration raises CAL and
+// steps the codes of all seven comparators together: COARSE up from 0 with FINE held at 0 until a
+// majority of 16 decisions says the reference has passed the input, one code back, then FINE up from
+// 0, keeping the code of the two around the crossing whose vote count is nearer 8 of 16. The encoder
+// captures THERM on the falling edge, removes bubbles with a three-input majority and counts the ones
+// into a 3-bit code. In a pair, this macro is shifted down and its partner up, and rhotrim_merge gives
+// the pair's 15-level code.
 
 `timescale 1ns / 1ps
 
@@ -28,13 +30,19 @@ module rhotrim_logic #(
     output logic [7:0]  reg_read_data,
     output logic        busy,
     output logic [2:0]  code,
+    output logic [3:0]  merged_code,
 
     // macro side
     input  logic [6:0]  therm,
     output logic        en,
     output logic        cal,
+    output logic        shift_down,
+    output logic        shift_up,
     output logic [27:0] coarse,
-    output logic [27:0] fine
+    output logic [27:0] fine,
+
+    // THERM of the partner macro, shifted up
+    input  logic [6:0]  partner_therm
 );
 
     localparam int SLICES = 7;
@@ -48,6 +56,7 @@ module rhotrim_logic #(
         4'd8, 4'd4, 4'd8, 4'd3, 4'd8, 4'd0, 4'd7, 4'd4, 4'd7, 4'd2, 4'd7, 4'd0, 4'd6, 4'd3
     };
 
+    localparam logic [3:0] ADDRESS_SHIFT = 4'd7;
     localparam logic [3:0] ADDRESS_FIRST_PASS = 4'd8;
     localparam logic [3:0] ADDRESS_LAST_MISS = 4'd9;
     localparam logic [3:0] ADDRESS_STATUS = 4'd10;
@@ -66,6 +75,7 @@ module rhotrim_logic #(
     logic [4:0] votes [SLICES];
     logic [4:0] votes_below [SLICES];
     logic [6:0] therm_captured;
+    logic [1:0] shift;
     logic [SLICES-1:0] still_active;
 
     // enable, launched on the falling edge so EN moves only while CLK is low
@@ -105,7 +115,18 @@ module rhotrim_logic #(
         else code <= ones;
     end
 
-    // code pins
+    // 15-level code of a pair, this macro below its partner
+    rhotrim_merge merge (
+        .clk,
+        .rst_n,
+        .therm_down(therm),
+        .therm_up(partner_therm),
+        .code(merged_code)
+    );
+
+    // code and SHIFT pins
+    assign shift_down = shift[0];
+    assign shift_up = shift[1];
     always_comb begin
         for (int k = 0; k < SLICES; k++) begin
             coarse[4*k +: 4] = coarse_code[k];
@@ -116,6 +137,7 @@ module rhotrim_logic #(
     // register read
     always_comb begin
         if (reg_address < 4'(SLICES)) reg_read_data = {coarse_code[reg_address[2:0]], fine_code[reg_address[2:0]]};
+        else if (reg_address == ADDRESS_SHIFT) reg_read_data = {6'd0, shift};
         else if (reg_address == ADDRESS_FIRST_PASS) reg_read_data = {1'b0, first_pass};
         else if (reg_address == ADDRESS_LAST_MISS) reg_read_data = {1'b0, last_miss};
         else if (reg_address == ADDRESS_STATUS) reg_read_data = {7'd0, busy};
@@ -149,6 +171,7 @@ module rhotrim_logic #(
             active <= '0;
             first_pass <= '0;
             last_miss <= '0;
+            shift <= '0;
             for (int k = 0; k < SLICES; k++) begin
                 coarse_code[k] <= DEFAULT_CODES[8*k+4 +: 4];
                 fine_code[k] <= DEFAULT_CODES[8*k +: 4];
@@ -162,6 +185,10 @@ module rhotrim_logic #(
                         coarse_code[reg_address[2:0]] <= reg_write_data[7:4];
                         fine_code[reg_address[2:0]] <= reg_write_data[3:0];
                     end
+                    // Both bits set would decode as no shift at the macro, so such a write is refused
+                    // and the field keeps its value.
+                    if (reg_write && reg_address == ADDRESS_SHIFT && reg_write_data[1:0] != 2'b11)
+                        shift <= reg_write_data[1:0];
                     if (calibrate) begin
                         fine_pass <= 1'b0;
                         step <= '0;

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from rhotrim.dies import (MARGINAL, NEAR, SHORT, Die, Script, bench_dies, offset_for, placed_die, read_corners,
-                          result_failures, rules_on_trips, spread_taps)
+from rhotrim.dies import (MARGINAL, NEAR, NOISE, SHORT, Die, Script, bench_dies, offset_for, placed_die, read_corners,
+                          result_failures, rules_on_trips, shifted_dies, spread_taps)
 from rhotrim.model import BodyEffect, Model
 from rhotrim.search import Result, search
 
@@ -171,3 +171,31 @@ def test_noisy_result_far_from_the_input_fails(tmp_path):
     far = Result([5] * 7, [10] * 7, [False] * 7, [False] * 7)
     failures = result_failures(die, far, far)
     assert len(failures) == 7 and all("from the input" in failure for failure in failures)
+
+
+def test_shifted_dies_cover_every_corner_both_ways_with_noise():
+    corners = read_corners(CASES / "logic_corners.toml")
+    dies = shifted_dies(corners)
+    assert {(die.name.split()[0], die.shift) for die in dies} == {(name, shift) for name in corners for shift in (-1, 1)}
+    assert all(die.noise == NOISE and die.table()["shift"] == die.shift for die in dies)
+    assert [die.seed for die in dies] == [die.seed for die in shifted_dies(corners)]
+    assert {die.enable for die in dies} == {"off", "on", "late"}
+    assert sum(die.shift != 0 for die in bench_dies(corners)) == len(dies)
+
+
+def test_shifted_inputs_sit_half_a_ladder_unit_off_the_tap(tmp_path):
+    corner = tt(tmp_path)
+    nominal = corner.model().calibration_inputs()
+    for shift in (-1, 1):
+        die = next(die for die in shifted_dies({"tt": corner}) if die.shift == shift)
+        moves = [level - tap for level, tap in zip(die.inputs, nominal)]
+        # the ladder unit of this corner is about 4 mV
+        assert all(shift * move == pytest.approx(2e-3, abs=0.1e-3) for move in moves)
+
+
+def test_die_refuses_another_shift():
+    ladder = [0.2 + (n - 12) * 0.004 for n in range(25)]
+    string = [0.8 + (n - 8) * 0.005 for n in range(17)]
+    model = Model(BodyEffect(0.6, 0.4, 0.4), ladder, string)
+    with pytest.raises(ValueError):
+        Die("two", model, model.calibration_inputs(), shift=2)

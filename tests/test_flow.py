@@ -1,6 +1,7 @@
 import pytest
 
-from rhotrim.flow import Failed, antenna_violations, check_counts, route_violations, timing_figures
+from rhotrim.flow import (Failed, antenna_violations, check_counts, route_violations, timing_figures,
+                          unconnected_pair_ports)
 
 ROUTER_REPORT = """violation type: Short
     srcs: net12 net40
@@ -74,3 +75,30 @@ def test_timing_figures_missing_or_garbled_fail():
     with pytest.raises(Failed):
         timing_figures("timing setup_slack_ns 0.2\ntiming hold_slack_ns nan?\ntiming slew_violations 0\n"
                        "timing capacitance_violations 0\n")
+
+
+FINAL_NETLIST = """module rhotrim_logic (clk, merged_code, partner_therm);
+ input clk;
+ output [3:0] merged_code;
+ input [6:0] partner_therm;
+""" + "".join(f" sg13g2_buf_1 input{k} (.A(partner_therm[{k}]), .X(net{k}));\n" for k in range(7)) + \
+    "".join(f" sg13g2_dfrbpq_1 code{k} (.CLK(clk), .Q(merged_code[{k}]));\n" for k in range(3)) + \
+    " assign merged_code[3] = net40;\nendmodule\n"
+
+
+def test_pair_ports_connected(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(FINAL_NETLIST)
+    assert unconnected_pair_ports(netlist) == []
+    netlist.write_text(FINAL_NETLIST.replace("(.A(partner_therm[4]), .X(net4))", "(.A(net50), .X(net4))")
+                       .replace(" assign merged_code[3] = net40;\n", ""))
+    assert unconnected_pair_ports(netlist) == ["partner_therm[4]", "merged_code[3]"]
+
+
+def test_pair_ports_of_a_missing_or_other_netlist_fail(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    with pytest.raises(Failed):
+        unconnected_pair_ports(netlist)
+    netlist.write_text(FINAL_NETLIST.replace("module rhotrim_logic", "module rhotrim_other"))
+    with pytest.raises(Failed):
+        unconnected_pair_ports(netlist)

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from rhotrim.logic_checks import Sample, encode, split_codes, trace_failures
+from rhotrim.logic_checks import Sample, encode, level_words, merge_cases, merge_code, split_codes, trace_failures
 
 WAIT, WAKE = 4, 6
 DEFAULTS = [(6, 3)] * 7
@@ -140,3 +140,41 @@ def test_broken_traces_fail(change):
                "empty": [],
                "gap": samples[:20] + samples[21:]}[change]
     assert trace_failures(samples, WAIT, WAKE) != []
+
+
+def test_levels_rise_through_the_interleaved_trips():
+    assert level_words(0) == (0, 0)
+    assert level_words(1) == (0b0000001, 0)
+    assert level_words(2) == (0b0000001, 0b0000001)
+    assert level_words(7) == (0b0001111, 0b0000111)
+    assert level_words(14) == (0b1111111, 0b1111111)
+    assert [merge_code(*level_words(level)) for level in range(15)] == list(range(15))
+
+
+def test_merge_code_by_hand():
+    # a lone 1 on the lowest trip stands, and one on the next trip up is voted in by the padding
+    assert merge_code(0b0000001, 0) == 1
+    assert merge_code(0, 0b0000001) == 1
+    # down slice 4 set above level 4 is voted away, up slice 2 clear below level 6 is filled
+    assert merge_code(0b0001011, 0b0000011) == 4
+    assert merge_code(0b0000111, 0b0000101) == 6
+    # down slices 5 and 6 set above level 2 interleave as 1, 0, 1, so the up bit between them stands
+    assert merge_code(0b0110001, 0b0000001) == 3
+
+
+@pytest.mark.parametrize("words", [(128, 0), (0, -1)])
+def test_merge_code_refuses_words_of_other_widths(words):
+    with pytest.raises(ValueError):
+        merge_code(*words)
+
+
+def test_merge_cases_cover_every_level_and_bubble():
+    cases = merge_cases()
+    assert len(cases) == len(set(cases))
+    assert {merge_code(*case) for case in cases} == set(range(15))
+    assert all(level_words(level) in cases for level in range(15))
+    # single and double bubbles of the down macro at level 7, and of the up macro
+    down, up = level_words(7)
+    assert (down ^ 0b0100000, up) in cases and (down, up ^ 0b0011000) in cases
+    with pytest.raises(ValueError):
+        level_words(15)

@@ -15,8 +15,8 @@ alogic [d_clk d_rst_n d_enable d_calibrate d_therm6 d_therm5 d_therm4 d_therm3 d
 + d_fine6_2 d_fine6_1 d_fine6_0 d_fine5_3 d_fine5_2 d_fine5_1 d_fine5_0 d_fine4_3 d_fine4_2
 + d_fine4_1 d_fine4_0 d_fine3_3 d_fine3_2 d_fine3_1 d_fine3_0 d_fine2_3 d_fine2_2 d_fine2_1
 + d_fine2_0 d_fine1_3 d_fine1_2 d_fine1_1 d_fine1_0 d_cal d_en d_code2 d_code1 d_code0
-+ d_busy d_last_miss7 d_last_miss6 d_last_miss5 d_last_miss4 d_last_miss3 d_last_miss2
-+ d_last_miss1 d_first_pass7 d_first_pass6 d_first_pass5 d_first_pass4 d_first_pass3
++ d_shift_down d_shift_up d_busy d_last_miss7 d_last_miss6 d_last_miss5 d_last_miss4 d_last_miss3
++ d_last_miss2 d_last_miss1 d_first_pass7 d_first_pass6 d_first_pass5 d_first_pass4 d_first_pass3
 + d_first_pass2 d_first_pass1]
 + rhotrim_calibrate_model
 

@@ -1,15 +1,19 @@
 // rhotrim_logic for the calibration bench, with a calibration request and the search's status
 //
-// The first three output ports are those of rhotrim_logic_cosim, so the hold latches of its reset
+// The first four output ports are those of rhotrim_logic_cosim, so the hold latches of its reset
 // state serve this wrapper too. The vote counts stay inside the logic and are read here by name.
 
 `timescale 1ns / 1ps
+
+// The Makefile names only rhotrim_logic.sv beside this wrapper, so the merge encoder comes in here.
+`include "rtl/rhotrim_merge.sv"
 
 module rhotrim_calibrate_cosim (
     input  logic [10:0] inputs,
     output logic [27:0] coarse_pins,
     output logic [27:0] fine_pins,
     output logic [4:0]  status,
+    output logic [1:0]  shift_pins,
     output logic [14:0] search
 );
 
@@ -45,8 +49,12 @@ module rhotrim_calibrate_cosim (
         .therm,
         .en,
         .cal,
+        .shift_down(shift_pins[1]),
+        .shift_up(shift_pins[0]),
         .coarse(coarse_pins),
-        .fine(fine_pins)
+        .fine(fine_pins),
+        .merged_code(),
+        .partner_therm(7'd0)
     );
 
     // The register has one read port, held on the low-end flags above. The high-end flags are taken

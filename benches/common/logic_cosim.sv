@@ -6,11 +6,15 @@
 
 `timescale 1ns / 1ps
 
+// The Makefile names only rhotrim_logic.sv beside this wrapper, so the merge encoder comes in here.
+`include "rtl/rhotrim_merge.sv"
+
 module rhotrim_logic_cosim (
     input  logic [9:0]  inputs,
     output logic [27:0] coarse_pins,
     output logic [27:0] fine_pins,
-    output logic [4:0]  status
+    output logic [4:0]  status,
+    output logic [1:0]  shift_pins
 );
 
     logic clk, rst_n, enable;
@@ -21,7 +25,7 @@ module rhotrim_logic_cosim (
     assign {clk, rst_n, enable, therm} = inputs;
     assign status = {cal, en, code};
 
-    // controller side idle: no calibration and no register writes
+    // controller side idle, no calibration and no register writes, and no partner macro
     rhotrim_logic calibration (
         .clk,
         .rst_n,
@@ -36,8 +40,12 @@ module rhotrim_logic_cosim (
         .therm,
         .en,
         .cal,
+        .shift_down(shift_pins[1]),
+        .shift_up(shift_pins[0]),
         .coarse(coarse_pins),
-        .fine(fine_pins)
+        .fine(fine_pins),
+        .merged_code(),
+        .partner_therm(7'd0)
     );
 
 endmodule
