@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # calibration logic for d_cosim in the macro benches, and its pins' reset state for the operating point
-COSIM_SOURCES := benches/common/logic_cosim.sv rtl/rhotrim_logic.sv
+COSIM_SOURCES := benches/common/logic_cosim.sv rtl/rhotrim_logic.sv rtl/rhotrim_merge.sv
 
 cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/rhotrim_calibrate_cosim.vvp build/logic/register_reset.sp
 
@@ -32,7 +32,7 @@ build/logic/rhotrim_logic_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -s rhotrim_logic_cosim -o $@ $^
 
-build/logic/rhotrim_calibrate_cosim.vvp: benches/common/calibrate_cosim.sv rtl/rhotrim_logic.sv
+build/logic/rhotrim_calibrate_cosim.vvp: benches/common/calibrate_cosim.sv rtl/rhotrim_logic.sv rtl/rhotrim_merge.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s rhotrim_calibrate_cosim -o $@ $^
 

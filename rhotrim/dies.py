@@ -6,13 +6,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from rhotrim.model import LADDER_TAPS, SHIFTS, SLICES, STRING_TAPS, BodyEffect, Model
+from rhotrim.model import DECISION_NOISE, LADDER_TAPS, SHIFTS, SLICES, STRING_TAPS, BodyEffect, Model
 from rhotrim.search import COARSE_MAX, FINE_MAX, VOTES
 
 # offset spread of one comparator before trim (architecture's offset budget), and its input noise
-# (the noise row's estimate at ss_hot)
 OFFSET_SIGMA = 4.4e-3
-NOISE = 0.4e-3
+NOISE = DECISION_NOISE
 
 # A crossing placed "just" above or below a code misses it by this much.
 NEAR = 0.02e-3

@@ -6,9 +6,6 @@
 
 `timescale 1ns / 1ps
 
-// The Makefile names only rhotrim_logic.sv beside this wrapper, so the merge encoder comes in here.
-`include "rtl/rhotrim_merge.sv"
-
 module rhotrim_logic_cosim (
     input  logic [9:0]  inputs,
     output logic [27:0] coarse_pins,
