@@ -26,7 +26,8 @@ build/netlist/%.spice: xschem/%.sch
 # calibration logic for d_cosim in the macro benches, and its pins' reset state for the operating point
 COSIM_SOURCES := benches/common/logic_cosim.sv rtl/rhotrim_logic.sv rtl/rhotrim_merge.sv
 
-cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/rhotrim_calibrate_cosim.vvp build/logic/register_reset.sp
+cosim: build/logic/rhotrim_logic_cosim.vvp build/logic/rhotrim_calibrate_cosim.vvp build/logic/rhotrim_merge_cosim.vvp \
+	build/logic/register_reset.sp
 
 build/logic/rhotrim_logic_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/logic
@@ -35,6 +36,10 @@ build/logic/rhotrim_logic_cosim.vvp: $(COSIM_SOURCES)
 build/logic/rhotrim_calibrate_cosim.vvp: benches/common/calibrate_cosim.sv rtl/rhotrim_logic.sv rtl/rhotrim_merge.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s rhotrim_calibrate_cosim -o $@ $^
+
+build/logic/rhotrim_merge_cosim.vvp: benches/common/merge_cosim.sv rtl/rhotrim_merge.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s rhotrim_merge_cosim -o $@ $^
 
 build/logic/register_reset.sp: benches/common/logic_cosim_reset.sv $(COSIM_SOURCES)
 	@mkdir -p build/logic

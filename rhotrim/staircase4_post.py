@@ -27,8 +27,9 @@ def conversions(table, vdd, vddd, window="v(window)"):
     """Each conversion in the window as (start, end, level, down bits, up bits, merged code).
 
     THERM is read at the falling edge after the conversion's rising edge, where the merge encoder
-    captures it, and the merged code a quarter period after the rising edge that follows. A bit or
-    code between 10% and 90% of its supply reads as None.
+    captures it. The encoder holds the cleaned bits on the next rising edge and registers their count
+    on the one after, so the merged code is read a quarter period after that. A bit or code between
+    10% and 90% of its supply reads as None.
     """
     times = table["time"]
     rises = crossings(times, table["v(clk)"], vddd / 2, True)
@@ -42,11 +43,12 @@ def conversions(table, vdd, vddd, window="v(window)"):
             continue
         end = next((fall for fall in falls if fall > start), None)
         following = next((rise for rise in rises if rise > start), None)
-        if end is None or following is None or following + quarter > times[-1]:
+        read = None if following is None else next((rise for rise in rises if rise > following), None)
+        if end is None or read is None or read + quarter > times[-1]:
             continue
-        down = tuple(logic_level(value_at(times, table[f"v(therm_down{k})"], end), vdd) for k in range(SLICES))
+        down = tuple(logic_level(value_at(times, table[f"v(therm{k})"], end), vdd) for k in range(SLICES))
         up = tuple(logic_level(value_at(times, table[f"v(therm_up{k})"], end), vdd) for k in range(SLICES))
-        bits = [logic_level(value_at(times, table[f"v(code{b})"], following + quarter), vddd) for b in range(CODE_BITS)]
+        bits = [logic_level(value_at(times, table[f"v(code{b})"], read + quarter), vddd) for b in range(CODE_BITS)]
         code = None if None in bits else sum(bit << b for b, bit in enumerate(bits))
         found.append((start, end, value_at(times, table["v(vin_source)"], start), down, up, code))
     if not found:
@@ -61,7 +63,7 @@ def shown(bits):
 def tally(table, vdd, vddd):
     """Lines to print and figures of the 4-bit staircase with its jumps."""
     found = conversions(table, vdd, vddd)
-    results = [(start, end, None, None) for start, *_ in found]
+    results = [(start, end, None, None) for start, end, *_ in found]
     staircase, jumps = split_jumps(table, results)
     staircase_starts = {result[0] for result in staircase}
 
