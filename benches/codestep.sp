@@ -47,7 +47,10 @@ xfine_buffer fine_code fine_q VDDD 0 sg13g2_buf_8
 vin vin_source 0 pwl(0 {vin_level} {t_step} {vin_level} {t_step+100p} {vin_level+vin_step})
 rin vin_source VIN 1k
 
-xdut VDDA 0 VDDD VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+xdut VDDA 0 VDDD VREF VIN CLK EN code_lo shift_lo shift_lo code_lo code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_hi code_hi code_hi code_lo fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code code_lo code_lo code_lo code_hi fine_code fine_code fine_code fine_code THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+
+* SHIFT at none, the 3-bit converter
+xshift_tie shift_lo VDDD 0 sg13g2_tielo
 
 .control
 save v(CLK) v(vin_source) v(VIN) v(fine_code) v(xdut.xcore.xslice1.xcore.ref_shift) v(xdut.xcore.xslice1.xcore.in_shift) v(xdut.xcore.xslice2.xcore.ref_shift) v(xdut.xcore.xslice2.xcore.in_shift) v(xdut.xcore.xslice3.xcore.ref_shift) v(xdut.xcore.xslice3.xcore.in_shift) v(xdut.xcore.xslice4.xcore.ref_shift) v(xdut.xcore.xslice4.xcore.in_shift) v(xdut.xcore.xslice5.xcore.ref_shift) v(xdut.xcore.xslice5.xcore.in_shift) v(xdut.xcore.xslice6.xcore.ref_shift) v(xdut.xcore.xslice6.xcore.in_shift) v(xdut.xcore.xslice7.xcore.ref_shift) v(xdut.xcore.xslice7.xcore.in_shift)

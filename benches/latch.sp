@@ -32,7 +32,8 @@ vunit unit 0 pwl(0 0 3.1n 0 3.2n 1)
 estep vin_source vin_first unit 0 0
 rin vin_source vin 1k
 
-xslice vdda vssa vddd vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
+* cal switches open, both midpoint inputs on the nominal tap
+xslice vdda vssa vddd vin low low low low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 vref vref
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + low high high low low low low high pf nt clk q slice
 xload q_buffered q vdda vssa sg13g2_buf_1

@@ -28,7 +28,8 @@ xclk2 clk clk_bar vdda vssa sg13g2_inv_4
 vin vin_source 0 dc 0.2 ac 1
 rin vin_source vin 1k noisy=0
 
-xslice vdda vssa vddd vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18
+* cal switches open, both midpoint inputs on the nominal tap
+xslice vdda vssa vddd vin low low low low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 vref vref
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + low high high low low low low high pf nt clk q slice
 xload q_buffered q vdda vssa sg13g2_buf_1

@@ -39,7 +39,10 @@ vvddd_macro VDDD VDDD_macro 0
 vin vin_source 0 {vref+2m}
 rin vin_source VIN 1k
 
-xdut VDDA 0 VDDD_macro VREF VIN CLK EN code_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+xdut VDDA 0 VDDD_macro VREF VIN CLK EN code_lo shift_lo shift_lo code_lo code_hi code_hi code_lo code_hi code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_hi code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_hi code_lo THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 rhotrim_analog
+
+* SHIFT at none, the 3-bit converter
+xshift_tie shift_lo VDDD 0 sg13g2_tielo
 
 .control
 save i(vvdda) i(vvref) i(vvddd_macro) v(EN) v(CLK)

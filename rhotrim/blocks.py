@@ -142,7 +142,7 @@ def memory_deck_text(root, header, netlist, level=0.2, step=MEMORY_STEP, start=1
               f"vin vin_source 0 pwl(0 {level} {start} {level} {start + 1e-12} {level + step})",
               "vafter vin_moved vin_source 0", "rin vin_moved vin 1k",
               "* coarse 6 and fine 8, no calibration",
-              "xslice vdda vssa vddd vin low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18",
+              "xslice vdda vssa vddd vin low low low low l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 vref vref",
               "+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15",
               "+ low high high low low low low high pf nt clk q slice",
               "xload q_buffered q vdda vssa sg13g2_buf_1",

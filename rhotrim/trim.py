@@ -53,14 +53,15 @@ def deck_text(root, header, netlist):
              f"vclk clk_source 0 pulse(0 {{vddd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
              "xclk_inv1 clk_mid clk_source VDDD 0 sg13g2_inv_2", "xclk_inv2 CLK clk_mid VDDD 0 sg13g2_inv_4", "",
              "xtie_hi EN VDDD 0 sg13g2_tiehi", "vcal cal_source 0 0", "xcal_buf CAL cal_source VDDD 0 sg13g2_buf_1", "",
-             "* Code bits change only at a restart, so a source and 200 Ohm stand for the retention register.",
+             "* Code and SHIFT bits change only at a restart, so a source and 200 Ohm stand for the retention",
+             "* register.",
              "* Kit buffers here would add a quarter to the devices of every step."]
-    for port in ports:
+    for port in ["shift_down", "shift_up"] + ports:
         lines += [f"v{port} {port}_source 0 0", f"r{port} {port}_source {port} 200"]
     for k in range(1, 8):
         lines += [f"vin{k} in{k}_source 0 {TRIPS[k - 1]}", f"rin{k} in{k}_source VIN{k} 1k"]
     therm = " ".join(f"THERM{k}" for k in range(7))
-    lines += ["", "xdut VDDA 0 VDDD VREF " + " ".join(f"VIN{k}" for k in range(1, 8)) + " CLK EN CAL "
+    lines += ["", "xdut VDDA 0 VDDD VREF " + " ".join(f"VIN{k}" for k in range(1, 8)) + " CLK EN CAL shift_down shift_up "
               + " ".join(ports) + f" {therm} rhotrim_core"]
     lines += [f"xload{k} load{k} THERM{k} VDDD 0 sg13g2_inv_1" for k in range(7)]
     lines += [".end"]

@@ -9,11 +9,33 @@ TIED = ["benches/powerdown.sp"]
 FROM_REGISTER = ["benches/staircase.sp", "benches/wake.sp"]
 
 
+MACRO_DECKS = TIED + FROM_REGISTER + ["benches/codestep.sp", "benches/calibrate.sp"]
+
+
+def macro_nets(deck):
+    return next(line for line in Path(deck).read_text().splitlines() if line.startswith("xdut ")).split()
+
+
 def macro_pins(deck):
-    line = next(line for line in Path(deck).read_text().splitlines() if line.startswith("xdut "))
-    # VDDA VSSA VDDD VREF VIN CLK EN ahead of CAL and the codes
-    assert line.split()[3].startswith("VDDD")
-    return line.split()[8:65]
+    nets = macro_nets(deck)
+    # VDDA VSSA VDDD VREF VIN CLK EN ahead of CAL, SHIFT_DOWN, SHIFT_UP and the codes
+    assert nets[3].startswith("VDDD")
+    return [nets[8]] + nets[11:67]
+
+
+@pytest.mark.parametrize("deck", MACRO_DECKS)
+def test_every_macro_pin_is_wired(deck):
+    text = Path("spice/rhotrim_analog.spice").read_text()
+    ports = re.search(r"(?m)^\.subckt rhotrim_analog (.*)$", text)[1].split()
+    assert ports[7:10] == ["CAL", "SHIFT_DOWN", "SHIFT_UP"]
+    assert len(macro_nets(deck)) == len(ports) + 2
+
+
+@pytest.mark.parametrize("deck", MACRO_DECKS)
+def test_shift_is_tied_to_none(deck):
+    down, up = macro_nets(deck)[9:11]
+    assert down == up
+    assert re.search(rf"(?m)^x\S+ {down} VDDD 0 sg13g2_tielo$", Path(deck).read_text())
 
 
 @pytest.mark.parametrize("deck", TIED)

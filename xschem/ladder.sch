@@ -225,3 +225,145 @@ C {lab_pin.sym} -20 1200 0 0 {name=p153 lab=EN}
 C {lab_pin.sym} 20 1230 0 0 {name=p154 lab=VSSA}
 C {lab_pin.sym} 20 1200 0 0 {name=p155 lab=VSSA}
 T {the same switch sits under R_set, so the ratio holds} 40 1150 0 0 0.2 0.2 {}
+C {iopin.sym} -400 140 0 0 {name=p156 lab=M5}
+C {iopin.sym} -400 160 0 0 {name=p157 lab=M6}
+C {iopin.sym} -400 180 0 0 {name=p158 lab=M7}
+C {iopin.sym} -400 200 0 0 {name=p159 lab=M8}
+C {iopin.sym} -400 220 0 0 {name=p160 lab=M9}
+C {iopin.sym} -400 240 0 0 {name=p161 lab=M10}
+C {iopin.sym} -400 260 0 0 {name=p162 lab=M11}
+C {iopin.sym} -400 280 0 0 {name=p163 lab=M12}
+C {iopin.sym} -400 300 0 0 {name=p164 lab=M13}
+C {iopin.sym} -400 320 0 0 {name=p165 lab=M14}
+C {iopin.sym} -400 340 0 0 {name=p166 lab=M15}
+C {iopin.sym} -400 360 0 0 {name=p167 lab=M16}
+C {iopin.sym} -400 380 0 0 {name=p168 lab=M17}
+C {iopin.sym} -400 400 0 0 {name=p169 lab=M18}
+T {Midpoint dividers, 2 x 41.2 kOhm of rppd across one 147 Ohm unit, so each takes 0.18% of the unit's current at every corner} 0 1330 0 0 0.2 0.2 {}
+T {0.4 pF on each midpoint holds its kT/C noise near 0.1 mV rms while a comparator samples it under CAL} 0 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RM5A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1470 0 0 {name=p170 lab=L6}
+C {lab_pin.sym} 0 1530 0 0 {name=p171 lab=M5}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RM5B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=p172 lab=M5}
+C {lab_pin.sym} 0 1630 0 0 {name=p173 lab=L5}
+C {sg13g2_pr/cap_cmim.sym} 120 1550 0 0 {name=CM5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 1520 0 0 {name=p174 lab=M5}
+C {lab_pin.sym} 120 1580 0 0 {name=p175 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 300 1500 0 0 {name=RM6A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1470 0 0 {name=p176 lab=L7}
+C {lab_pin.sym} 300 1530 0 0 {name=p177 lab=M6}
+C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=RM6B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1570 0 0 {name=p178 lab=M6}
+C {lab_pin.sym} 300 1630 0 0 {name=p179 lab=L6}
+C {sg13g2_pr/cap_cmim.sym} 420 1550 0 0 {name=CM6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1520 0 0 {name=p180 lab=M6}
+C {lab_pin.sym} 420 1580 0 0 {name=p181 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 600 1500 0 0 {name=RM7A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1470 0 0 {name=p182 lab=L8}
+C {lab_pin.sym} 600 1530 0 0 {name=p183 lab=M7}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=RM7B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1570 0 0 {name=p184 lab=M7}
+C {lab_pin.sym} 600 1630 0 0 {name=p185 lab=L7}
+C {sg13g2_pr/cap_cmim.sym} 720 1550 0 0 {name=CM7 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1520 0 0 {name=p186 lab=M7}
+C {lab_pin.sym} 720 1580 0 0 {name=p187 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RM8A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1470 0 0 {name=p188 lab=L9}
+C {lab_pin.sym} 900 1530 0 0 {name=p189 lab=M8}
+C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RM8B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1570 0 0 {name=p190 lab=M8}
+C {lab_pin.sym} 900 1630 0 0 {name=p191 lab=L8}
+C {sg13g2_pr/cap_cmim.sym} 1020 1550 0 0 {name=CM8 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1520 0 0 {name=p192 lab=M8}
+C {lab_pin.sym} 1020 1580 0 0 {name=p193 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RM9A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=p194 lab=L10}
+C {lab_pin.sym} 1200 1530 0 0 {name=p195 lab=M9}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RM9B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=p196 lab=M9}
+C {lab_pin.sym} 1200 1630 0 0 {name=p197 lab=L9}
+C {sg13g2_pr/cap_cmim.sym} 1320 1550 0 0 {name=CM9 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 1520 0 0 {name=p198 lab=M9}
+C {lab_pin.sym} 1320 1580 0 0 {name=p199 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1500 1500 0 0 {name=RM10A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1470 0 0 {name=p200 lab=L11}
+C {lab_pin.sym} 1500 1530 0 0 {name=p201 lab=M10}
+C {sg13g2_pr/rppd.sym} 1500 1600 0 0 {name=RM10B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1570 0 0 {name=p202 lab=M10}
+C {lab_pin.sym} 1500 1630 0 0 {name=p203 lab=L10}
+C {sg13g2_pr/cap_cmim.sym} 1620 1550 0 0 {name=CM10 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1520 0 0 {name=p204 lab=M10}
+C {lab_pin.sym} 1620 1580 0 0 {name=p205 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1800 1500 0 0 {name=RM11A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1470 0 0 {name=p206 lab=L12}
+C {lab_pin.sym} 1800 1530 0 0 {name=p207 lab=M11}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RM11B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1570 0 0 {name=p208 lab=M11}
+C {lab_pin.sym} 1800 1630 0 0 {name=p209 lab=L11}
+C {sg13g2_pr/cap_cmim.sym} 1920 1550 0 0 {name=CM11 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1520 0 0 {name=p210 lab=M11}
+C {lab_pin.sym} 1920 1580 0 0 {name=p211 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RM12A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=p212 lab=L13}
+C {lab_pin.sym} 0 1830 0 0 {name=p213 lab=M12}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RM12B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1870 0 0 {name=p214 lab=M12}
+C {lab_pin.sym} 0 1930 0 0 {name=p215 lab=L12}
+C {sg13g2_pr/cap_cmim.sym} 120 1850 0 0 {name=CM12 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 1820 0 0 {name=p216 lab=M12}
+C {lab_pin.sym} 120 1880 0 0 {name=p217 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RM13A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1770 0 0 {name=p218 lab=L14}
+C {lab_pin.sym} 300 1830 0 0 {name=p219 lab=M13}
+C {sg13g2_pr/rppd.sym} 300 1900 0 0 {name=RM13B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1870 0 0 {name=p220 lab=M13}
+C {lab_pin.sym} 300 1930 0 0 {name=p221 lab=L13}
+C {sg13g2_pr/cap_cmim.sym} 420 1850 0 0 {name=CM13 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1820 0 0 {name=p222 lab=M13}
+C {lab_pin.sym} 420 1880 0 0 {name=p223 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RM14A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1770 0 0 {name=p224 lab=L15}
+C {lab_pin.sym} 600 1830 0 0 {name=p225 lab=M14}
+C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RM14B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1870 0 0 {name=p226 lab=M14}
+C {lab_pin.sym} 600 1930 0 0 {name=p227 lab=L14}
+C {sg13g2_pr/cap_cmim.sym} 720 1850 0 0 {name=CM14 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1820 0 0 {name=p228 lab=M14}
+C {lab_pin.sym} 720 1880 0 0 {name=p229 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RM15A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1770 0 0 {name=p230 lab=L16}
+C {lab_pin.sym} 900 1830 0 0 {name=p231 lab=M15}
+C {sg13g2_pr/rppd.sym} 900 1900 0 0 {name=RM15B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1870 0 0 {name=p232 lab=M15}
+C {lab_pin.sym} 900 1930 0 0 {name=p233 lab=L15}
+C {sg13g2_pr/cap_cmim.sym} 1020 1850 0 0 {name=CM15 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1820 0 0 {name=p234 lab=M15}
+C {lab_pin.sym} 1020 1880 0 0 {name=p235 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RM16A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=p236 lab=L17}
+C {lab_pin.sym} 1200 1830 0 0 {name=p237 lab=M16}
+C {sg13g2_pr/rppd.sym} 1200 1900 0 0 {name=RM16B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1870 0 0 {name=p238 lab=M16}
+C {lab_pin.sym} 1200 1930 0 0 {name=p239 lab=L16}
+C {sg13g2_pr/cap_cmim.sym} 1320 1850 0 0 {name=CM16 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 1820 0 0 {name=p240 lab=M16}
+C {lab_pin.sym} 1320 1880 0 0 {name=p241 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RM17A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1770 0 0 {name=p242 lab=L18}
+C {lab_pin.sym} 1500 1830 0 0 {name=p243 lab=M17}
+C {sg13g2_pr/rppd.sym} 1500 1900 0 0 {name=RM17B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1870 0 0 {name=p244 lab=M17}
+C {lab_pin.sym} 1500 1930 0 0 {name=p245 lab=L17}
+C {sg13g2_pr/cap_cmim.sym} 1620 1850 0 0 {name=CM17 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1820 0 0 {name=p246 lab=M17}
+C {lab_pin.sym} 1620 1880 0 0 {name=p247 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RM18A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1770 0 0 {name=p248 lab=L19}
+C {lab_pin.sym} 1800 1830 0 0 {name=p249 lab=M18}
+C {sg13g2_pr/rppd.sym} 1800 1900 0 0 {name=RM18B w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1870 0 0 {name=p250 lab=M18}
+C {lab_pin.sym} 1800 1930 0 0 {name=p251 lab=L18}
+C {sg13g2_pr/cap_cmim.sym} 1920 1850 0 0 {name=CM18 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1820 0 0 {name=p252 lab=M18}
+C {lab_pin.sym} 1920 1880 0 0 {name=p253 lab=VSSA}
