@@ -239,8 +239,10 @@ C {iopin.sym} -400 340 0 0 {name=p166 lab=M15}
 C {iopin.sym} -400 360 0 0 {name=p167 lab=M16}
 C {iopin.sym} -400 380 0 0 {name=p168 lab=M17}
 C {iopin.sym} -400 400 0 0 {name=p169 lab=M18}
-T {Midpoint dividers, 2 x 41.2 kOhm of rppd across one 147 Ohm unit, so each takes 0.18% of the unit's current at every corner} 0 1330 0 0 0.2 0.2 {}
-T {0.4 pF on each midpoint holds its kT/C noise near 0.1 mV rms while a comparator samples it under CAL} 0 1360 0 0 0.2 0.2 {}
+T {Each midpoint divider is 2 x 41.2 kOhm of rppd across a 147 Ohm unit, so it takes 0.18% of the unit's current at every corner, and the seven above L12 lower L24 by about 50 uV} 0 1330 0 0 0.2 0.2 {}
+T {0.4 pF on each midpoint holds its kT/C noise near 0.1 mV rms while a comparator samples it under CAL.
+At 200 MHz and tt the comparator's kickback then leaves the mean within 1 uV of DC, a ripple of 1.5 mV pp
+and about 30 uV at the decision edge. 0.8 pF would halve the last two.} 0 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RM5A w=0.5e-6 l=80e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1470 0 0 {name=p170 lab=L6}
 C {lab_pin.sym} 0 1530 0 0 {name=p171 lab=M5}
