@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rhotrim.defaults import DEFAULT_CODES, code_nets
+from rhotrim.defaults import DEFAULT_CODES, SHIFTED_CODES, code_nets
 
 TIED = ["benches/powerdown.sp"]
 FROM_REGISTER = ["benches/staircase.sp", "benches/wake.sp"]
@@ -78,3 +78,13 @@ def test_code_nets_are_little_endian_and_per_slice():
 def test_defaults_are_in_range():
     assert len(DEFAULT_CODES) == 7
     assert all(0 <= coarse <= 12 and 0 <= fine <= 15 for coarse, fine in DEFAULT_CODES)
+
+
+@pytest.mark.parametrize("instance, shift, pins", [("xdown", -1, ["code_hi", "code_lo"]), ("xup", 1, ["code_lo", "code_hi"])])
+def test_pair_carries_the_shifted_codes(instance, shift, pins):
+    text = Path("benches/staircase4.sp").read_text()
+    nets = next(line for line in text.splitlines() if line.startswith(instance + " ")).split()
+    assert nets[-1] == "rhotrim_analog" and len(nets) == 75
+    assert nets[8] == "code_lo"
+    assert nets[9:11] == pins
+    assert nets[11:67] == code_nets(SHIFTED_CODES[shift])
