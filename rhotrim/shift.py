@@ -78,7 +78,7 @@ def main():
     deck = folder / "trim.sp"
     deck.write_text(deck_text(Path.cwd(), header, netlist))
     session = Session(deck, folder)
-    picked, after, predicted, halves = {}, {}, {}, []
+    picked, after, predicted, halves, targets = {}, {}, {}, [], {}
     try:
         session.run("option noopiter")
         harness = ShiftHarness(session, vdd, vddd)
@@ -100,6 +100,7 @@ def main():
             codes = list(zip(result.coarse, result.fine))
             picked[shift] = codes
             predicted[shift] = model.trips(codes)
+            targets[shift] = model.calibration_inputs(shift)
             found = bisect_set(harness, codes, predicted[shift], SHIFTED_BRACKET, SHIFTED_STEPS, memory)
             after[shift] = inside_or_fail(found, SHIFTED_BRACKET)
             ideal = shifted_trips(shift)
@@ -126,8 +127,12 @@ def main():
     errors = [worst_mv(after[shift], shifted_trips(shift)) for shift in (-1, 1)]
     model_errors = [worst_mv(after[shift], predicted[shift]) for shift in (-1, 1)]
     bisection = found.resolution / 2
-    terms = {"half_step_mv": max(halves) * 1e3, "model_error_mv": max(model_errors),
-             "bisection_mv": bisection * 1e3, "midpoint_mv": abs(midpoints[worst_midpoint]) * 1e3}
+    # The search aims at the ladder's own midpoints, which sit off the ideal shifted trips by the
+    # ladder's error, and keeps a code within about half a fine step of its aim.
+    terms = {"search_mv": max(worst_mv(predicted[shift], targets[shift]) for shift in (-1, 1)),
+             "model_error_mv": max(model_errors), "bisection_mv": bisection * 1e3,
+             "midpoint_mv": abs(midpoints[worst_midpoint]) * 1e3,
+             "ladder_mv": max(worst_mv(targets[shift], shifted_trips(shift)) for shift in (-1, 1))}
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice and Icarus took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, "
@@ -136,6 +141,7 @@ def main():
     print(f"conversions = {harness.conversions}")
     print(f"unresolved_decisions = {harness.unresolved}")
     print(f"retried_conversions = {harness.retries}")
+    print(f"half_step_mv = {max(halves) * 1e3:.4f}")
     for name, value in terms.items():
         print(f"{name} = {value:.4f}")
     print(f"budget_mv = {sum(terms.values()):.4f}")
