@@ -219,12 +219,12 @@ C {lab_pin.sym} 0 1030 0 0 {name=p149 lab=n37}
 C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RB38 w=4e-6 l=2e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 970 0 0 {name=p150 lab=n37}
 C {lab_pin.sym} 300 1030 0 0 {name=p151 lab=bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSW l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSW l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=p152 lab=bottom}
 C {lab_pin.sym} -20 1200 0 0 {name=p153 lab=EN}
 C {lab_pin.sym} 20 1230 0 0 {name=p154 lab=VSSA}
 C {lab_pin.sym} 20 1200 0 0 {name=p155 lab=VSSA}
-T {the same switch sits under R_set, so the ratio holds} 40 1150 0 0 0.2 0.2 {}
+T {about 20 Ohm at ss_hot, 0.3% of the 50 units below L12, so every tap keeps its 4 mV; the same switch sits under R_set} 40 1150 0 0 0.2 0.2 {}
 C {iopin.sym} -400 140 0 0 {name=p156 lab=M5}
 C {iopin.sym} -400 160 0 0 {name=p157 lab=M6}
 C {iopin.sym} -400 180 0 0 {name=p158 lab=M7}

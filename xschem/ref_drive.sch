@@ -220,7 +220,7 @@ C {lab_pin.sym} 0 1030 0 0 {name=p145 lab=ra49}
 C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RA50 w=4e-6 l=2e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 970 0 0 {name=p146 lab=ra49}
 C {lab_pin.sym} 300 1030 0 0 {name=p147 lab=bottom_a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSWA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSWA l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=p148 lab=bottom_a}
 C {lab_pin.sym} -20 1200 0 0 {name=p149 lab=EN}
 C {lab_pin.sym} 20 1230 0 0 {name=p150 lab=VSSA}

@@ -424,3 +424,15 @@ Both samples stopped with a time step too small, at 1.758 us and 2.268 us, each 
 rising clock edge while the latches regenerated, which is how the staircase had stopped at 1e-3. The
 first sample had finished its coarse pass by then, with the same coarse codes as the trim bench's
 search on the model. The deck now runs at the staircase's 5e-4.
+
+## Coarse reach of a shifted outer slice short of 4 sigma at ss_hot
+
+In the first whole run with the 4-bit mode (commit 2b1e164) the up-shifted slice 7 could trim out
+offsets only down to -19.15 mV at ss_hot, 3.989 times the offset budget's 4.8 mV sigma, against the
+project row's 4. The ladder's top tap sat 0.16 mV low there, and its bottom tap L0 0.56 mV high. The
+EN switch under the ladder, about 86 Ohm at ss_hot, is in series with the 50 units below L12, so it
+shrank every unit by 1.2%, and the identical switch under R_set carried the same share into I_L. Both
+switches went from 10 to 40 um. At ss_hot L0 then sat 0.17 mV high and L24 0.24 mV high, the reach
+became 19.48 mV (4.06 sigma), and the ladder's error at the shifted targets fell from 0.35 to 0.14 mV.
+The top half now sits slightly high at every corner (L24 +0.24 to +0.70 mV), which is the I_L mirror's
+own excess. Its cause has not been traced.
