@@ -6,10 +6,13 @@
 * Only an average current is taken, so a looser tolerance than the trim benches' is enough.
 .options reltol=1e-3
 .param t_off=21n
-.param t_end={t_off+300n}
+* The record ends 150 ns after EN falls and the current is averaged over its last 80 ns. The macro is
+* still discharging there, so this reads about 0.2 uA above the average from 100 to 300 ns after EN
+* (3.08 against 2.87 uA at ff_hot), at half the CPU time.
+.param t_end={t_off+150n}
 .csparam t_off={t_off}
 .csparam t_end={t_end}
-.csparam t_measure={t_end-200n}
+.csparam t_measure={t_end-80n}
 .csparam vref_volts={vref}
 .csparam vdda_volts={vdd}
 

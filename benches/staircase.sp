@@ -118,10 +118,6 @@ save v(CLK) v(vin_source) v(window) v(jumps) v(THERM0) v(THERM1) v(THERM2) v(THE
 * The logic's XSPICE bridges would make ngspice lower trtol from 7 to 1 for the whole circuit. The
 * analog part keeps 7, as it had with tie cells, and the logic's events set their own breakpoints.
 set xtrtol=7
-* Trapezoidal integration took 256 CPU-seconds at tt against 335 under the sign-off's gear, with the
-* same codes and active power within 2 uW. At ss_cold and 400 MS/s and at ss_hot and 200 MS/s it gave
-* the same wrong codes as gear in the sign-off run of commit 54ab0ef.
-option method=trap
 tran 50p $&t_end 0 0.5n
 * power and common mode over the staircase alone
 meas tran idda avg i(vvdda) from=$&t_start to=$&t_jumps

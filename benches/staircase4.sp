@@ -106,7 +106,6 @@ xup VDDA 0 VDDD_macro VREF VIN CLK EN code_lo code_lo code_hi code_lo code_hi co
 .control
 save v(CLK) v(vin_source) v(window) v(jumps) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(therm_up0) v(therm_up1) v(therm_up2) v(therm_up3) v(therm_up4) v(therm_up5) v(therm_up6) v(code0) v(code1) v(code2) v(code3) i(vvdda) i(vvref) i(vvddd_macro)
 set xtrtol=7
-option method=trap
 tran 50p $&t_end 0 0.5n
 * power of the pair over the staircase alone
 meas tran idda avg i(vvdda) from=$&t_start to=$&t_jumps
