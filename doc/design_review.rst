@@ -177,7 +177,10 @@ saved or another input, and the changed plan was read by one more reader with no
      - serious
      - Seeded input noise in the model's votes, trips at the picked codes bisected to 0.1 mV, the model's
        error at the picked codes held to 0.5 mV.
-     - not built yet (the 4-bit mode). The model bench already prints ``agreement_mv`` as a bound.
+     - ``shift`` bench at every corner (project row ``shift_error``, 1.5 mV), which prints each term of
+       the budget; the trim bench's and the shift bench's searches run with the model's seeded decision
+       noise; ``midpoint`` bench with five mismatch samples at every corner (project row
+       ``midpoint_error``, with the planted fault ``midpoint_wrong_unit``)
    * - DR20
      - Input memory. The follower and preamp outputs of the drawn comparator ended on one slow mode of
        1.3 to 1.5 ns, so a decision still saw a fifth of the input step made 2.5 ns earlier and the first
@@ -194,21 +197,29 @@ saved or another input, and the changed plan was read by one more reader with no
        jump can be one level off.
      - serious
      - The 4-bit jump row counts from the second conversion after each jump and prints the first.
-     - not built yet (the 4-bit mode)
+     - ``staircase4`` deck at tt: two macros shifted down and up on one VIN at the shift bench's codes,
+       through the 15 bin centres and six jumps of up to 100 mV (project rows ``staircase4`` and
+       ``jumps4``)
    * - DR22
      - CPU. The new rows would take one whole run past 180 core-minutes.
      - serious
-     - The wake's settled trips come from an operating point instead of a 524 ns record, and the latch
-       benches bisect with the input memory known. Every new row carries its cost.
-     - core-minutes of one whole ``.ci/run`` in the README, at most 180. The 4-bit rows are not built yet.
+     - The staircase decks were moved to trapezoidal integration, which took 256 CPU-seconds at tt
+       against 335 under gear with the same codes. The 4-bit staircase runs at tt only and one way, the shifted
+       trips run in one command bench without mismatch, and the midpoint row is a DC deck. The
+       trapezoidal rule stalled two runs in the next whole run and was taken out again, and the
+       power-down record went from 300 to 150 ns. The wake's record and the latch benches were left as
+       they were. Every new row carries its cost in the README.
+     - core-minutes of one whole ``.ci/run`` in the README, at most 180. Not met: the run of commit
+       af4029b took 224.2 core-minutes (158.5 for the run of commit 2b1e164 with the same benches
+       under the trapezoidal rule), listed as ``ci_core_minutes`` in ``signoff/pending``
    * - DR23
      - Coarse reach. Six coarse steps reach about 20 mV, so with a shifted target the outer slices stay
        4 sigma only while the offset sigma is 4.8 mV or less.
      - minor
      - Offset sigma held at 4.8 mV or less.
-     - ``trim`` bench's fitted offsets over corners and samples, with sigma estimated in the README
-       (3.61 mV in the sign-off run of commit 23de182). The shifted-target bench that prints the reach
-       is not built yet.
+     - ``trim`` bench's fitted offsets over corners and samples, with sigma estimated in the README;
+       ``shift`` bench prints the reach of slices 1 and 7 with each shift at every corner (project row
+       ``shift_coarse_reach``, at least 4 sigma of 4.8 mV)
    * - DR24
      - Retained codes from a lower logic supply. At ff_hot with VDDD at 1.08 V and VDDA at 1.32 V the
        VDDA code inverters and the clock gate draw 23.2 uA in power-down.

@@ -21,18 +21,19 @@ VREF ─┬─► ref_drive: loop A forces VREF on R_set (rppd) ─► I_L ─�
       └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 4.5 mV a segment
 
 slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
-  VIN ─► cal switch ─► input follower (well = source) ──────────────► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
+  VIN, or under CAL one of L(n_k), M(n_k - 1), M(n_k) ─► input follower (well = source) ─► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
   L(n_k - 6 … n_k + 6) ─► coarse_mux ─► MIM filter ─► reference follower (well = trim_mux output) ─┘   ▲
   F0…F15 ─► trim_mux (FINE_k) ─► well of the reference follower                                      │
 bias (constant-gm mirror, EN-gated start-up, wake boost) ─► loop amplifier tails                      │
 wake boost ─► loop B's mirror pulled to its level, string pre-charged, F0 and F16 tied to F8     │
 CLK ─► static AND with EN (kit cells, VDDD) ─► level shifter ─► clock buffer (VDDA) ─────────────────┘
 EN ─► level shifter ─► EN and its complement on VDDA;  CAL, COARSEk, FINEk ─► inverters on VDDD ─► switch gates
+SHIFT_DOWN, SHIFT_UP ─► decode with CAL on VDDD ─► cal switch gates;  M5…M18: 2 x 41.2 kOhm dividers with 0.4 pF, one across each unit L(n)-L(n+1)
 ```
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit 54ab0ef made by `.ci/run` in a
+Every row of both configurations, from the whole sign-off run of commit af4029b made by `.ci/run` in a
 clean clone on 2026-12-21. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
 simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
 bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
@@ -46,35 +47,41 @@ distance from the worst value to the limit.
 | `staircase_tt` | at most 0 codes | 0 codes | none to spare | tt fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
 | `staircase` | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
 | `staircase_400` | at most 0 codes | 14 codes | missed by 14 | ss_cold and ss_hot fclk_mhz=400 (0 at tt and ff_hot) | extracted comparator, logic in d_cosim | missed (stretch) |
-| `trim_error` | at most 3 mV | 1.2095 mV | 1.79 mV (60%) | ff_hot sample 1 | extracted comparator, search in Icarus | met |
-| `trim_offset` | none | 10.25 mV | | ff_hot | extracted comparator | measured (stretch) |
-| `trim_temperature` | at most 4 mV | 2.375 mV | 1.63 mV (41%) | tt temp=105 sample 1 | extracted comparator, search in Icarus | met (stretch) |
-| `noise` | at most 0.6 mV | 0.5280 mV | 0.072 mV (12%) | ss_hot | extracted comparator | met |
-| `latch` | at most 2.5 ns | 1.357 ns | 1.14 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
-| `wake` | at most 150 ns | 54.70 ns | 95.3 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
-| `active_power` | at most 2 mW | 1.546 mW | 0.45 mW (23%) | tt fclk_mhz=200 | extracted comparator | met |
-| `powerdown_current` | at most 5 uA | 2.852 uA | 2.15 uA (43%) | ff_hot | extracted comparator | met |
-| `loop_stability` | at least 60 deg | 73.01 deg | 13.0 deg (22%) | ff_hot | schematic | met |
-| `bias_startup_time` | at most 100 ns | 63.14 ns | 36.9 ns (37%) | ss_hot | schematic | met |
+| `trim_error` | at most 3 mV | 1.2314 mV | 1.77 mV (59%) | tt sample 3 | extracted comparator, search in Icarus | met |
+| `trim_offset` | none | 9.25 mV | | greatest of 20 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 1.625 mV | 2.38 mV (59%) | tt temp=-40 sample 1 | extracted comparator, search in Icarus | met (stretch) |
+| `noise` | at most 0.6 mV | 0.5260 mV | 0.074 mV (12%) | ss_hot | extracted comparator | met |
+| `latch` | at most 2.5 ns | 1.350 ns | 1.15 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `wake` | at most 150 ns | 54.71 ns | 95.3 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `active_power` | at most 2 mW | 1.553 mW | 0.45 mW (22%) | tt fclk_mhz=200 | extracted comparator | met |
+| `powerdown_current` | at most 5 uA | 3.081 uA | 1.92 uA (38%) | ff_hot | extracted comparator | met |
+| `loop_stability` | at least 60 deg | 73.02 deg | 13.0 deg (22%) | ff_hot | schematic | met |
+| `bias_startup_time` | at most 100 ns | 63.28 ns | 36.7 ns (37%) | ss_hot | schematic | met |
 | `bias_startup_current` | at least 1 uA | 6.271 uA | 5.27 uA | ss_cold | schematic | met |
 | `model_agreement` | at most 1 mV | 0.875 mV | 0.125 mV (12%) | ff_hot (0.5 at the other corners) | extracted comparator against the model | met |
 | `logic_bench` | at most 0 checks | 0 checks | none to spare | Icarus, no corners | RTL around the model | met |
 | `logic_reset` | at most 0 outputs | 0 outputs | none to spare | Icarus, no corners | RTL | met |
-| `flow_setup_slack` | at least 0 ns | 0.2877 ns | 0.29 ns | slow and fast corners, 5% derate | routed logic | met |
-| `flow_hold_slack` | at least 0 ns | 0.0978 ns | 0.10 ns | slow and fast corners, 5% derate | routed logic | met |
-| `flow_violations` | at most 0 violations | 0 violations | none to spare | routed logic | routed logic | met |
-| `wake_trip_settle` (project) | at most 150 ns | 62.20 ns | 87.8 ns (59%) | ss_cold | extracted comparator, logic in d_cosim | met |
-| `wake_well_forward` (project) | at most 150 mV | 103.58 mV | 46.4 mV (31%) | ss_cold | extracted comparator, logic in d_cosim | met |
-| `wake_well_forward_fast` (project) | at most 150 mV | 63.10 mV | 86.9 mV (58%) | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
+| `flow_setup_slack` | at least 0 ns | 0.2659 ns | 0.27 ns | slow and fast corners, 5% derate | routed logic with the merge encoder | met |
+| `flow_hold_slack` | at least 0 ns | 0.0969 ns | 0.10 ns | slow and fast corners, 5% derate | routed logic with the merge encoder | met |
+| `flow_violations` | at most 0 violations | 0 violations | none to spare | routed logic | routed logic with the merge encoder | met |
+| `wake_trip_settle` (project) | at most 150 ns | 67.20 ns | 82.8 ns (55%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward` (project) | at most 150 mV | 101.18 mV | 48.8 mV (33%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward_fast` (project) | at most 150 mV | 62.71 mV | 87.3 mV (58%) | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
 | `jumps` (project) | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
-| `model_fine_step` (project) | at most 1 mV | 0.8088 mV | 0.19 mV (19%) | ff_hot | extracted comparator | met |
-| `input_memory` (project) | at most 0.05 | 0.0324 | 0.018 (35%) | ss_hot | extracted comparator | met |
-| `input_memory_400` (project) | at most 0.12 | 0.1042 | 0.016 (13%) | ss_hot | extracted comparator | met (stretch) |
-| `codestep_settle` (project) | at most 80 ns | 38.45 ns | 41.6 ns (52%) | ss_cold | extracted comparator | met |
-| `powerdown_low_logic_supply` (project) | at most 5 uA | 2.681 uA | 2.32 uA (46%) | ff_hot vddd=1.08 | extracted comparator | met |
+| `model_fine_step` (project) | at most 1 mV | 0.798 mV | 0.20 mV (20%) | ff_hot | extracted comparator | met |
+| `input_memory` (project) | at most 0.05 | 0.0321 | 0.018 (36%) | ss_hot | extracted comparator | met |
+| `input_memory_400` (project) | at most 0.12 | 0.1039 | 0.016 (13%) | ss_hot | extracted comparator | met (stretch) |
+| `codestep_settle` (project) | at most 80 ns | 38.39 ns | 41.6 ns (52%) | ss_cold | extracted comparator | met |
+| `powerdown_low_logic_supply` (project) | at most 5 uA | 3.059 uA | 1.94 uA (39%) | ff_hot vddd=1.08 | extracted comparator | met |
 | `level_shifter_start` (project) | at most 0 shifters | 0 shifters | none to spare | all four corners | schematic | met |
-| `coarse_tap_resistance` (project) | at most 3000 Ohm | 2616 Ohm | 384 Ohm (13%) | ss_hot vddd=1.08 | schematic | met |
-| `trim_well_error` (project) | at most 100 uV | 9.60 uV | 90 uV (90%) | ss_hot vddd=1.08 | schematic | met |
+| `coarse_tap_resistance` (project) | at most 3000 Ohm | 2615 Ohm | 385 Ohm (13%) | ss_hot vddd=1.08 | schematic | met |
+| `trim_well_error` (project) | at most 100 uV | 9.57 uV | 90 uV (90%) | ss_hot vddd=1.08 | schematic | met |
+| `logic_reset_values` (project) | at most 0 outputs | 0 outputs | none to spare | Icarus, no corners | RTL | met |
+| `midpoint_error` (project) | at most 0.1 mV | 0.0152 mV | 0.085 mV (85%) | tt sample 2 (sub-uV without mismatch) | schematic, five mismatch samples | met |
+| `shift_error` (project) | at most 1.5 mV | 0.5591 mV | 0.94 mV (63%) | tt (0.37 to 0.56 over the corners) | extracted comparator, search in Icarus | met |
+| `shift_coarse_reach` (project) | at least 4 sigma | 4.059 sigma | 0.059 sigma (1.5%) | ss_hot | model of the extracted comparator | met |
+| `staircase4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
+| `jumps4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
 | `comparator_latch` (comparator) | at most 2.5 ns | 1.011 ns | 1.49 ns (60%) | ss_cold overdrive_mv=0.5 | extracted layout | met |
 
 Notes on the table:
@@ -111,21 +118,33 @@ Notes on the table:
   layout fault (`follower_well`) fails LVS. The planted faults `bias_startup` (start-up injector on the
   wrong gate line), `fine_bits` (the slice's two lowest fine bits exchanged, which puts a trip beyond
   its bracket in the model bench, so `model_agreement` reads the lower bound 1.125 mV),
-  `search_step_back` (the coarse pass keeps its first passing code) and `code_inverters_on_vdda` (slice
-  3's VDDD pin on VDDA, 6.62 uA in `powerdown_low_logic_supply`) each failed their rows in that run.
+  `search_step_back` (the coarse pass keeps its first passing code), `code_inverters_on_vdda` (slice
+  3's VDDD pin on VDDA, 7.00 uA in `powerdown_low_logic_supply`) and `midpoint_wrong_unit` (the divider
+  of M11 drawn across L10-L11, 3.99 mV in `midpoint_error`) each failed their rows in that run.
 - The power-down and active power figures count the macro's own VDDD pin with VDDA and VREF. With
-  VDDD at 1.08 V the macro drew 2.68 uA in power-down at ff_hot, against 23.2 uA before the code
-  inverters moved to VDDD (doc/failures.md). The switch rows hold the switch gates at 1.08 V at every
+  VDDD at 1.08 V the macro drew 3.06 uA in power-down at ff_hot, against 23.2 uA before the code
+  inverters moved to VDDD (doc/failures.md). The power-down record now ends 150 ns after EN falls,
+  where the macro is still discharging, so both power-down figures read about 0.2 uA above those of
+  the 300 ns record of commit 54ab0ef (2.85 and 2.68 uA). The switch rows hold the switch gates at 1.08 V at every
   corner, which is also the crossing with VDDA at 1.32 V at ff_hot.
 - The 400 MS/s staircase missed the same codes as before the level shifters went in.
+- The 4-bit rows are described in the datasheet (4-bit mode). `shift_error` trims each corner's model
+  at the targets 2 mV below and above and bisects the trips at the picked codes on the whole core, and
+  prints each term of its budget. `shift_coarse_reach` holds the coarse reach of slice 1 shifted down
+  and slice 7 shifted up to 4 sigma of the trim budget's 4.8 mV offset spread. It reached 3.99 sigma
+  at ss_hot in the first run (commit 2b1e164), before the ladder's EN switches were widened
+  (doc/failures.md). `staircase4` and `jumps4` run two macros shifted down and up on one input at the
+  shift bench's codes at tt. `midpoint_error` judges five mismatch samples beside each corner, because
+  without mismatch only switch leakage moves a midpoint.
 
 **Offset before trim.** The trim bench fits one offset to each slice of each sample. Over the 140
-offsets of that run (seven slices, five seeds, four corners) the mean was +1.01 mV, the sample standard
-deviation 3.77 mV and the largest magnitude 10.43 mV. The same five seeds serve every corner, so the
-140 values are 35 die-slices seen at four corners and the sigma is an estimate from them. The level
-shifters and the VDDD inverters changed the netlist order in which ngspice draws mismatch, so these
-are other dies than those of the runs before commit 7799410 (3.61 mV then). The coarse code reaches
-about 20 mV either way, which is 4 sigma of 3.77 mV beyond the mean at either end.
+offsets of that run (seven slices, five seeds, four corners) the mean was -0.23 mV, the sample standard
+deviation 3.58 mV and the largest magnitude 9.78 mV. The same five seeds serve every corner, so the
+140 values are 35 die-slices seen at four corners and the sigma is an estimate from them. The SHIFT
+decode and the new cal switches changed the netlist order in which ngspice draws mismatch again, so
+these are other dies than those of commit 54ab0ef (3.77 mV then) and of the runs before commit 7799410
+(3.61 mV). The coarse code reaches about 20 mV either way, and 19.48 mV on the outer side of a shifted
+outer slice, which is 5.4 sigma of 3.58 mV.
 
 ## Trim bench and model
 
@@ -168,9 +187,19 @@ of the sign-off run of commit 23de182 the sweep of the resized follower (16 um b
 and 2 phi = 0.914 V, with the fit within 2.7 uV of the sweep, so h'(0) = 0.184, the coarse gain is 0.84
 and a fine step on the 4.5 mV string segment is 0.71 to 0.75 mV on the transistors.
 
-The search's votes are all 16 or none without noise, so the two codes around a crossing always tie and
-the lower one is kept. That leaves each trip up to one fine step below its tap, which the model
-predicts. Before the trim bench took the input memory out of its sets, the model's predictions missed
+ngspice's devices are silent in a transient, so the trim bench gives each decision of the model
+0.528 mV rms of Gaussian input noise (`DECISION_NOISE` in `rhotrim/model.py`, the noise row's .noise
+estimate at ss_hot in the sign-off run of commit 54ab0ef), drawn from the sample's mismatch seed, or
+seed 0 without mismatch, and prints both. The votes around a crossing then split as they do on
+silicon, and the search keeps the nearer of the two codes. Without noise the two codes always tied and
+the lower one was kept, which left a trip up to a whole fine step below its tap. In runs at tt and
+ff_hot with seed 1, two samples each, on the tree before the 4-bit macro (commits 0b93e2a without and
+e9783d4 with the noise), the mean trip error after trim over the 28 trips fell from 0.50 to 0.38 mV,
+and the worst sample went from 1.22 to 1.11 mV. One sample got worse (0.72 to 1.11 mV at tt), where
+16 votes drew 2 at one code and 12 at the next. Over the whole sign-off, the locked `trim_error` row
+read 1.2095 mV (ff_hot sample 1) without the noise in the run of commit 54ab0ef, and 1.2314 mV (tt
+sample 3) with it in the run of commit af4029b, where the 4-bit macro's new devices had also changed
+the mismatch draws and the ladder's EN switches had been widened, so the dies are not the same. Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
 inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the
 sign-off run of commit 23de182 by at most 0.94 mV again (ff_hot, sample 5).
@@ -243,20 +272,29 @@ die without mismatch with the search, converts a ramp and a sine of 2^20 samples
 histograms, DNL and INL, and runs the search on 1000 dies whose slice offsets are drawn with the 4.4 mV
 rms of the offset budget, noise on every vote. `make model_trips` plots trip against fine code from one
 model-bench run at tt. The long runs' table, with the dies that failed or were flagged, is
-`doc/model_longrun.md`. In the run of 2026-12-21 on the resized comparator (commit 63f9ddc) every one of
-the 1000 dies of each corner trimmed within 1.03 mV of ideal on the model, no die was flagged, and the
-histograms gave DNL within 0.079 LSB and INL within 0.055 LSB. The noise on the votes comes from the
+`doc/model_longrun.md`. In the run of 2026-12-21 on the circuits of commit af4029b every one of the
+1000 dies of each corner trimmed within 1.13 mV of ideal on the model, no die was flagged, and the
+histograms gave DNL within 0.085 LSB and INL within 0.069 LSB. The noise on the votes comes from the
 noise bench's deck at each corner, which gave 0.45 mV at tt and 0.63 mV at ff_hot, where the latch's
 short integration widens its share. An earlier run, whose search flagged the
 end of either pass, flagged 87 to 168 dies a corner with none beyond 3 mV, so the logic now flags only
 the ends of the whole trim range. These statistics hold
 the model's own trips, so the model's error against the transistors (within 1 mV) comes on top.
 
+Each corner also trims a pair of model dies for the 4-bit mode, one at the midpoints below its taps and
+one above, with noisy votes, converts the ramp and the sine through the merged 15-level code
+(`rhotrim/merge.py`, the same rule as `rhotrim_merge`), and runs 1000 such pairs whose two macros draw
+their own offsets. In the same run the 4-bit DNL stayed within 0.23 LSB and the INL within 0.16 LSB of
+4 mV, and every trip of the 1000 pairs of each corner lay within 1.13 mV of its shifted ideal, with
+none flagged.
+
 ![Trip against fine code at tt](doc/model_trips.png)
 
 ![DNL and INL on the model](doc/model_linearity.png)
 
 ![Calibration statistics on the model](doc/model_calibration.png)
+
+![4-bit DNL and INL on the model](doc/model_linearity4.png)
 
 ## Logic in the macro benches
 
@@ -354,7 +392,8 @@ doc/failures.md).
 | VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
 | CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
 | EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
-| CAL | in | CMOS, VDDD | high connects each comparator input to its own nominal tap |
+| CAL | in | CMOS, VDDD | high connects each comparator input to its calibration target |
+| SHIFT_DOWN, SHIFT_UP | in | CMOS, VDDD | calibration target: the nominal tap, or with one of them high the midpoint 2 mV below or above it |
 | COARSEk_3..0 | in | CMOS, VDDD | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
 | FINEk_3..0 | in | CMOS, VDDD | fine code of slice k, 0 to 15 |
 | THERM0..6 | out | CMOS, VDDA | decisions, valid from about 1 ns after CLK rises until the next rise |
@@ -375,6 +414,7 @@ asserts reset while CLK is low or while the macro is already off.
 | Address | Read | Write (idle only) |
 |---|---|---|
 | 0 to 6 | coarse code (bits 7:4) and fine code (bits 3:0) of slice 1 to 7 | the same |
+| 7 | SHIFT (bits 1:0): bit 0 down, bit 1 up, 00 none | the same, except 11, which is refused and leaves the field as it was |
 | 8 | low-end flags, bit k for slice k + 1: FINE 0 passed at COARSE 0 | - |
 | 9 | high-end flags, bit k for slice k + 1: FINE 15 missed at COARSE 12 | - |
 | 10 | busy (bit 0) | - |
@@ -382,7 +422,7 @@ asserts reset while CLK is low or while the macro is already off.
 The logic bench (`rhotrim/logic.py`, whose cocotb side is `rhotrim/logic_bench.py`) drives THERM from
 the trip model, one decision a slice 1 ns after each rising edge, and unknown from the edge until then.
 Its dies are built from the trim printouts typed into `tests/cases/logic_corners.toml`. They are the four
-corners as printed, three mismatch samples at each (4.4 mV rms, fixed seed) and one more with 0.4 mV rms
+corners as printed, three mismatch samples at each (4.4 mV rms, fixed seed) and one more with 0.528 mV rms
 of decision noise, the ends of both codes, crossings 0.02 mV above and below a code with and without
 noise, and slices whose votes are scripted at 8 or 9 of 16. Until the codes have stood WAIT clocks a
 slice gives its old codes' decision, and while the macro is off or within WAKE clocks of EN rising every
@@ -391,8 +431,18 @@ search with the same votes and against the model's own codes. At the pins, CAL a
 through the search, FINE must stay at 0 while COARSE moves, codes must step up by one with at most one
 final step back and stop at 12 and 15, and code launches must leave room for WAIT clocks and 16
 decisions. The encoder is checked on every clock, and EN must change only while CLK is low. The whole
-set runs at the logic's own WAIT and again at WAIT 2, below WAKE. One run of 28 dies took 20 s, of which
-12.5 CPU-seconds were Icarus.
+set runs at the logic's own WAIT and again at WAIT 2, below WAKE. One run of its 44 dies, 16 of them
+shifted, took 16.4 s, of which 11.4 CPU-seconds were Icarus (branch of the merge encoder, commit
+bc69907).
+
+In a pair for the 4-bit mode, this logic's macro is shifted down and its partner up. `rhotrim_merge`,
+inside `rhotrim_logic`, captures both THERM words on the same falling edge, interleaves them, applies
+the three-input majority and counts the 14 bits. The count takes a whole period at the slow corner, so
+the merged code follows the 3-bit code by one clock. The logic bench also checks the merge on 426 word
+pairs (every level, with single and double bubbles in either macro) against `rhotrim.merge`, and on
+every clock of the searches against seeded partner words. It runs the search on 16 noisy dies shifted
+down and up at every corner, with the SHIFT field written, read back, refused at 11 and ignored during
+the search.
 
 The reset test (`benches/logic/reset_tb.sv`, run by `rhotrim/reset.py`) holds every input at a known
 level and reads every output on both halves of each clock, from reset at power-up, through idle register
@@ -405,8 +455,8 @@ reads, and after a second reset in the middle of a calibration.
 | `xschem/` | leaf cells: `ref_drive`, `ladder`, `bias`, `follower`, `trim_string`, `trim_mux`, `coarse_mux`, `preamp`, `strongarm`, `srlatch` |
 | `spice/` | hand-written levels above them: `comparator`, `slice`, `rhotrim_analog` (with `rhotrim_core`, whose slices have their own inputs) |
 | `layout/` | Magic script that draws the comparator core, the KLayout pass that adds EXTBlock over its resistors, and its picture |
-| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, the logic's d_cosim wrapper and reset testbench, and the crossed-corner and long-run model configurations |
-| `rtl/` | calibration logic `rhotrim_logic` (SystemVerilog) |
+| `benches/` | ngspice testbenches, one for each figure of the specification, their shared reference environment, the d_cosim wrappers of the logic and of the merge encoder, the logic's reset testbench, and the crossed-corner and long-run model configurations |
+| `rtl/` | calibration logic `rhotrim_logic` and its pair's merge encoder `rhotrim_merge` (SystemVerilog) |
 | `flow/` | configuration, constraints and timing script of the stock OpenROAD flow for `rhotrim_logic` |
 | `rhotrim/` | Python of the benches: model of errors and noise, model bench and long runs, trim harness, calibration search, trip bisection, code and histogram checks, logic bench, reset test and flow bench |
 | `signoff/` | sign-off configurations of the macro and of the drawn comparator, the locked limits and the pending list |
@@ -447,7 +497,8 @@ make check
 
 `make layout` draws the comparator into build/layout, `make layout_png` renews its picture in doc/,
 `make crossed` runs the crossed corners of the datasheet outside CI, `make model_trips` and
-`make model_longrun` renew the model's plots and table in doc/ (about 3 and 6 minutes on two cores), and
+`make model_longrun` renew the model's plots and table in doc/ (about 3 and 2 minutes on two cores, the
+second 3.1 CPU-minutes), and
 `make wake_png` renews the wake-up plot (about 8 CPU-minutes). `make calibrate` runs the calibration
 search on the whole macro at tt for two mismatch samples of seed 1, with a staircase and jumps before
 and after it, compares the kept codes with the trim bench's search on the model of the same dies, and
@@ -460,33 +511,44 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit 54ab0ef by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-21) took 31 min 17 s of wall time and 161.5 core-minutes (9649 s user and 41 s
-system), within the budget of 180 core-minutes. The two samples of `make calibrate` ran on the same
-machine for the whole of it, so ten single-threaded runs shared eight cores at times. The largest
-process of the run peaked at 617 MB of resident memory, in the stock flow's router. Each run of a
-bench is one single-threaded process, so its wall time from the run folder's file times is about its
-CPU time. The table sums those times, which add to about 192 core-minutes, more than the CPU time,
-because more runs than cores were often under way. The run of commit 23de182 before the level
-shifters took 133.7 core-minutes with the machine to itself for its last 10 minutes.
+The whole run of commit af4029b by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-21, nothing else running) took 45 min 58 s of wall time and 224.2 core-minutes
+(13390 s user and 60 s system). That is over the budget of 180 core-minutes, and the budget is listed
+as missed in `signoff/pending`. The largest process peaked at 620 MB of resident memory, in the stock
+flow's router. The first whole run of the 4-bit mode (commit 2b1e164, staircase decks under the
+trapezoidal rule) took 158.5 core-minutes, and the next (commit 4fa27c0, the same decks) 212.0, with
+three rows left without a value by stalled runs (doc/failures.md). The same work costs up to a third
+more CPU time from one run to the next on this machine, so the 180 are only held with a large margin.
+Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
+is about its CPU time, and the table sums those times.
 
-| Bench | Runs | Core-minutes (commit 54ab0ef) | Core-minutes (commit 23de182) |
+| Bench | Runs | Core-minutes (commit af4029b) | Core-minutes (commit 54ab0ef) |
 |---|---|---|---|
-| staircase (200 and 400 MS/s, with the jumps) | 8 | 62.3 | 49.5 |
-| trim | 20 | 46.4 | 40.5 |
-| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 19.1 | 14.2 |
-| trimtemp | 6 | 15.6 | 11.5 |
-| model | 4 | 14.1 | 10.1 |
-| planted faults of `rhotrim` | 10 | 11.0 | 6.5 |
-| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 7.4 | 3.6 |
-| flow (one thread) | 1 | 6.6 | 5.9 |
-| comparator_latch (the comparator's own sign-off) | 4 | 2.9 | 2.5 |
-| latch | 1 | 2.3 | 2.0 |
-| startup, codestep, stability, noise, logic, reset | 12 | 3.3 | 2.8 |
-| level_shifter, switches | 8 | 0.9 | |
-| netlists, layout, DRC, LVS, extraction and pytest | | about 2 | about 2 |
+| staircase (200 and 400 MS/s, with the jumps) | 8 | 59.7 | 62.3 |
+| trim | 20 | 49.6 | 46.4 |
+| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 20.5 | 19.1 |
+| trimtemp | 6 | 17.1 | 15.6 |
+| staircase4 (new) | 1 | 14.8 | |
+| model | 4 | 13.8 | 14.1 |
+| shift (new) | 4 | 12.9 | |
+| planted faults of `rhotrim` | 15 | 20.0 | 11.0 |
+| flow (one thread) | 1 | 6.6 | 6.6 |
+| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 4.6 | 7.4 |
+| comparator_latch (the comparator's own sign-off) | 4 | 3.2 | 2.9 |
+| latch | 1 | 2.5 | 2.3 |
+| startup, codestep, stability, noise, logic, reset | 15 | 4.3 | 3.3 |
+| level_shifter, switches, midpoint (new) | 13 | 0.8 | 0.9 |
+| netlists, layout, DRC, LVS, extraction and pytest | | about 3 | about 2 |
 
-The new rows of the logic supply cost about 7.4 core-minutes in that run: the power-down run at VDDD
+The 4-bit rows cost 28.0 core-minutes in that run: the two-macro staircase (14.8), the shift bench
+(12.9), the midpoint bench (0.1) and its planted fault (0.2). The planted fault `fine_bits` runs the
+whole model bench at every corner and took 14.5 of the faults' 20.0. Two savings went in first. The
+power-down record was cut from 300 to 150 ns (7.4 to 4.6 core-minutes), and the staircase decks were
+moved to the trapezoidal rule (256 against 335 CPU-seconds at tt), which stalled in the next whole run
+and was taken out again. The savings that the plan names, the wake's settled trips from an operating
+point and a cheaper planted fault for the fine bits, are not built yet.
+
+The rows of the logic supply cost about 7.4 core-minutes in the run of commit 54ab0ef: the power-down run at VDDD
 1.08 V (3.7), its planted fault (2.8) and the level shifter and switch benches (0.9). The other
 benches, the wake with its new node shunt among them, grew by about a fifth over the run of 23de182.
 We put that down to the two extra runs on the machine, and did not measure it on an idle one. The level shifter bench first took
@@ -512,9 +574,10 @@ the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, 
 shunt, see doc/failures.md), and the model bench by four conversions (16 a run), which make
 `model_agreement` a bound.
 
-In the run of commit 54ab0ef every trim run took 10 conversions and every trimtemp run 12, against the
-limit of 20, and no conversion was made again. The trim bench's ngspice peaked at 123 MB in that run,
-against 3 GB before the harness saved only the nodes that it reads.
+In the run of commit af4029b every trim run took 10 conversions but one, every trimtemp run 12 and
+every shift run 16, against the limit of 20. At ss_cold sample 2 one trim conversion stalled and was
+made again after a restart under gear, 11 in all. The trim and shift benches' ngspice peaked at 127 MB
+in that run, against 3 GB before the harness saved only the nodes that it reads.
 
 The first whole run (commit d1fc793, schematic slices) took 382 core-minutes, and the run of commit
 2ecd730, with the drawn comparator in and 15 conversions a trim run, took 236.8. The cuts since then are

@@ -13,6 +13,9 @@ reference tap passes through that follower, and a fine code moves the follower's
 resistor string, which shifts the trip by about 0.7 mV a code. A coarse code picks another ladder tap,
 about 3.3 mV a code at the trip.
 
+Two macros calibrated a quarter LSB below and above their 3-bit trips make a 4-bit converter with 4 mV
+bins and a zero-error bin around VREF (4-bit mode, below).
+
 ## Block diagram
 
 ```
@@ -22,12 +25,13 @@ VREF ─┬─► ref_drive: loop A forces VREF on R_set (rppd) ─► I_L ─�
       └─► 3 replica followers (well = source) ─► F8 of trim_string ◄┴── I_T in at F16, out at F0, 4.5 mV a segment
 
 slice k (k = 1…7, nominal tap n_k = 6 + 2(k - 1)):
-  VIN ─► cal switch ─► input follower (well = source) ──────────────► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
+  VIN, or under CAL one of L(n_k), M(n_k - 1), M(n_k) ─► input follower (well = source) ─► preamp ─► strongarm ─► srlatch ─► THERM[k-1]
   L(n_k - 6 … n_k + 6) ─► coarse_mux ─► MIM filter ─► reference follower (well = trim_mux output) ─┘   ▲
   F0…F15 ─► trim_mux (FINE_k) ─► well of the reference follower                                      │
 bias (constant-gm mirror, EN-gated start-up, wake boost) ─► loop amplifier tails                      │
 CLK ─► static AND with EN (kit cells, VDDD) ─► level shifter ─► clock buffer (VDDA) ─────────────────┘
 EN ─► level shifter ─► EN and its complement on VDDA;  CAL, COARSEk, FINEk ─► inverters on VDDD ─► switch gates
+SHIFT_DOWN, SHIFT_UP ─► decode with CAL on VDDD ─► cal switch gates;  M5…M18: 2 x 41.2 kOhm dividers with 0.4 pF, one across each unit L(n)-L(n+1)
 
 rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM ─► falling-edge capture ─►
                       calibration search ◄─ votes of THERM           majority bubble removal ─► code[2:0]
@@ -46,7 +50,8 @@ rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM �
 | VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
 | CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
 | EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
-| CAL | in | CMOS, VDDD | high connects each comparator input to its own nominal tap |
+| CAL | in | CMOS, VDDD | high connects each comparator input to its calibration target |
+| SHIFT_DOWN, SHIFT_UP | in | CMOS, VDDD | calibration target: the nominal tap, or with one of them high the midpoint 2 mV below or above it (4-bit mode) |
 | COARSEk_3..0 | in | CMOS, VDDD | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
 | FINEk_3..0 | in | CMOS, VDDD | fine code of slice k, 0 to 15 |
 | THERM0..6 | out | CMOS, VDDA | decisions, bit k high when VIN is above trip k |
@@ -63,8 +68,11 @@ rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM �
 | reg_read_data[7:0] | out | register read, combinational from reg_address |
 | busy | out | high while a calibration runs |
 | code[2:0] | out | output code, 0 below the lowest trip to 7 above the highest |
+| merged_code[3:0] | out | code of a pair in the 4-bit mode, 0 below the lowest of its 14 trips to 14 above the highest, one clock after code of the same conversion |
 | therm[6:0] | in | THERM of the macro |
+| partner_therm[6:0] | in | THERM of the partner macro, shifted up while this one is shifted down; tie it when the macro is used alone |
 | en, cal, coarse[27:0], fine[27:0] | out | EN, CAL and the codes of the macro, slice k in bits 4k+3..4k |
+| shift_down, shift_up | out | SHIFT_DOWN and SHIFT_UP of the macro, from the SHIFT field |
 
 ## Supplies
 
@@ -161,6 +169,7 @@ window tracks the process and temperature.
 | Address | Read | Write (while no calibration runs) | Reset value |
 |---|---|---|---|
 | 0 to 6 | coarse code (bits 7:4) and fine code (bits 3:0) of slice 1 to 7 | the same | default codes below |
+| 7 | SHIFT of the macro (bits 1:0): 01 down, 10 up, 00 none | the same, except 11, which is refused | 00 |
 | 8 | low-end flags, bit k for slice k + 1: FINE 0 passed at COARSE 0 | - | 0 |
 | 9 | high-end flags, bit k for slice k + 1: FINE 15 missed at COARSE 12 | - | 0 |
 | 10 | busy (bit 0) | - | 0 |
@@ -229,6 +238,9 @@ sat on the input, and the model had put that trip a fraction of a step lower. Sl
 of 16 at coarse 9 with FINE 0, so the search stepped back from coarse 10 to 9 and kept fine 0, where
 the votes split again. The model picked coarse 8 and fine 3, whose trip lies about 1.2 mV below that
 of coarse 9 and fine 0, within the model's error at the picked codes (0.56 mV at tt) plus a fine step.
+Since that run the trim bench's search gives the model's decisions their own noise (Model section).
+On the same die, in a trim run at tt on commit e9783d4, it kept 5,1 6,2 7,1 7,3 8,4 8,1 7,3, which
+agree with the codes kept on the transistors at slices 1, 2, 3, 6 and 7.
 There is no noise source in the transient. We take the split votes to come from the comparator
 itself, since a previous decision moves the next trip by a few tenths of a millivolt
 (`memory_split_mv` of the latch benches), which would toggle the decisions of an input that sits on
@@ -292,6 +304,154 @@ and logic come up from its starting state, 25 ns before EN, the wells sat up to 
 sources for a moment, and under 147 mV from 5 ns on. The wake rows judge only the time after EN, so no
 row holds that start-up moment, and no run has looked at it beyond this plot.
 
+## 4-bit mode
+
+Two macros on the same VIN, VREF, CLK and EN make a 4-bit converter. One is calibrated with every
+trip a quarter LSB (2 mV) below its 3-bit point and the other with every trip 2 mV above, so their 14
+trips lie 4 mV apart from VREF - 26 mV to VREF + 26 mV. Slice k of the down macro and slice k of the up
+macro form a pair around the 3-bit trip k. The logic merges the two thermometer codes into a code of 0
+to 14. Its middle level 7 is the bin from VREF - 2 mV to VREF + 2 mV, which a power converter can
+regulate into. A trip at VREF itself gives no such bin. A multiphase controller can pair the converters
+of two phases this way, and a single-phase one places two macros. With SHIFT at none either macro is
+the 3-bit converter of the rest of this datasheet.
+
+### Placing and wiring a pair
+
+| Net | Down macro | Up macro |
+|---|---|---|
+| VIN, VREF, CLK, EN, VDDA, VDDD | shared | shared |
+| CAL, SHIFT_DOWN, SHIFT_UP, COARSEk, FINEk | from its own `rhotrim_logic` | from its own `rhotrim_logic` |
+| THERM0..6 | `therm` of its own logic | `therm` of its own logic, and `partner_therm` of the down macro's logic |
+
+The down macro's logic gives the merged code on `merged_code[3:0]`, one clock after its 3-bit code of
+the same conversion. Each logic's SHIFT field is written while idle (01 in the down macro's, 10 in
+the up macro's), and each macro is then calibrated as in the 3-bit mode. The search is unchanged. It
+only aims at another target.
+
+VIN drives 14 input followers instead of 7. The pair's input capacitance is twice that of one macro,
+which the staircase deck below holds, with both macros behind the same 1 kOhm source.
+
+### Shifted targets
+
+SHIFT chooses what CAL connects each comparator's input to. SHIFT_DOWN alone picks the midpoint
+between L(n_k - 1) and L(n_k), SHIFT_UP alone the midpoint between L(n_k) and L(n_k + 1), and neither
+or both the nominal tap L(n_k). The decode sits in the core on VDDD, as every gate that a VDDD signal
+reaches does, and gives three select lines of which exactly one is high while CAL is high. Each
+slice's cal switch is three NMOS switches from the three targets to its comparator input, so nothing
+in the signal path changes.
+
+Each midpoint is a divider of two rppd resistors of 41.2 kOhm (0.5 um by 80 um) across one ladder
+unit, from L5-L6 up to L18-L19. The 14 dividers take 0.18% of a 147 Ohm unit's current each and lower
+the top tap L24 by 51 uV at tt. A 0.40 pF MIM from each midpoint to VSSA holds its kT/C noise near
+0.1 mV rms while CAL samples it through 20 kOhm.
+
+While CAL samples a midpoint, the comparator's kickback through 20 kOhm leaves its input node 0.10 to
+0.17 mV off the midpoint's DC level in the 1.5 ns before the clock edge, against 0.014 mV on a nominal
+tap, though the midpoint's own mean stays within 1 uV (scratch deck of the core at tt and 200 MHz,
+slice 4 on M11, run while the dividers were sized and not part of CI). A search on the transistors can
+therefore aim up to about 0.17 mV off a midpoint. The shift bench's search runs on the model and does
+not see this, and no search on the transistors at a shifted target has been run.
+
+| SHIFT_DOWN | SHIFT_UP | Target of slice k while CAL is high |
+|---|---|---|
+| 0 | 0 | L(n_k), nominal |
+| 1 | 0 | (L(n_k - 1) + L(n_k)) / 2, 2 mV below |
+| 0 | 1 | (L(n_k) + L(n_k + 1)) / 2, 2 mV above |
+| 1 | 1 | L(n_k), nominal |
+
+The SHIFT field of `rhotrim_logic` is register 7, reset to none:
+
+| Bits 1:0 | Read | Write (idle only) |
+|---|---|---|
+| 00 | none | none |
+| 01 | down | down |
+| 10 | up | up |
+| 11 | never read | refused, the field keeps its value |
+
+### Merged code
+
+`rhotrim_merge` captures both THERM words on the same falling edge and interleaves them, with the down
+macro's slice k below the up macro's slice k. A three-input majority over the 14 bits (a 1 below the
+lowest, a 0 above the highest) removes a single bubble, and the ones are counted.
+
+| Code | Input, mV from VREF | Code | Input, mV from VREF |
+|---|---|---|---|
+| 0 | below -26 | 8 | +2 to +6 |
+| 1 | -26 to -22 | 9 | +6 to +10 |
+| 2 | -22 to -18 | 10 | +10 to +14 |
+| 3 | -18 to -14 | 11 | +14 to +18 |
+| 4 | -14 to -10 | 12 | +18 to +22 |
+| 5 | -10 to -6 | 13 | +22 to +26 |
+| 6 | -6 to -2 | 14 | above +26 |
+| 7 | -2 to +2 | | |
+
+### Trip error and settling
+
+A 4-bit bin centre lies only 2 mV from its two trips, and the trim errors do not shrink with the LSB.
+The shifted trips therefore have their own budget of 1.5 mV, 3/8 of the 4 mV LSB as 3 mV is of 8 mV.
+The shift bench fits each corner's model as the trim bench does, runs the logic's search in Icarus on
+the model with its decision noise at each shifted target, and bisects the trips at the picked codes on
+the whole core to 0.15 mV. It prints each term of the budget:
+
+| Shift bench, sign-off run of commit af4029b (mV unless noted) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Search's distance from its aim (half a fine step of 0.33 to 0.39 mV, and the noisy votes) | 0.384 | 0.460 | 0.499 | 0.501 |
+| Model against the transistors at the picked codes | 0.375 | 0.225 | 0.375 | 0.375 |
+| Bisection of the trips at the picked codes | 0.075 | 0.075 | 0.075 | 0.075 |
+| Midpoint against the middle of its two taps, in the core | 0.014 | 0.015 | 0.024 | 0.021 |
+| Ladder's midpoints against the ideal shifted trips | 0.268 | 0.165 | 0.140 | 0.404 |
+| Sum of the terms | 1.115 | 0.940 | 1.113 | 1.376 |
+| Worst trip error at the shifted targets (row `shift_error`, 1.5 mV) | 0.559 | 0.455 | 0.368 | 0.533 |
+| Smallest coarse reach of slice 1 down or slice 7 up | 19.89 | 19.84 | 19.48 | 19.83 |
+| The same in sigmas of 4.8 mV (row `shift_coarse_reach`, at least 4) | 4.143 | 4.132 | 4.059 | 4.132 |
+
+The search keeps the code nearer its aim only as well as 16 noisy votes tell the two apart, so a trip
+can end up to a whole fine step from its aim where the votes mislead it. At every corner the search
+kept a code within 0.50 mV of its aim, a little beyond half a fine step. The ladder term is the
+ladder's own error at the midpoints. Its top half sits up to 0.7 mV high at L24 at ff_hot (doc/failures.md),
+and it counts in the 3-bit trips as well. The terms are each a worst over 14 trips, so their sum
+(0.94 to 1.38 mV) bounds the worst trip error (0.37 to 0.56 mV) loosely.
+
+The coarse code of an outer slice reaches 6 coarse steps one way from its nominal tap. Shifting slice 1
+down or slice 7 up moves its target 2 mV towards the end of that reach, which then trims offsets of
+at least 19.48 mV (ss_hot) to 19.89 mV (tt) on that side. That is 4.06 sigma of the 4.8 mV offset
+spread of the trim budget, and 5.4 sigma of the 3.58 mV that the trim bench's 140 fitted offsets
+showed in the same run. The first run of the 4-bit mode reached only 3.99 sigma at ss_hot, before the
+ladder's EN switches were widened (doc/failures.md).
+
+A 4 mV step between bins leaves about 0.2 mV of input memory, so every code of a staircase through the
+bin centres must be right. A full-window jump of up to 100 mV leaves 3% of its size, up to 3 mV, which
+is more than the 2 mV from a bin centre to its trips, so the 4-bit mode settles such a jump in two
+conversions: the code is right from the second conversion after the jump. The 3-bit mode keeps its
+8 mV bins right from the first conversion.
+
+The `staircase4` deck places both macros behind one 1 kOhm source at 200 MS/s, ties them to the codes
+that the shift bench's search picked at tt (`SHIFTED_CODES` in `rhotrim/defaults.py`), converts the 15
+bin centres from -28 to +28 mV, two conversions a level, and then jumps -78, +100, -78, +52, -48 and
++28 mV, with two levels 22 mV outside the window. The merge encoder runs in Icarus through d_cosim.
+
+| Figure, tt, sign-off run of commit af4029b | Value | Limit |
+|---|---|---|
+| Wrong 15-level codes of the 31 staircase conversions (row `staircase4`) | 0 | 0 |
+| Wrong codes at the second conversion after a jump (row `jumps4`) | 0 | 0 |
+| Wrong codes at the first conversion after a jump (printed) | 0 | |
+| Power of the pair from VDDA, VREF and VDDD | 3.10 mW | |
+
+Every first conversion after a jump was right at tt too, which the 2 mV margin does not promise at the
+other corners. The pair was run at tt only, as its cost (about 16 CPU-minutes under gear) allows.
+
+### Linearity on the model
+
+![4-bit DNL and INL on the model](model_linearity4.png)
+
+`make model_longrun` trims a pair of model dies at each corner, one shifted down and one up, with the
+model's decision noise on every vote, and converts a ramp and a sine of 2^20 samples through the merged
+code. In its run on the circuits of commit af4029b the 4-bit DNL lay within 0.23 LSB and the INL within
+0.16 LSB of 4 mV at every corner, and over 1000 pairs of each corner, whose macros drew their own
+offsets, every trip lay within 1.13 mV of its shifted ideal on the model, with none flagged
+(doc/model_longrun.md). The model's own error against the transistors, up to 0.875 mV
+(`model_agreement`), comes on top of these figures.
+
 ## Model
 
 The Python model (`rhotrim/model.py`) gives slice k at coarse code c and fine code f the trip
@@ -324,9 +484,9 @@ spans 2.9 coarse steps at ss_cold and 3.2 to 3.4 at the other corners.
 
 The long runs on the model (`make model_longrun`, table in doc/model_longrun.md) trim 1000 dies a corner
 with offsets of 4.4 mV rms and noise on every vote, and convert a slow ramp and a sine of 2^20 samples
-each on the trimmed die without mismatch. In the run of 2026-12-21 on the circuits of commit 63f9ddc every die trimmed
-within 1.03 mV of ideal on the model, so the yield against the 3 mV limit was 100% at every corner, and
-no die was flagged. The code histograms gave DNL within 0.079 LSB and INL within 0.055 LSB. The model's own error
+each on the trimmed die without mismatch. In the run of 2026-12-21 on the circuits of commit af4029b every die trimmed
+within 1.13 mV of ideal on the model, so the yield against the 3 mV limit was 100% at every corner, and
+no die was flagged. The code histograms gave DNL within 0.085 LSB and INL within 0.069 LSB. The model's own error
 against the transistors (within 1 mV) comes on top of these figures.
 
 ![DNL and INL on the model](model_linearity.png)
@@ -421,8 +581,8 @@ No figure missed its limit at either supply crossing.
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit 54ab0ef made by `.ci/run` in a clean clone on
-2026-12-21, in which both configurations ended `SIGNOFF PASS`. The Netlist column says what was
+All figures are from the whole sign-off run of commit af4029b made by `.ci/run` in a clean clone on
+2026-12-21, in which both configurations ended `SIGNOFF PASS`, unless a row says otherwise. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
 in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
@@ -432,23 +592,23 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Wrong codes, 200 MS/s staircase (THERM or code[2:0]) | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
 | Wrong codes, 200 MS/s full-window jumps, from the first conversion | 0 | 0 | 0 | 0 | 0 | extracted, RTL in d_cosim |
 | Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 | extracted, RTL in d_cosim |
-| Active power at 200 MS/s, VDDA, VREF and the macro's VDDD (mW) | 1.55 | 1.16 | 1.23 | 2.02 | 2.0 at tt | extracted |
-| Preamp output common mode (V) | 0.92 | 0.82 | 0.80 | 1.03 | | extracted |
-| Worst trip error after trim (mV) | 1.11 | 0.81 | 1.19 | 1.21 | 3.0 | extracted, codes from RTL on the model |
-| Worst trip offset before trim, default codes, over the samples (mV) | 3.3 to 8.8 | 2.8 to 7.8 | 3.8 to 8.8 | 5.3 to 10.3 | reported only | extracted |
-| Model's predicted trips after trim, worst miss (mV) | 0.56 | 0.19 | 0.56 | 0.94 | | extracted and model |
+| Active power at 200 MS/s, VDDA, VREF and the macro's VDDD (mW) | 1.55 | 1.17 | 1.24 | 2.03 | 2.0 at tt | extracted |
+| Preamp output common mode (V) | 0.92 | 0.81 | 0.80 | 1.03 | | extracted |
+| Worst trip error after trim (mV) | 1.23 | 0.64 | 0.85 | 1.06 | 3.0 | extracted, codes from RTL on the noisy model |
+| Worst trip offset before trim, default codes, over the samples (mV) | 4.3 to 6.8 | 3.3 to 5.3 | 5.3 to 6.8 | 5.3 to 9.3 | reported only | extracted |
+| Model's predicted trips after trim, worst miss (mV) | 0.56 | 0.19 | 0.56 | 0.56 | | extracted and model |
 | Body-effect slope h'(0) | 0.184 | 0.171 | 0.197 | 0.202 | | schematic follower |
 | Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 | extracted |
 | Model against transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 | extracted and model |
-| Fine step on the transistors, smallest to largest (mV) | 0.67 to 0.70 | 0.65 to 0.70 | 0.71 to 0.75 | 0.74 to 0.81 | 1.0 | extracted |
+| Fine step on the transistors, smallest to largest (mV) | 0.67 to 0.70 | 0.65 to 0.70 | 0.71 to 0.78 | 0.66 to 0.80 | 1.0 | extracted |
 | Full fine-code step settled within 0.1 mV (ns) | | 38.5 | | | 80 at ss_cold | extracted |
 | Input noise, estimate from .noise (mV rms) | 0.45 | 0.34 | 0.53 | 0.63 | 0.6 at ss_hot | extracted |
-| Decision time, 0.5 mV overdrive (ns) | | 1.36 | | | 2.5 at ss_cold | extracted |
+| Decision time, 0.5 mV overdrive (ns) | | 1.35 | | | 2.5 at ss_cold | extracted |
 | Enable to first correct code (ns) | | 54.7 | | 49.8 | 150 at ss_cold | extracted, RTL in d_cosim |
-| Enable to every trip within 0.5 mV (ns) | | 62.2 | | | 150 at ss_cold | extracted, RTL in d_cosim |
-| Worst well forward bias at wake-up (mV) | | 103.6 | | 63.1 | 150 | extracted, RTL in d_cosim |
-| Power-down current, VDDA, VREF and the macro's VDDD (uA) | | | | 2.85 | 5 at ff_hot | extracted |
-| The same with VDDD at 1.08 V (uA) | | | | 2.68 | 5 at ff_hot | extracted |
+| Enable to every trip within 0.5 mV (ns) | | 67.2 | | | 150 at ss_cold | extracted, RTL in d_cosim |
+| Worst well forward bias at wake-up (mV) | | 101.2 | | 62.7 | 150 | extracted, RTL in d_cosim |
+| Power-down current, VDDA, VREF and the macro's VDDD, 80 to 150 ns after EN falls (uA) | | | | 3.08 | 5 at ff_hot | extracted |
+| The same with VDDD at 1.08 V (uA) | | | | 3.06 | 5 at ff_hot | extracted |
 | Ladder and coarse mux at the top slice, gates at 1.08 V (Ohm) | 2320 | 2598 | 2616 | 2133 | 3000 | schematic |
 | Well against its string tap, trim mux gates at 1.08 V (uV) | 0.16 | 0.11 | 9.6 | 5.2 | 100 | schematic |
 | Level shifters not low at power-up, either supply first | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -464,21 +624,22 @@ The noise bench runs at ss_hot alone in sign-off. Its other figures come from th
 for 34 ps there against 170 ps at ss_cold, so its share (0.43 mV, divided by a preamp gain of
 3.1) grows. The specification sets the noise limit at slow and 105 C, where it is met.
 
-The offsets before trim had a mean of +1.01 mV and a standard deviation of 3.77 mV over the 140 slice
+The offsets before trim had a mean of -0.23 mV and a standard deviation of 3.58 mV over the 140 slice
 offsets of the trim runs (the same five seeds at every corner). With codes found at 27 C, the trips
-stayed within 2.38 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
+stayed within 1.63 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
 trips after trim are bisected to 0.375 mV, so each lies within 0.19 mV of the figure given.
 
 The logic has no corners of its own:
 
 | Parameter | Value | Limit | Netlist |
 |---|---|---|---|
-| Failed checks of the logic bench (28 model dies, twice) | 0 | 0 | RTL in Icarus, model |
+| Failed checks of the logic bench (44 model dies, 16 of them shifted, twice, and 426 merge cases) | 0 | 0 | RTL in Icarus, model |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus |
-| Worst setup slack at 200 MHz, slow and fast corners, 5% derate (ns) | 0.288 | at least 0 | routed logic |
-| Worst hold slack, same corners (ns) | 0.098 | at least 0 | routed logic |
+| Outputs off their reset value while reset is low | 0 | 0 | RTL in Icarus |
+| Worst setup slack at 200 MHz, slow and fast corners, 5% derate (ns) | 0.266 | at least 0 | routed logic with the merge encoder |
+| Worst hold slack, same corners (ns) | 0.097 | at least 0 | routed logic with the merge encoder |
 | Routing, antenna, slew, capacitance and fanout violations | 0 | 0 | routed logic |
-| Cells after synthesis, cell area after routing | 1298, 22551 um2 (28% of the core) | | routed logic |
+| Cell area after routing, with the merge encoder | 25955 um2 (30% of the core) | | routed logic |
 
 ## Plots
 

@@ -436,3 +436,13 @@ switches went from 10 to 40 um. At ss_hot L0 then sat 0.17 mV high and L24 0.24 
 became 19.48 mV (4.06 sigma), and the ladder's error at the shifted targets fell from 0.35 to 0.14 mV.
 The top half now sits slightly high at every corner (L24 +0.24 to +0.70 mV), which is the I_L mirror's
 own excess. Its cause has not been traced.
+
+## Staircase decks stopped under trapezoidal integration
+
+To save CPU time the staircase deck and the new two-macro deck were moved from the sign-off's gear to
+the trapezoidal rule, which took 256 CPU-seconds at tt against 335 and gave the same codes at tt, at
+ss_cold and 400 MS/s and at ss_hot and 200 MS/s. In the next whole run (commit 4fa27c0, after the
+ladder's EN switches were widened) the staircase at ss_cold and 200 MS/s stopped with a time step too
+small 83 ns in, and the pair at tt 168 ns in, so three rows had no value. Both decks went back to gear
+with the 1 TOhm node shunt, under which the staircase had never stopped, and the pair then ran through
+at tt with 0 wrong codes. The pair takes about twice as long under gear as under the trapezoidal rule.
