@@ -516,7 +516,7 @@ The whole run of commit af4029b by `.ci/run` in a clean clone on 8 cores (`/usr/
 (13390 s user and 60 s system). That is over the budget of 180 core-minutes, and the budget is listed
 as missed in `signoff/pending`. The largest process peaked at 620 MB of resident memory, in the stock
 flow's router. The first whole run of the 4-bit mode (commit 2b1e164, staircase decks under the
-trapezoidal rule) took 158.5 core-minutes, and the next (commit 4fa27c0, the same decks) 212.0, with
+trapezoidal rule) took 158.5 core-minutes, and the next (commit 4fa27c0, the same decks) 213.1, with
 three rows left without a value by stalled runs (doc/failures.md). The same work costs up to a third
 more CPU time from one run to the next on this machine, so the 180 are only held with a large margin.
 Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
