@@ -195,11 +195,13 @@ silicon, and the search keeps the nearer of the two codes. Without noise the two
 the lower one was kept, which left a trip up to a whole fine step below its tap. In runs at tt and
 ff_hot with seed 1, two samples each, on the tree before the 4-bit macro (commits 0b93e2a without and
 e9783d4 with the noise), the mean trip error after trim over the 28 trips fell from 0.50 to 0.38 mV,
-and the worst sample went from 1.22 to 1.11 mV. One sample got worse (0.72 to 1.11 mV at tt), where
-16 votes drew 2 at one code and 12 at the next. Over the whole sign-off, the locked `trim_error` row
+and the worst sample went from 1.22 to 1.11 mV. Two samples got worse: at tt from 0.72 to 1.11 mV, where
+16 votes drew 2 at one code and 12 at the next, and at ff_hot from 0.72 to 1.00 mV. Over the whole sign-off, the locked `trim_error` row
 read 1.2095 mV (ff_hot sample 1) without the noise in the run of commit 54ab0ef, and 1.2314 mV (tt
 sample 3) with it in the run of commit af4029b, where the 4-bit macro's new devices had also changed
-the mismatch draws and the ladder's EN switches had been widened, so the dies are not the same. Before the trim bench took the input memory out of its sets, the model's predictions missed
+the mismatch draws and the ladder's EN switches had been widened, so the dies are not the same.
+
+Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
 inputs by up to 8 mV a step. In the run of commit fae765c they missed by at most 0.94 mV, and in the
 sign-off run of commit 23de182 by at most 0.94 mV again (ff_hot, sample 5).
