@@ -19,10 +19,9 @@ QUARTER_LSB = 0.002
 # within 0.075 mV. A prediction more than 2.3 mV off the transistors fails the run.
 SHIFTED_BRACKET, SHIFTED_STEPS = 0.0024, 5
 
-# Offset spread that the coarse reach must cover four times over: the trim budget's sigma, above the
-# trim bench's measured 3.8 mV.
+# The coarse reach is printed in sigmas of the trim budget's offset spread, which lies above the trim
+# bench's measured 3.6 to 3.8 mV.
 OFFSET_SIGMA = 4.8e-3
-REACH_SIGMAS = 4
 
 # the divider across ladder unit n, from L(n) to L(n + 1)
 MIDPOINT_UNITS = range(nominal_tap(0) - 1, nominal_tap(SLICES - 1) + 1)
