@@ -64,8 +64,8 @@ vclk clk_source 0 pulse(0 {vddd} {period/2} 50p 50p {period/2-50p} {period})
 xtie_hi code_hi VDDD 0 sg13g2_tiehi
 xtie_lo code_lo VDDD 0 sg13g2_tielo
 
-* Input staircase and jumps through 1 kOhm with 100 ps edges, each step 0.8 period after a rising
-* clock edge as in the 3-bit staircase.
+* Input staircase and jumps through 1 kOhm with 100 ps edges, each step 0.3 period after a rising
+* clock edge, once the latches have decided, as in the 3-bit staircase.
 vin vin_source 0 pwl(0 {vref+lv0}
 + {t_start+2*period+0.8*period} {vref+lv0} {t_start+2*period+0.8*period+100p} {vref+lv1}
 + {t_start+4*period+0.8*period} {vref+lv1} {t_start+4*period+0.8*period+100p} {vref+lv2}
