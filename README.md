@@ -12,6 +12,10 @@ body effect turns 4.5 mV on the well into about 0.7 mV on the trip point. The in
 matched follower whose well is tied to its own source. The codes live in an always-on retention
 register, so a wake-up needs no new calibration.
 
+Two macros calibrated a quarter LSB (2 mV) below and above their 3-bit trips make a 4-bit converter:
+their 14 trips lie 4 mV apart, and the logic merges the two thermometer codes into a code of 0 to 14
+whose middle level is the bin from VREF - 2 mV to VREF + 2 mV (datasheet, 4-bit mode).
+
 ## Block diagram
 
 ```
