@@ -210,7 +210,7 @@ saved or another input, and the changed plan was read by one more reader with no
        power-down record went from 300 to 150 ns. The wake's record and the latch benches were left as
        they were. Every new row carries its cost in the README.
      - core-minutes of one whole ``.ci/run`` in the README, at most 180. Not met: the run of commit
-       af4029b took 224.2 core-minutes (158.5 for the run of commit 2b1e164 with the same benches
+       af4029b took 224.2 core-minutes and that of commit 1631bcc 209.5 (158.5 for the run of commit 2b1e164 with the same benches
        under the trapezoidal rule), listed as ``ci_core_minutes`` in ``signoff/pending``
    * - DR23
      - Coarse reach. Six coarse steps reach about 20 mV, so with a shifted target the outer slices stay

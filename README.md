@@ -519,8 +519,10 @@ While designing, one bench at one corner is run with
 
 The whole run of commit af4029b by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
 .ci/run`, 2026-12-21, nothing else running) took 45 min 58 s of wall time and 224.2 core-minutes
-(13390 s user and 60 s system). That is over the budget of 180 core-minutes, and the budget is listed
-as missed in `signoff/pending`. The largest process peaked at 620 MB of resident memory, in the stock
+(13390 s user and 60 s system). A second run of the same circuits and benches (commit 1631bcc, which
+changed only documents and the pending list) took 40 min 23 s and 209.5 core-minutes, with the same
+figures. Both are over the budget of 180 core-minutes, and the budget is listed as missed in
+`signoff/pending`. The largest process peaked at 620 MB of resident memory, in the stock
 flow's router. The first whole run of the 4-bit mode (commit 2b1e164, staircase decks under the
 trapezoidal rule) took 158.5 core-minutes, and the next (commit 4fa27c0, the same decks) 213.1, with
 three rows left without a value by stalled runs (doc/failures.md). The same work costs up to a third
