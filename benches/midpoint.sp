@@ -7,14 +7,11 @@ vref vref 0 0.2
 ven en 0 {vdd}
 venb enb 0 0
 
-* bias, reference drive, ladder, trim string and replicas, wired as in rhotrim_core
-xbias vdda 0 en enb pbias pf nt boost boost_b bias
-xdrive vdda 0 en enb vref l24 f16 f0 pf nt pbias boost boost_b ref_drive
-xladder 0 en l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 vref l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 ladder
-xstring vdda 0 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 boost boost_b trim_string
-xreplica1 vdda 0 vref f8 f8 pf follower
-xreplica2 vdda 0 vref f8 f8 pf follower
-xreplica3 vdda 0 vref f8 f8 pf follower
+* bias, reference drive, ladder with its dividers, trim string and replicas, wired as in rhotrim_core
+xenvironment vdda vdda vdda 0 en enb vref pbias pf nt
++ l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
++ m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 reference_environment
 xloads vdda 0 vref pf nt bias_line_loads
 
 * Each midpoint carries one slice's open cal switch, whose other side follows the input. The sweep

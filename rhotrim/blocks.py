@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rhotrim.codes import PERIOD
-from rhotrim.model import LADDER_TAPS, STRING_TAPS, fit_body, sweep_from_table
+from rhotrim.model import LADDER_TAPS, MIDPOINT_UNITS, STRING_TAPS, fit_body, sweep_from_table
 from rhotrim.ngspice import Failed, Session, inline, subcircuits
 
 # well sweep around the follower's source
@@ -31,13 +31,14 @@ def sweep_deck_text(root, header, netlist):
     cells = Path(os.environ["PDK_ROOT"]) / CELLS
     ladder = " ".join(f"L{n}" for n in range(LADDER_TAPS) if n != 12)
     string = " ".join(f"F{n}" for n in range(STRING_TAPS))
+    midpoints = " ".join(f"M{n}" for n in MIDPOINT_UNITS)
     return "\n".join([
         "* rhotrim follower well sweep", f".include {header}", f".include {netlist}", f".include {cells}",
         f".include {root}/benches/common/reference.sp", "",
         "vvdda VDDA 0 {vdd}", "vvdd_logic VDDD 0 {vdd}", "vvref vref_source 0 0.2", "rvref vref_source VREF 20",
         "xtie_hi EN VDDD 0 sg13g2_tiehi", "xenable_inv ENB EN VDDA 0 sg13g2_inv_1", "",
         "* PF and NT come from ref_drive with its own ladder and string, as in the core",
-        f"xenvironment VDDA VDDA VDDA 0 EN ENB VREF PB PF NT {ladder} {string} reference_environment", "",
+        f"xenvironment VDDA VDDA VDDA 0 EN ENB VREF PB PF NT {ladder} {string} {midpoints} reference_environment", "",
         "* follower pair of one comparator, loaded by its preamplifier",
         "xinput VDDA 0 VREF in_shift in_shift PF follower",
         "xreference VDDA 0 VREF ref_shift well PF follower",
@@ -131,10 +132,11 @@ def memory_deck_text(root, header, netlist, level=0.2, step=MEMORY_STEP, start=1
     lines, skip = _slice_deck_head(root, header, netlist, "* rhotrim model: input settling of one slice")
     ladder = " ".join(f"l{n}" for n in range(LADDER_TAPS) if n != 12)
     string = " ".join(f"f{n}" for n in range(STRING_TAPS))
+    midpoints = " ".join(f"m{n}" for n in MIDPOINT_UNITS)
     difference = "v(xslice.xcore.pre_p) - v(xslice.xcore.pre_n)"
     lines += [inline(root / "spice/slice.spice", skip), inline(root / "benches/common/reference.sp", skip),
               "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vref vref 0 0.2", "ven en 0 {vdd}", "venb enb 0 0",
-              f"xenvironment vdda vdda vdda vssa en enb vref pbias pf nt {ladder} {string} reference_environment",
+              f"xenvironment vdda vdda vdda vssa en enb vref pbias pf nt {ladder} {string} {midpoints} reference_environment",
               "vvddd vddd 0 {vddd}", "vhigh high 0 {vddd}", "vlow low 0 0",
               "vclk clk_source 0 0", "xclk1 clk_bar clk_source vdda vssa sg13g2_inv_1",
               "xclk2 clk clk_bar vdda vssa sg13g2_inv_4",

@@ -26,6 +26,10 @@ def nominal_tap(slice_index):
     return 6 + 2 * slice_index
 
 
+# ladder units with a midpoint divider, unit n from L(n) to L(n + 1), next to the nominal taps
+MIDPOINT_UNITS = range(nominal_tap(0) - 1, nominal_tap(SLICES - 1) + 1)
+
+
 def body_curve(reverse_bias, source_gate_0, gamma, phi):
     """Source-gate voltage of a PMOS follower against its well-to-source reverse bias u.
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from rhotrim.blocks import input_memory
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.model import DECISION_NOISE, SHIFTS, SLICES, Model, nominal_tap
+from rhotrim.model import DECISION_NOISE, MIDPOINT_UNITS, SHIFTS, SLICES, Model
 from rhotrim.ngspice import Failed, Session
 from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, deck_text, inside_or_fail,
                           search_in_icarus, vote_seed, worst_mv)
@@ -22,9 +22,6 @@ SHIFTED_BRACKET, SHIFTED_STEPS = 0.0024, 5
 # The coarse reach is printed in sigmas of the trim budget's offset spread, which lies above the trim
 # bench's measured 3.6 to 3.8 mV.
 OFFSET_SIGMA = 4.8e-3
-
-# the divider across ladder unit n, from L(n) to L(n + 1)
-MIDPOINT_UNITS = range(nominal_tap(0) - 1, nominal_tap(SLICES - 1) + 1)
 
 
 def shifted_trips(shift):
