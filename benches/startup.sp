@@ -24,7 +24,8 @@ xen_inverter enb en vdda 0 sg13g2_inv_1
 * bias, reference drive, ladder and string, with the rest of the macro on the bias lines
 xenvironment vdda_bias vdda_drive vdda_load 0 en enb vref pb pf nt
 + l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 reference_environment
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
++ m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 reference_environment
 xloads vdda_load 0 vref pf nt bias_line_loads
 
 * The reference current is read from a copy of the bias block's reference PMOS (M3, 4u x 1u).
