@@ -10,8 +10,8 @@ from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
 from rhotrim.model import DECISION_NOISE, MIDPOINT_UNITS, SHIFTS, SLICES, Model
 from rhotrim.ngspice import Failed, Session
-from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, deck_text, inside_or_fail,
-                          search_in_icarus, vote_seed, worst_mv)
+from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, bound_mv, deck_text,
+                          inside_or_fail, search_in_icarus, vote_seed, worst_mv)
 
 QUARTER_LSB = 0.002
 
@@ -120,7 +120,8 @@ def main():
               f"{down * 1e3:+.2f} mV is trimmed")
 
     worst_midpoint = max(midpoints, key=lambda n: abs(midpoints[n]))
-    errors = [worst_mv(after[shift], shifted_trips(shift)) for shift in (-1, 1)]
+    # The error is a bound: each trip lies within half the set's resolution of its bracket's middle.
+    errors = [bound_mv(after[shift], shifted_trips(shift), found.resolution) for shift in (-1, 1)]
     model_errors = [worst_mv(after[shift], predicted[shift]) for shift in (-1, 1)]
     bisection = found.resolution / 2
     # The search aims at the ladder's own midpoints, which sit off the ideal shifted trips by the

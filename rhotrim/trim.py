@@ -324,6 +324,16 @@ def worst_mv(values, references):
     return max(abs(value - reference) for value, reference in zip(values, references)) * 1e3
 
 
+def bound_mv(values, references, resolution):
+    """Worst distance of bisected trips from their references, as a bound: each trip lies within half a
+    resolution of the middle of its last bracket."""
+    return worst_mv(values, references) + resolution / 2 * 1e3
+
+
+def resolution_of(bracket, steps):
+    return 2 * bracket / 2 ** steps
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--calibrate-at", type=float, help="temperature of the fit and search in C; trips at the corner's own")
@@ -388,9 +398,11 @@ def main():
         if options.calibrate_at is None:
             after = inside_or_fail(bisect_set(harness, codes, predicted, PREDICTED_BRACKET, PREDICTED_STEPS, memory),
                                    PREDICTED_BRACKET)
+            after_resolution = resolution_of(PREDICTED_BRACKET, PREDICTED_STEPS)
         else:
             harness.set_temperature(temperature)
             after = harness.trips(codes, TRIPS, AFTER_BRACKET, AFTER_STEPS)
+            after_resolution = resolution_of(AFTER_BRACKET, AFTER_STEPS)
         report("after trim", after, predicted)
     finally:
         session.close()
@@ -405,9 +417,11 @@ def main():
     print(f"retried_conversions = {harness.retries}")
     if memory is not None:
         print(f"memory_decision = {memory:.4f}")
-    print(f"offset_mv = {worst_mv(before, TRIPS):.4f}")
-    print(f"error_mv = {worst_mv(after, TRIPS):.4f}")
-    print(f"model_error_mv = {worst_mv(after, predicted):.4f}")
+    # Each figure is a bound: the worst trip's distance from the middle of its last bracket plus half the
+    # set's resolution.
+    print(f"offset_mv = {bound_mv(before, TRIPS, resolution_of(BEFORE_BRACKET, BEFORE_STEPS)):.4f}")
+    print(f"error_mv = {bound_mv(after, TRIPS, after_resolution):.4f}")
+    print(f"model_error_mv = {bound_mv(after, predicted, after_resolution):.4f}")
 
 
 if __name__ == "__main__":

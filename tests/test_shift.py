@@ -4,6 +4,7 @@ import pytest
 from rhotrim.codes import TRIPS
 from rhotrim.model import LADDER_TAPS, STRING_TAPS, BodyEffect, Model
 from rhotrim.shift import MIDPOINT_UNITS, ShiftHarness, coarse_reach, shifted_trips
+from rhotrim.trim import bound_mv
 
 
 def model():
@@ -43,3 +44,8 @@ def test_midpoint_errors_against_the_taps():
     assert errors[9] == pytest.approx(30e-6) and errors[14] == pytest.approx(-50e-6)
     assert max(errors, key=lambda n: abs(errors[n])) == 14
     assert np.count_nonzero([abs(value) > 1e-9 for value in errors.values()]) == 2
+
+
+def test_error_bound_adds_half_the_resolution():
+    # a trip 1.1 mV from its reference, bisected to 0.25 mV, lies at most 1.225 mV from it
+    assert bound_mv([0.2011, 0.1995], [0.2, 0.2], 0.00025) == pytest.approx(1.225)

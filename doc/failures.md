@@ -446,3 +446,24 @@ ladder's EN switches were widened) the staircase at ss_cold and 200 MS/s stopped
 small 83 ns in, and the pair at tt 168 ns in, so three rows had no value. Both decks went back to gear
 with the 1 TOhm node shunt, under which the staircase had never stopped, and the pair then ran through
 at tt with 0 wrong codes. The pair takes about twice as long under gear as under the trapezoidal rule.
+
+## Start-up bench lost its reference environment
+
+Commit 13b79e1 brought the ladder's midpoints out of the shared reference environment as ports M5 to
+M18 and added them to every bench that instantiates it but one, the start-up bench. Its instance had
+fourteen nodes fewer than the subcircuit, ngspice refused the deck, and the whole run of that commit
+failed both `bias_startup` rows and the planted fault `bias_startup`, which found its row failing
+without the fault. The bench was only rerun at one corner per changed user before that commit, and the
+start-up bench was not among them. Fix: the start-up bench's instance names the midpoints too, and at
+ss_cold it gives 6.271 uA and 46.8 ns again.
+
+## Solver settings tried for the staircase's CPU time
+
+The whole run is over its 180 core-minutes, and the staircase decks are its largest part. A 40 ns
+piece of the staircase deck at tt (the operating point and eight periods) spent 44 of its 52 seconds
+of analysis loading the matrix, that is evaluating its 1426 PSP transistors and 233 resistors, at 5
+Newton iterations a time point, and 5 s factoring it. KLU in place of Sparse 1.3 would have cut the
+time by a quarter, but gave NaN on every node at the first time point, so the run had no result.
+abstol 1e-11 and vntol 1e-5 left the iterations and the time as they were (54.2 and 55.3 s against
+54.5 s), and maxord 1 took 2.5 times as long. None of them went in. The cost lies in the number of
+time points, which the clock and latch edges set.
