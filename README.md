@@ -91,7 +91,9 @@ distance from the worst value to the limit.
 Notes on the table:
 
 - The trim codes are picked by `rhotrim_logic` in Icarus on each sample's fitted model, and the trips
-  are bisected on the whole core. Each trip after trim is known within 0.19 mV.
+  are bisected on the whole core. Each trip after trim is known within 0.19 mV (0.075 mV in the shift
+  bench), and `trim_error`, `trim_offset`, `trim_temperature` and `shift_error` are bounds: the worst
+  distance from the middle of a trip's last bracket plus half the bisection's resolution.
 - `model_agreement` is a bound: the worst difference between the model's trip and the middle of the
   transistors' bracket over every fine code and coarse codes 0, 6 and 12, plus the half resolutions of
   both sides (see the model bench below).
