@@ -209,9 +209,10 @@ saved or another input, and the changed plan was read by one more reader with no
        trapezoidal rule stalled two runs in the next whole run and was taken out again, and the
        power-down record went from 300 to 150 ns. The wake's record and the latch benches were left as
        they were. Every new row carries its cost in the README.
-     - core-minutes of one whole ``.ci/run`` in the README, at most 180. Not met: the run of commit
-       af4029b took 224.2 core-minutes and that of commit 1631bcc 209.5 (158.5 for the run of commit 2b1e164 with the same benches
-       under the trapezoidal rule), listed as ``ci_core_minutes`` in ``signoff/pending``
+     - core-minutes of one whole ``.ci/run`` in the README, at most 180. Met in the run of commit
+       57f59b2 (154.8 core-minutes), not in the runs of commits af4029b (224.2) and 1631bcc (209.5)
+       with the same benches, where the same ngspice runs took about a third more CPU time; listed as
+       not held, ``ci_core_minutes`` in ``signoff/pending``
    * - DR23
      - Coarse reach. Six coarse steps reach about 20 mV, so with a shifted target the outer slices stay
        4 sigma only while the offset sigma is 4.8 mV or less.

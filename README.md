@@ -37,7 +37,7 @@ SHIFT_DOWN, SHIFT_UP ─► decode with CAL on VDDD ─► cal switch gates;  M5
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit af4029b made by `.ci/run` in a
+Every row of both configurations, from the whole sign-off run of commit 57f59b2 made by `.ci/run` in a
 clean clone on 2026-12-21. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
 simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
 bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
@@ -51,9 +51,9 @@ distance from the worst value to the limit.
 | `staircase_tt` | at most 0 codes | 0 codes | none to spare | tt fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
 | `staircase` | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
 | `staircase_400` | at most 0 codes | 14 codes | missed by 14 | ss_cold and ss_hot fclk_mhz=400 (0 at tt and ff_hot) | extracted comparator, logic in d_cosim | missed (stretch) |
-| `trim_error` | at most 3 mV | 1.2314 mV | 1.77 mV (59%) | tt sample 3 | extracted comparator, search in Icarus | met |
-| `trim_offset` | none | 9.25 mV | | greatest of 20 | extracted comparator | measured (stretch) |
-| `trim_temperature` | at most 4 mV | 1.625 mV | 2.38 mV (59%) | tt temp=-40 sample 1 | extracted comparator, search in Icarus | met (stretch) |
+| `trim_error` | at most 3 mV | 1.4189 mV | 1.58 mV (53%) | tt sample 3 | extracted comparator, search in Icarus | met |
+| `trim_offset` | none | 9.5 mV | | greatest of 20 | extracted comparator | measured (stretch) |
+| `trim_temperature` | at most 4 mV | 1.75 mV | 2.25 mV (56%) | tt temp=-40 sample 1 | extracted comparator, search in Icarus | met (stretch) |
 | `noise` | at most 0.6 mV | 0.5260 mV | 0.074 mV (12%) | ss_hot | extracted comparator | met |
 | `latch` | at most 2.5 ns | 1.350 ns | 1.15 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
 | `wake` | at most 150 ns | 54.71 ns | 95.3 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
@@ -82,7 +82,7 @@ distance from the worst value to the limit.
 | `trim_well_error` (project) | at most 100 uV | 9.57 uV | 90 uV (90%) | ss_hot vddd=1.08 | schematic | met |
 | `logic_reset_values` (project) | at most 0 outputs | 0 outputs | none to spare | Icarus, no corners | RTL | met |
 | `midpoint_error` (project) | at most 0.1 mV | 0.0152 mV | 0.085 mV (85%) | tt sample 2 (sub-uV without mismatch) | schematic, five mismatch samples | met |
-| `shift_error` (project) | at most 1.5 mV | 0.5591 mV | 0.94 mV (63%) | tt (0.37 to 0.56 over the corners) | extracted comparator, search in Icarus | met |
+| `shift_error` (project) | at most 1.5 mV | 0.6341 mV | 0.87 mV (58%) | tt (0.44 to 0.63 over the corners) | extracted comparator, search in Icarus | met |
 | `shift_coarse_reach` (project) | at least 4 sigma | 4.059 sigma | 0.059 sigma (1.5%) | ss_hot | model of the extracted comparator | met |
 | `staircase4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
 | `jumps4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
@@ -205,7 +205,10 @@ and the worst sample went from 1.22 to 1.11 mV. Two samples got worse: at tt fro
 16 votes drew 2 at one code and 12 at the next, and at ff_hot from 0.72 to 1.00 mV. Over the whole sign-off, the locked `trim_error` row
 read 1.2095 mV (ff_hot sample 1) without the noise in the run of commit 54ab0ef, and 1.2314 mV (tt
 sample 3) with it in the run of commit af4029b, where the 4-bit macro's new devices had also changed
-the mismatch draws and the ladder's EN switches had been widened, so the dies are not the same.
+the mismatch draws and the ladder's EN switches had been widened, so the dies are not the same. Those
+two figures are the distance from the middle of the trip's last bracket. Since commit 17c4050 the row
+prints its bound, half the 0.375 mV resolution more: 1.4189 mV for the same trip in the run of commit
+57f59b2.
 
 Before the trim bench took the input memory out of its sets, the model's predictions missed
 the measured trips by up to 1.375 mV (run of commit a07b327), mostly because the first set moves its
@@ -519,6 +522,15 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
+The whole run of commit 57f59b2 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-21, nothing else running) took 32 min 54 s of wall time and 154.8 core-minutes
+(9249 s user and 39 s system), within the budget of 180, with a peak of 620 MB resident in the stock
+flow's router. Its circuits and benches are those of the two runs below, apart from the trim and
+shift figures now printed as bounds, which costs nothing. The same ngspice runs took about a third
+less CPU time than in the run of af4029b (the model bench at tt 142.6 CPU-seconds against 218.3, trim
+at tt sample 1 91.8 against 145.6), so the machine, not the work, was faster. Because two of the last
+three runs of the same work were over 180, the budget stays listed in `signoff/pending` as not held.
+
 The whole run of commit af4029b by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
 .ci/run`, 2026-12-21, nothing else running) took 45 min 58 s of wall time and 224.2 core-minutes
 (13390 s user and 60 s system). A second run of the same circuits and benches (commit 1631bcc, which
@@ -529,34 +541,41 @@ flow's router. The first whole run of the 4-bit mode (commit 2b1e164, staircase 
 trapezoidal rule) took 158.5 core-minutes, and the next (commit 4fa27c0, the same decks) 213.1, with
 three rows left without a value by stalled runs (doc/failures.md). The same work costs up to a third
 more CPU time from one run to the next on this machine, so the 180 are only held with a large margin.
+The run of 57f59b2 was the fast end of that spread.
 Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
 is about its CPU time, and the table sums those times.
 
-| Bench | Runs | Core-minutes (commit af4029b) | Core-minutes (commit 54ab0ef) |
-|---|---|---|---|
-| staircase (200 and 400 MS/s, with the jumps) | 8 | 59.7 | 62.3 |
-| trim | 20 | 49.6 | 46.4 |
-| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 20.5 | 19.1 |
-| trimtemp | 6 | 17.1 | 15.6 |
-| staircase4 (new) | 1 | 14.8 | |
-| model | 4 | 13.8 | 14.1 |
-| shift (new) | 4 | 12.9 | |
-| planted faults of `rhotrim` | 15 | 20.0 | 11.0 |
-| flow (one thread) | 1 | 6.6 | 6.6 |
-| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 4.6 | 7.4 |
-| comparator_latch (the comparator's own sign-off) | 4 | 3.2 | 2.9 |
-| latch | 1 | 2.5 | 2.3 |
-| startup, codestep, stability, noise, logic, reset | 15 | 4.3 | 3.3 |
-| level_shifter, switches, midpoint (new) | 13 | 0.8 | 0.9 |
-| netlists, layout, DRC, LVS, extraction and pytest | | about 3 | about 2 |
+| Bench | Runs | Core-minutes (commit 57f59b2) | Core-minutes (commit af4029b) | Core-minutes (commit 54ab0ef) |
+|---|---|---|---|---|
+| staircase (200 and 400 MS/s, with the jumps) | 8 | 40.7 | 59.7 | 62.3 |
+| trim | 20 | 30.1 | 49.6 | 46.4 |
+| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 15.5 | 20.5 | 19.1 |
+| trimtemp | 6 | 10.4 | 17.1 | 15.6 |
+| staircase4 (new) | 1 | 11.6 | 14.8 | |
+| model | 4 | 9.3 | 13.8 | 14.1 |
+| shift (new) | 4 | 11.0 | 12.9 | |
+| planted faults of `rhotrim` | 15 | 15.4 | 20.0 | 11.0 |
+| flow (one thread) | 1 | 5.5 | 6.6 | 6.6 |
+| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 3.2 | 4.6 | 7.4 |
+| comparator_latch (the comparator's own sign-off) | 4 | 2.4 | 3.2 | 2.9 |
+| latch | 1 | 1.4 | 2.5 | 2.3 |
+| startup, codestep, stability, noise, logic, reset | 15 | 2.6 | 4.3 | 3.3 |
+| level_shifter, switches, midpoint (new) | 13 | 0.7 | 0.8 | 0.9 |
+| netlists, layout, DRC, LVS, extraction and pytest | | about 3 | about 3 | about 2 |
 
-The 4-bit rows cost 28.0 core-minutes in that run: the two-macro staircase (14.8), the shift bench
-(12.9), the midpoint bench (0.1) and its planted fault (0.2). The planted fault `fine_bits` runs the
-whole model bench at every corner and took 14.5 of the faults' 20.0. Two savings went in first. The
-power-down record was cut from 300 to 150 ns (7.4 to 4.6 core-minutes), and the staircase decks were
-moved to the trapezoidal rule (256 against 335 CPU-seconds at tt), which stalled in the next whole run
-and was taken out again. The savings that the plan names, the wake's settled trips from an operating
-point and a cheaper planted fault for the fine bits, are not built yet.
+The 4-bit rows cost 22.9 core-minutes in the run of 57f59b2 and 28.0 in that of af4029b: the
+two-macro staircase (11.6 and 14.8), the shift bench (11.0 and 12.9), the midpoint bench (0.1) and its
+planted fault (0.2). The planted fault `fine_bits` runs the model bench at every corner, which stops
+after its first point set (10 of 16 conversions), and took 11.2 of the faults' 15.4 in the run of
+57f59b2 (14.5 of 20.0 in that of af4029b). Two savings went in first. The power-down record was cut
+from 300 to 150 ns (7.4 to 4.6 core-minutes), and the staircase decks were moved to the trapezoidal
+rule (256 against 335 CPU-seconds at tt), which stalled in the next whole run and was taken out again.
+Of the savings that the plan names, the wake's settled trips from an operating point were tried before
+and cannot stand in for the sampled trips (doc/failures.md, Settled wake trips from an operating
+point). KLU, a looser abstol or vntol and a first-order gear on a piece of the staircase deck gave no
+result, no saving or a slower run (doc/failures.md, Solver settings tried for the staircase's CPU
+time): the time goes into evaluating the transistors at the time points that the clock and latch
+edges set.
 
 The rows of the logic supply cost about 7.4 core-minutes in the run of commit 54ab0ef: the power-down run at VDDD
 1.08 V (3.7), its planted fault (2.8) and the level shifter and switch benches (0.9). The other
@@ -584,7 +603,7 @@ the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, 
 shunt, see doc/failures.md), and the model bench by four conversions (16 a run), which make
 `model_agreement` a bound.
 
-In the run of commit af4029b every trim run took 10 conversions but one, every trimtemp run 12 and
+In the runs of commits af4029b and 57f59b2 every trim run took 10 conversions but one, every trimtemp run 12 and
 every shift run 16, against the limit of 20. At ss_cold sample 2 one trim conversion stalled and was
 made again after a restart under gear, 11 in all. The trim and shift benches' ngspice peaked at 127 MB
 in that run, against 3 GB before the harness saved only the nodes that it reads.

@@ -393,7 +393,7 @@ The shift bench fits each corner's model as the trim bench does, runs the logic'
 the model with its decision noise at each shifted target, and bisects the trips at the picked codes on
 the whole core to 0.15 mV. It prints each term of the budget:
 
-| Shift bench, sign-off run of commit af4029b (mV unless noted) | tt | ss_cold | ss_hot | ff_hot |
+| Shift bench, sign-off run of commit 57f59b2 (mV unless noted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Search's distance from its aim (half a fine step of 0.33 to 0.39 mV, and the noisy votes) | 0.384 | 0.460 | 0.499 | 0.501 |
 | Model against the transistors at the picked codes | 0.375 | 0.225 | 0.375 | 0.375 |
@@ -401,7 +401,7 @@ the whole core to 0.15 mV. It prints each term of the budget:
 | Midpoint against the middle of its two taps, in the core | 0.014 | 0.015 | 0.024 | 0.021 |
 | Ladder's midpoints against the ideal shifted trips | 0.268 | 0.165 | 0.140 | 0.404 |
 | Sum of the terms | 1.115 | 0.940 | 1.113 | 1.376 |
-| Worst trip error at the shifted targets (row `shift_error`, 1.5 mV) | 0.559 | 0.455 | 0.368 | 0.533 |
+| Worst trip error at the shifted targets, bound with half the bisection's resolution (row `shift_error`, 1.5 mV) | 0.634 | 0.530 | 0.443 | 0.608 |
 | Smallest coarse reach of slice 1 down or slice 7 up | 19.89 | 19.84 | 19.48 | 19.83 |
 | The same in sigmas of 4.8 mV (row `shift_coarse_reach`, at least 4) | 4.143 | 4.132 | 4.059 | 4.132 |
 
@@ -410,7 +410,7 @@ can end up to a whole fine step from its aim where the votes mislead it. At ever
 kept a code within 0.50 mV of its aim, a little beyond half a fine step. The ladder term is the
 ladder's own error at the midpoints. Its top half sits up to 0.7 mV high at L24 at ff_hot (doc/failures.md),
 and it counts in the 3-bit trips as well. The terms are each a worst over 14 trips, so their sum
-(0.94 to 1.38 mV) bounds the worst trip error (0.37 to 0.56 mV) loosely.
+(0.94 to 1.38 mV) bounds the worst trip error (0.44 to 0.63 mV, each with the 0.075 mV of the bisection in it) loosely.
 
 The coarse code of an outer slice reaches 6 coarse steps one way from its nominal tap. Shifting slice 1
 down or slice 7 up moves its target 2 mV towards the end of that reach, which then trims offsets of
@@ -430,7 +430,7 @@ that the shift bench's search picked at tt (`SHIFTED_CODES` in `rhotrim/defaults
 bin centres from -28 to +28 mV, two conversions a level, and then jumps -78, +100, -78, +52, -48 and
 +28 mV, with two levels 22 mV outside the window. The merge encoder runs in Icarus through d_cosim.
 
-| Figure, tt, sign-off run of commit af4029b | Value | Limit |
+| Figure, tt, sign-off run of commit 57f59b2 | Value | Limit |
 |---|---|---|
 | Wrong 15-level codes of the 31 staircase conversions (row `staircase4`) | 0 | 0 |
 | Wrong codes at the second conversion after a jump (row `jumps4`) | 0 | 0 |
@@ -581,7 +581,7 @@ No figure missed its limit at either supply crossing.
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit af4029b made by `.ci/run` in a clean clone on
+All figures are from the whole sign-off run of commit 57f59b2 made by `.ci/run` in a clean clone on
 2026-12-21, in which both configurations ended `SIGNOFF PASS`, unless a row says otherwise. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
@@ -594,9 +594,9 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | Wrong codes, 400 MS/s staircase (stretch) | 0 | 14 | 14 | 0 | 0 | extracted, RTL in d_cosim |
 | Active power at 200 MS/s, VDDA, VREF and the macro's VDDD (mW) | 1.55 | 1.17 | 1.24 | 2.03 | 2.0 at tt | extracted |
 | Preamp output common mode (V) | 0.92 | 0.81 | 0.80 | 1.03 | | extracted |
-| Worst trip error after trim (mV) | 1.23 | 0.64 | 0.85 | 1.06 | 3.0 | extracted, codes from RTL on the noisy model |
-| Worst trip offset before trim, default codes, over the samples (mV) | 4.3 to 6.8 | 3.3 to 5.3 | 5.3 to 6.8 | 5.3 to 9.3 | reported only | extracted |
-| Model's predicted trips after trim, worst miss (mV) | 0.56 | 0.19 | 0.56 | 0.56 | | extracted and model |
+| Worst trip error after trim, bound (mV) | 1.42 | 0.83 | 1.04 | 1.24 | 3.0 | extracted, codes from RTL on the noisy model |
+| Worst trip offset before trim, default codes, over the samples, bound (mV) | 4.5 to 7.0 | 3.5 to 5.5 | 5.5 to 7.0 | 5.5 to 9.5 | reported only | extracted |
+| Model's predicted trips after trim, worst miss, bound (mV) | 0.75 | 0.38 | 0.75 | 0.75 | | extracted and model |
 | Body-effect slope h'(0) | 0.184 | 0.171 | 0.197 | 0.202 | | schematic follower |
 | Share of an input step missing 2.5 ns after it | -0.018 | 0.021 | 0.032 | 0.007 | 0.05 | extracted |
 | Model against transistors over the trim range, bound (mV) | 0.50 | 0.50 | 0.50 | 0.88 | 1.0 | extracted and model |
@@ -626,8 +626,10 @@ for 34 ps there against 170 ps at ss_cold, so its share (0.43 mV, divided by a p
 
 The offsets before trim had a mean of -0.23 mV and a standard deviation of 3.58 mV over the 140 slice
 offsets of the trim runs (the same five seeds at every corner). With codes found at 27 C, the trips
-stayed within 1.63 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
-trips after trim are bisected to 0.375 mV, so each lies within 0.19 mV of the figure given.
+stayed within 1.75 mV of ideal at -40 C and 105 C (tt, three samples, stretch row, limit 4 mV). The
+trips after trim are bisected to 0.375 mV (0.25 mV in the temperature runs, 0.5 mV before trim), and
+every trim figure above is a bound: the worst distance from the middle of a last bracket plus half the
+resolution.
 
 The logic has no corners of its own:
 
