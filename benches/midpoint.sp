@@ -14,23 +14,24 @@ xenvironment vdda vdda vdda 0 en enb vref pbias pf nt
 + m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 reference_environment
 xloads vdda 0 vref pf nt bias_line_loads
 
-* Each midpoint carries one slice's open cal switch, whose other side follows the input. The sweep
-* puts the input at both ends of its range, so that each switch leaks its most one way or the other.
+* Each midpoint carries one slice's open cal switch, 2u/0.13u as in the slice, whose other side follows
+* the input. The sweep puts the input at both ends of its range, so that each switch leaks its most one
+* way or the other.
 vin vin 0 0.2
-xswitch5 m5 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch6 m6 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch7 m7 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch8 m8 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch9 m9 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch10 m10 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch11 m11 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch12 m12 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch13 m13 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch14 m14 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch15 m15 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch16 m16 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch17 m17 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xswitch18 m18 0 vin 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xswitch5 m5 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch6 m6 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch7 m7 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch8 m8 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch9 m9 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch10 m10 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch11 m11 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch12 m12 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch13 m13 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch14 m14 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch15 m15 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch16 m16 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch17 m17 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswitch18 m18 0 vin 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 .control
 set noaskquit

@@ -138,6 +138,11 @@ class Model:
             raise ValueError("the input memory must lie between -1 and 1")
         self.noise = float(noise)
         self.memory = float(memory)
+        # Each comparator input's departure from its target at the decision while CAL is raised, for
+        # each shift: the reset's kickback and the input follower's recovery current through the cal
+        # switch. The shift bench measures it at the midpoints. At the nominal taps (shift none) it
+        # stays 0, and the trim bench does not measure it.
+        self.cal_load = {shift: [0.0] * SLICES for shift in SHIFTS}
         self._table = None
 
     def tap(self, slice_index, coarse):
@@ -229,10 +234,12 @@ class Model:
 
     def calibration_inputs(self, shift=0):
         """Each comparator input while CAL is raised: the slice's own nominal tap, or with a shift of -1
-        or +1 the midpoint of the ladder unit below or above it, which the divider across that unit gives."""
+        or +1 the midpoint of the ladder unit below or above it, which the divider across that unit gives,
+        moved by the comparator's own load on it (cal_load)."""
         if shift not in SHIFTS:
             raise ValueError(f"shift {shift} is none of {sorted(SHIFTS)}")
-        return [(self.ladder[nominal_tap(k)] + self.ladder[nominal_tap(k) + shift]) / 2 for k in range(SLICES)]
+        return [(self.ladder[nominal_tap(k)] + self.ladder[nominal_tap(k) + shift]) / 2 + self.cal_load[shift][k]
+                for k in range(SLICES)]
 
     def decide(self, codes, inputs, noise=0.0, generator=None):
         """Votes of 16 per slice that the trip has passed the input, each vote with its own Gaussian noise."""

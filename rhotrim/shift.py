@@ -8,16 +8,20 @@ from pathlib import Path
 from rhotrim.blocks import input_memory
 from rhotrim.codes import TRIPS, VREF
 from rhotrim.defaults import DEFAULT_CODES
-from rhotrim.model import DECISION_NOISE, MIDPOINT_UNITS, SHIFTS, SLICES, Model
+from rhotrim.model import DECISION_NOISE, MIDPOINT_UNITS, SHIFTS, SLICES, Model, nominal_tap
 from rhotrim.ngspice import Failed, Session
-from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, Harness, bisect_set, body_effect, bound_mv, deck_text,
-                          inside_or_fail, search_in_icarus, vote_seed, worst_mv)
+from rhotrim.trim import (BEFORE_BRACKET, BEFORE_STEPS, FIRST_EDGE, Harness, bisect_set, body_effect, bound_mv,
+                          deck_text, inside_or_fail, search_in_icarus, vote_seed, worst_mv)
 
 QUARTER_LSB = 0.002
 
 # The trips at the picked codes are bisected around the model's prediction to 0.15 mV, so each is known
 # within 0.075 mV. A prediction more than 2.3 mV off the transistors fails the run.
 SHIFTED_BRACKET, SHIFTED_STEPS = 0.0024, 5
+
+# A comparator decides on its input of about the last half nanosecond before its clock edge, over which
+# the CAL input is averaged.
+CAL_WINDOW = 0.5e-9
 
 # The coarse reach is printed in sigmas of the trim budget's offset spread, which lies above the trim
 # bench's measured 3.6 to 3.8 mV.
@@ -29,19 +33,53 @@ def shifted_trips(shift):
 
 
 class ShiftHarness(Harness):
-    """The trim harness, reading the dividers' midpoints at its first conversion with the ladder taps."""
+    """The trim harness, reading the dividers' midpoints at its first conversion with the ladder taps,
+    and each comparator's input while CAL is raised at a shifted target."""
 
     MIDPOINTS = [f"v(xdut.m{n})" for n in MIDPOINT_UNITS]
+    SENSE = [f"v(xdut.xslice{k}.sense)" for k in range(1, SLICES + 1)]
+    CLOCK = "v(xdut.clock_int)"
 
     def __init__(self, session, vdd, vddd):
         super().__init__(session, vdd, vddd)
         self.midpoints = None
+        self.sensing = False
 
     def _saves(self):
         commands = super()._saves()
         if self.midpoints is None:
             commands[-1] += " " + " ".join(self.MIDPOINTS)
+        if self.sensing:
+            commands[-1] += " " + " ".join(self.SENSE + [self.CLOCK])
         return commands
+
+    def cal_load(self, codes, shift):
+        """Each comparator's input under CAL at the shifted target, less its midpoint with the switches open.
+
+        The input is averaged over the last CAL_WINDOW before the internal clock's rising edge of the
+        second conversion after a fresh operating point. The reset's kickback and the input follower's
+        recovery from it leave the input off its midpoint, by the same amount from that conversion on.
+        """
+        if self.midpoints is None:
+            raise Failed("the midpoints are read at the first conversion, before any CAL conversion")
+        pins = self._set("vshift_down", self.vddd if shift < 0 else 0.0) + self._set("vshift_up", self.vddd if shift > 0 else 0.0)
+        self.session.run(*pins)
+        self.sensing = True
+        try:
+            self.restart(codes, True, TRIPS)
+            self.next(TRIPS)
+        finally:
+            self.sensing = False
+        self.session.run(f"meas tran decision when {self.CLOCK}={self.vdd / 2:.6g} rise=2")
+        (decision,) = self.session.values(["decision"])
+        if not self._pause(0) < decision < self._pause(1):
+            raise Failed(f"the internal clock rose at {decision * 1e9:.3f} ns, not within the second conversion")
+        self.session.run(*[f"meas tran sensed{k} avg {node} from={decision - CAL_WINDOW:.6g} to={decision:.6g}"
+                           for k, node in enumerate(self.SENSE)])
+        sensed = self.session.values([f"sensed{k}" for k in range(SLICES)])
+        self.session.run(*self._set("vshift_down", 0.0), *self._set("vshift_up", 0.0))
+        units = [nominal_tap(k) + min(shift, 0) for k in range(SLICES)]
+        return [value - self.midpoints[unit] for value, unit in zip(sensed, units)]
 
     def _read(self):
         above = super()._read()
@@ -86,6 +124,12 @@ def main():
         model = Model(body, harness.ladder, harness.string)
         model.fit_offsets(DEFAULT_CODES, before)
         print("offsets: " + ", ".join(f"{offset * 1e3:+.3f}" for offset in model.offsets) + " mV")
+
+        # The search aims at what each comparator sees under CAL, as it does on silicon.
+        for shift in (-1, 1):
+            model.cal_load[shift] = harness.cal_load(DEFAULT_CODES, shift)
+            print(f"comparator inputs under CAL, shift {SHIFTS[shift]}, against their midpoints: "
+                  + ", ".join(f"{load * 1e3:+.3f}" for load in model.cal_load[shift]) + " mV")
         seed = vote_seed(os.environ.get("SIGNOFF_SEED", ""))
         print(f"search on the model with {DECISION_NOISE * 1e3:.3f} mV rms of noise on every decision, "
               f"votes drawn with seed {seed}")
@@ -124,12 +168,15 @@ def main():
     errors = [bound_mv(after[shift], shifted_trips(shift), found.resolution) for shift in (-1, 1)]
     model_errors = [worst_mv(after[shift], predicted[shift]) for shift in (-1, 1)]
     bisection = found.resolution / 2
-    # The search aims at the ladder's own midpoints, which sit off the ideal shifted trips by the
-    # ladder's error, and keeps a code within about half a fine step of its aim.
+    # The search aims at the ladder's own midpoints as the comparators see them under CAL, which sit off
+    # the ideal shifted trips by the ladder's error and the CAL load, and keeps a code within about half a
+    # fine step of its aim.
     terms = {"search_mv": max(worst_mv(predicted[shift], targets[shift]) for shift in (-1, 1)),
              "model_error_mv": max(model_errors), "bisection_mv": bisection * 1e3,
              "midpoint_mv": abs(midpoints[worst_midpoint]) * 1e3,
-             "ladder_mv": max(worst_mv(targets[shift], shifted_trips(shift)) for shift in (-1, 1))}
+             "cal_load_mv": max(abs(load) for shift in (-1, 1) for load in model.cal_load[shift]) * 1e3,
+             "ladder_mv": max(worst_mv([aim - load for aim, load in zip(targets[shift], model.cal_load[shift])],
+                                       shifted_trips(shift)) for shift in (-1, 1))}
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice and Icarus took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds, "

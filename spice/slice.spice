@@ -21,9 +21,9 @@ xinv_cal CAL_B CAL VDDD VSSA sg13g2_inv_1
 xcal_in VIN CAL_B sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcal_tap T6 CAL_NOMINAL sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* Shifted targets. A midpoint sits behind about 20 kOhm, so a small switch is enough.
-xcal_down MIDPOINT_DOWN CAL_DOWN sense VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xcal_up MIDPOINT_UP CAL_UP sense VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* Shifted targets, 2u as the others: at 0.5u the input's recovery current left 0.24 mV across it at ss_cold.
+xcal_down MIDPOINT_DOWN CAL_DOWN sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xcal_up MIDPOINT_UP CAL_UP sense VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * coarse tap choice
 xcoarse VSSA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 COARSE0 COARSE1 COARSE2 COARSE3 COARSE0_B COARSE1_B COARSE2_B COARSE3_B tap coarse_mux

@@ -49,3 +49,13 @@ def test_midpoint_errors_against_the_taps():
 def test_error_bound_adds_half_the_resolution():
     # a trip 1.1 mV from its reference, bisected to 0.25 mV, lies at most 1.225 mV from it
     assert bound_mv([0.2011, 0.1995], [0.2, 0.2], 0.00025) == pytest.approx(1.225)
+
+
+def test_calibration_inputs_carry_the_cal_load():
+    # the search aims at what each comparator sees under CAL: its midpoint moved by the measured load
+    die = model()
+    plain = die.calibration_inputs(-1)
+    die.cal_load[-1] = [0.0002 * k for k in range(7)]
+    moved = die.calibration_inputs(-1)
+    assert moved == pytest.approx([p + 0.0002 * k for k, p in enumerate(plain)])
+    assert die.calibration_inputs(1) == pytest.approx(model().calibration_inputs(1))

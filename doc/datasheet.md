@@ -345,12 +345,16 @@ unit, from L5-L6 up to L18-L19. The 14 dividers take 0.18% of a 147 Ohm unit's c
 the top tap L24 by 51 uV at tt. A 0.40 pF MIM from each midpoint to VSSA holds its kT/C noise near
 0.1 mV rms while CAL samples it through 20 kOhm.
 
-While CAL samples a midpoint, the comparator's kickback through 20 kOhm leaves its input node 0.10 to
-0.17 mV off the midpoint's DC level in the 1.5 ns before the clock edge, against 0.014 mV on a nominal
-tap, though the midpoint's own mean stays within 1 uV (scratch deck of the core at tt and 200 MHz,
-slice 4 on M11, run while the dividers were sized and not part of CI). A search on the transistors can
-therefore aim up to about 0.17 mV off a midpoint. The shift bench's search runs on the model and does
-not see this, and no search on the transistors at a shifted target has been run.
+While CAL samples a midpoint, the comparator's input node sits off the midpoint at the decision: the
+reset's kickback disturbs it about 1 ns after the internal clock falls, and the input follower draws
+current through the cal switch while it recovers. With the first 0.5 um switches this left the input
++0.14 to +0.24 mV off at ss_cold and +0.03 to +0.04 mV at tt, averaged over the 0.5 ns before the
+internal clock's rising edge (scratch runs of the shift harness on the circuits of commit 57f59b2,
+doc/failures.md). The midpoint's own node stayed within 0.01 mV of its DC level over a period. The
+shifted cal switches are now 2 um by 0.13 um, as the others, and the shift bench measures the same
+input at every corner in two conversions for each shift; the search on the model aims at it, and its
+worst departure is printed as `cal_load_mv` (0.016 mV at ss_cold and 0.009 mV at tt in single runs of
+the shift bench on the circuits of this change).
 
 | SHIFT_DOWN | SHIFT_UP | Target of slice k while CAL is high |
 |---|---|---|

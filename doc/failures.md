@@ -467,3 +467,22 @@ time by a quarter, but gave NaN on every node at the first time point, so the ru
 abstol 1e-11 and vntol 1e-5 left the iterations and the time as they were (54.2 and 55.3 s against
 54.5 s), and maxord 1 took 2.5 times as long. None of them went in. The cost lies in the number of
 time points, which the clock and latch edges set.
+
+## Comparator input off its midpoint under CAL
+
+The shift bench's search ran on the model with each slice aiming at its midpoint as the dividers give
+it with the cal switches open, so nothing in CI looked at the comparator's input while CAL holds it on
+a midpoint. Scratch runs of the shift harness (CAL raised with SHIFT down and then up, default codes,
+circuits of commit 57f59b2) read each slice's input node against its open-switch midpoint, averaged
+over the 0.5 ns before the internal clock's rising edge: +0.14 to +0.24 mV at ss_cold and +0.03 to
++0.04 mV at tt, the same from the second conversion to the twentieth. The midpoint's own node stayed
+within 0.01 mV of its DC level over a period, so the offset lay across the 0.5 um cal switch: the
+reset's kickback disturbs the input about 1 ns after the internal clock falls, and the input follower
+draws current through the switch while it recovers. The first scratch runs averaged over the 1.5 ns
+before the bench's clock edge, which lags the internal edge by about 0.6 ns, and read -0.2 to -0.7 mV;
+those windows held the reset kick itself and were not the decision's input. A MIM four times as large
+only halved that misleading figure at tt. Fix: the shifted cal switches are 2 um by 0.13 um, as the
+others, and the same measurement then read +0.01 to +0.02 mV at ss_cold and -0.01 to -0.02 mV at tt.
+The shift bench now measures this input at every corner and the search on the model aims at it, so
+`shift_error` carries it, and the bench prints it as `cal_load_mv`. The midpoint bench's open switches
+were widened with them.
