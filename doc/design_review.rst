@@ -180,7 +180,8 @@ saved or another input, and the changed plan was read by one more reader with no
      - ``shift`` bench at every corner (project row ``shift_error``, 1.5 mV), which prints each term of
        the budget; the trim bench's and the shift bench's searches run with the model's seeded decision
        noise; ``midpoint`` bench with five mismatch samples at every corner (project row
-       ``midpoint_error``, with the planted fault ``midpoint_wrong_unit``)
+       ``midpoint_error``, with the planted fault ``midpoint_wrong_unit``); the comparator's input under
+       CAL at its midpoint is a term of the shift budget since DR25
    * - DR20
      - Input memory. The follower and preamp outputs of the drawn comparator ended on one slow mode of
        1.3 to 1.5 ns, so a decision still saw a fifth of the input step made 2.5 ns earlier and the first
@@ -209,10 +210,11 @@ saved or another input, and the changed plan was read by one more reader with no
        trapezoidal rule stalled two runs in the next whole run and was taken out again, and the
        power-down record went from 300 to 150 ns. The wake's record and the latch benches were left as
        they were. Every new row carries its cost in the README.
-     - core-minutes of one whole ``.ci/run`` in the README, at most 180. Met in the run of commit
-       57f59b2 (154.8 core-minutes), not in the runs of commits af4029b (224.2) and 1631bcc (209.5)
-       with the same benches, where the same ngspice runs took about a third more CPU time; listed as
-       not held, ``ci_core_minutes`` in ``signoff/pending``
+     - core-minutes of one whole ``.ci/run`` in the README, at most 180. Met in the runs of commits
+       57f59b2 (154.8 core-minutes) and d6356e7 (178.1, with the shift bench's CAL conversions), not in
+       the runs of commits af4029b (224.2) and 1631bcc (209.5) with nearly the same benches, where the
+       same ngspice runs took about a third more CPU time; listed as not held, ``ci_core_minutes`` in
+       ``signoff/pending``
    * - DR23
      - Coarse reach. Six coarse steps reach about 20 mV, so with a shifted target the outer slices stay
        4 sigma only while the offset sigma is 4.8 mV or less.
@@ -234,3 +236,14 @@ saved or another input, and the changed plan was read by one more reader with no
        1.08 V at every corner (``coarse_tap_resistance``, ``trim_well_error``); ``level_shifter`` bench
        at every corner (``level_shifter_start``); both supply crossings in the datasheet's crossed table
        (``make crossed``)
+   * - DR25
+     - Comparator input under CAL at a shifted target. The reset's kickback and the input follower's
+       recovery current left each comparator's input +0.14 to +0.24 mV off its midpoint at ss_cold,
+       0.5 ns before the decision, across the 0.5 um shifted cal switches (scratch runs of the shift
+       harness on commit 57f59b2). The search on the model aimed at the open-switch midpoint and did not
+       see it.
+     - minor
+     - The shifted cal switches are 2 um by 0.13 um, as the other two, which leaves +0.01 to +0.02 mV.
+     - ``shift`` bench measures each comparator's input under CAL with each shift at every corner,
+       prints its worst departure (``cal_load_mv``) and aims the search on the model at it, so
+       ``shift_error`` carries it

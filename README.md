@@ -37,7 +37,7 @@ SHIFT_DOWN, SHIFT_UP ─► decode with CAL on VDDD ─► cal switch gates;  M5
 
 ## Results
 
-Every row of both configurations, from the whole sign-off run of commit 57f59b2 made by `.ci/run` in a
+Every row of both configurations, from the whole sign-off run of commit d6356e7 made by `.ci/run` in a
 clean clone on 2026-12-21. Both configurations ended `SIGNOFF PASS`. Every bench that holds a slice
 simulated the C-only extraction of the drawn comparator core, and the other blocks (ladder, ref_drive,
 bias, string, muxes, replicas, kit cells) as schematics, at the corners of the limits files. The trim
@@ -55,8 +55,8 @@ distance from the worst value to the limit.
 | `trim_offset` | none | 9.5 mV | | greatest of 20 | extracted comparator | measured (stretch) |
 | `trim_temperature` | at most 4 mV | 1.75 mV | 2.25 mV (56%) | tt temp=-40 sample 1 | extracted comparator, search in Icarus | met (stretch) |
 | `noise` | at most 0.6 mV | 0.5260 mV | 0.074 mV (12%) | ss_hot | extracted comparator | met |
-| `latch` | at most 2.5 ns | 1.350 ns | 1.15 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
-| `wake` | at most 150 ns | 54.71 ns | 95.3 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
+| `latch` | at most 2.5 ns | 1.351 ns | 1.15 ns (46%) | ss_cold overdrive_mv=0.5 | extracted comparator | met |
+| `wake` | at most 150 ns | 54.70 ns | 95.3 ns (64%) | ss_cold | extracted comparator, logic in d_cosim | met |
 | `active_power` | at most 2 mW | 1.553 mW | 0.45 mW (22%) | tt fclk_mhz=200 | extracted comparator | met |
 | `powerdown_current` | at most 5 uA | 3.081 uA | 1.92 uA (38%) | ff_hot | extracted comparator | met |
 | `loop_stability` | at least 60 deg | 73.02 deg | 13.0 deg (22%) | ff_hot | schematic | met |
@@ -70,19 +70,19 @@ distance from the worst value to the limit.
 | `flow_violations` | at most 0 violations | 0 violations | none to spare | routed logic | routed logic with the merge encoder | met |
 | `wake_trip_settle` (project) | at most 150 ns | 67.20 ns | 82.8 ns (55%) | ss_cold | extracted comparator, logic in d_cosim | met |
 | `wake_well_forward` (project) | at most 150 mV | 101.18 mV | 48.8 mV (33%) | ss_cold | extracted comparator, logic in d_cosim | met |
-| `wake_well_forward_fast` (project) | at most 150 mV | 62.71 mV | 87.3 mV (58%) | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
+| `wake_well_forward_fast` (project) | at most 150 mV | 62.68 mV | 87.3 mV (58%) | ff_hot record_ns=200 | extracted comparator, logic in d_cosim | met |
 | `jumps` (project) | at most 0 codes | 0 codes | none to spare | all four corners, fclk_mhz=200 | extracted comparator, logic in d_cosim | met |
 | `model_fine_step` (project) | at most 1 mV | 0.798 mV | 0.20 mV (20%) | ff_hot | extracted comparator | met |
-| `input_memory` (project) | at most 0.05 | 0.0321 | 0.018 (36%) | ss_hot | extracted comparator | met |
-| `input_memory_400` (project) | at most 0.12 | 0.1039 | 0.016 (13%) | ss_hot | extracted comparator | met (stretch) |
-| `codestep_settle` (project) | at most 80 ns | 38.39 ns | 41.6 ns (52%) | ss_cold | extracted comparator | met |
+| `input_memory` (project) | at most 0.05 | 0.0324 | 0.018 (35%) | ss_hot | extracted comparator | met |
+| `input_memory_400` (project) | at most 0.12 | 0.1048 | 0.015 (13%) | ss_hot | extracted comparator | met (stretch) |
+| `codestep_settle` (project) | at most 80 ns | 38.45 ns | 41.6 ns (52%) | ss_cold | extracted comparator | met |
 | `powerdown_low_logic_supply` (project) | at most 5 uA | 3.059 uA | 1.94 uA (39%) | ff_hot vddd=1.08 | extracted comparator | met |
 | `level_shifter_start` (project) | at most 0 shifters | 0 shifters | none to spare | all four corners | schematic | met |
 | `coarse_tap_resistance` (project) | at most 3000 Ohm | 2615 Ohm | 385 Ohm (13%) | ss_hot vddd=1.08 | schematic | met |
 | `trim_well_error` (project) | at most 100 uV | 9.57 uV | 90 uV (90%) | ss_hot vddd=1.08 | schematic | met |
 | `logic_reset_values` (project) | at most 0 outputs | 0 outputs | none to spare | Icarus, no corners | RTL | met |
 | `midpoint_error` (project) | at most 0.1 mV | 0.0152 mV | 0.085 mV (85%) | tt sample 2 (sub-uV without mismatch) | schematic, five mismatch samples | met |
-| `shift_error` (project) | at most 1.5 mV | 0.6341 mV | 0.87 mV (58%) | tt (0.44 to 0.63 over the corners) | extracted comparator, search in Icarus | met |
+| `shift_error` (project) | at most 1.5 mV | 0.6334 mV | 0.87 mV (58%) | tt (0.44 to 0.63 over the corners) | extracted comparator, search in Icarus | met |
 | `shift_coarse_reach` (project) | at least 4 sigma | 4.059 sigma | 0.059 sigma (1.5%) | ss_hot | model of the extracted comparator | met |
 | `staircase4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
 | `jumps4` (project) | at most 0 codes | 0 codes | none to spare | tt | extracted comparator, merge encoder in d_cosim | met |
@@ -522,14 +522,17 @@ While designing, one bench at one corner is run with
 
 ## CPU time and memory
 
-The whole run of commit 57f59b2 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
-.ci/run`, 2026-12-21, nothing else running) took 32 min 54 s of wall time and 154.8 core-minutes
-(9249 s user and 39 s system), within the budget of 180, with a peak of 620 MB resident in the stock
-flow's router. Its circuits and benches are those of the two runs below, apart from the trim and
-shift figures now printed as bounds, which costs nothing. The same ngspice runs took about a third
-less CPU time than in the run of af4029b (the model bench at tt 142.6 CPU-seconds against 218.3, trim
-at tt sample 1 91.8 against 145.6), so the machine, not the work, was faster. Because two of the last
-three runs of the same work were over 180, the budget stays listed in `signoff/pending` as not held.
+The whole run of commit d6356e7 by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
+.ci/run`, 2026-12-21, nothing else running) took 34 min 53 s of wall time and 178.1 core-minutes
+(10644 s user and 45 s system), within the budget of 180 by 1.9, with a peak of 620 MB resident in the
+stock flow's router. It adds four CAL conversions to each shift run and the wider shifted cal
+switches to the run of commit 57f59b2 before it, which took 32 min 54 s and 154.8 core-minutes (9249 s
+user and 39 s system) with the circuits and benches of the two runs below, apart from the trim and
+shift figures printed as bounds. The same ngspice runs took about a third less CPU time in the run of
+57f59b2 than in the run of af4029b (the model bench at tt 142.6 CPU-seconds against 218.3, trim at tt
+sample 1 91.8 against 145.6), and 9 to 18% more again in the run of d6356e7 (155.1 and 108.3), so the
+machine's speed moves the total more than the work does. Because two of the last four runs were over
+180 and the last one held it by 1%, the budget stays listed in `signoff/pending` as not held.
 
 The whole run of commit af4029b by `.ci/run` in a clean clone on 8 cores (`/usr/bin/time -v bash
 .ci/run`, 2026-12-21, nothing else running) took 45 min 58 s of wall time and 224.2 core-minutes
@@ -545,27 +548,27 @@ The run of 57f59b2 was the fast end of that spread.
 Each run of a bench is one single-threaded process, so its wall time from the run folder's file times
 is about its CPU time, and the table sums those times.
 
-| Bench | Runs | Core-minutes (commit 57f59b2) | Core-minutes (commit af4029b) | Core-minutes (commit 54ab0ef) |
-|---|---|---|---|---|
-| staircase (200 and 400 MS/s, with the jumps) | 8 | 40.7 | 59.7 | 62.3 |
-| trim | 20 | 30.1 | 49.6 | 46.4 |
-| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 15.5 | 20.5 | 19.1 |
-| trimtemp | 6 | 10.4 | 17.1 | 15.6 |
-| staircase4 (new) | 1 | 11.6 | 14.8 | |
-| model | 4 | 9.3 | 13.8 | 14.1 |
-| shift (new) | 4 | 11.0 | 12.9 | |
-| planted faults of `rhotrim` | 15 | 15.4 | 20.0 | 11.0 |
-| flow (one thread) | 1 | 5.5 | 6.6 | 6.6 |
-| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 3.2 | 4.6 | 7.4 |
-| comparator_latch (the comparator's own sign-off) | 4 | 2.4 | 3.2 | 2.9 |
-| latch | 1 | 1.4 | 2.5 | 2.3 |
-| startup, codestep, stability, noise, logic, reset | 15 | 2.6 | 4.3 | 3.3 |
-| level_shifter, switches, midpoint (new) | 13 | 0.7 | 0.8 | 0.9 |
-| netlists, layout, DRC, LVS, extraction and pytest | | about 3 | about 3 | about 2 |
+| Bench | Runs | Core-minutes (commit d6356e7) | Core-minutes (commit 57f59b2) | Core-minutes (commit af4029b) | Core-minutes (commit 54ab0ef) |
+|---|---|---|---|---|---|
+| staircase (200 and 400 MS/s, with the jumps) | 8 | 51.0 | 40.7 | 59.7 | 62.3 |
+| trim | 20 | 36.4 | 30.1 | 49.6 | 46.4 |
+| wake (ss_cold 300 ns, ff_hot 200 ns) | 2 | 16.1 | 15.5 | 20.5 | 19.1 |
+| trimtemp | 6 | 12.9 | 10.4 | 17.1 | 15.6 |
+| staircase4 (new) | 1 | 11.0 | 11.6 | 14.8 | |
+| model | 4 | 10.2 | 9.3 | 13.8 | 14.1 |
+| shift (new) | 4 | 13.1 | 11.0 | 12.9 | |
+| planted faults of `rhotrim` | 15 | 14.5 | 15.4 | 20.0 | 11.0 |
+| flow (one thread) | 1 | 5.6 | 5.5 | 6.6 | 6.6 |
+| powerdown (VDDD at the corner's level and at 1.08 V) | 2 | 3.4 | 3.2 | 4.6 | 7.4 |
+| comparator_latch (the comparator's own sign-off) | 4 | 2.3 | 2.4 | 3.2 | 2.9 |
+| latch | 1 | 1.8 | 1.4 | 2.5 | 2.3 |
+| startup, codestep, stability, noise, logic, reset | 15 | 3.3 | 2.6 | 4.3 | 3.3 |
+| level_shifter, switches, midpoint (new) | 13 | 0.8 | 0.7 | 0.8 | 0.9 |
+| netlists, layout, DRC, LVS, extraction and pytest | | about 3 | about 3 | about 3 | about 2 |
 
-The 4-bit rows cost 22.9 core-minutes in the run of 57f59b2 and 28.0 in that of af4029b: the
-two-macro staircase (11.6 and 14.8), the shift bench (11.0 and 12.9), the midpoint bench (0.1) and its
-planted fault (0.2). The planted fault `fine_bits` runs the model bench at every corner, which stops
+The 4-bit rows cost 24.4 core-minutes in the run of d6356e7, 22.9 in that of 57f59b2 and 28.0 in that
+of af4029b: the two-macro staircase (11.0, 11.6 and 14.8), the shift bench (13.1 with its CAL
+conversions, 11.0 and 12.9), the midpoint bench (0.1) and its planted fault (0.2). The planted fault `fine_bits` runs the model bench at every corner, which stops
 after its first point set (10 of 16 conversions), and took 11.2 of the faults' 15.4 in the run of
 57f59b2 (14.5 of 20.0 in that of af4029b). Two savings went in first. The power-down record was cut
 from 300 to 150 ns (7.4 to 4.6 core-minutes), and the staircase decks were moved to the trapezoidal
@@ -603,8 +606,9 @@ the 17 periods of the jumps and by its tighter tolerance (5e-4 instead of 1e-3, 
 shunt, see doc/failures.md), and the model bench by four conversions (16 a run), which make
 `model_agreement` a bound.
 
-In the runs of commits af4029b and 57f59b2 every trim run took 10 conversions but one, every trimtemp run 12 and
-every shift run 16, against the limit of 20. At ss_cold sample 2 one trim conversion stalled and was
+In the runs of commits af4029b, 57f59b2 and d6356e7 every trim run took 10 conversions (one 11 in the
+run of af4029b) and every trimtemp run 12, and every shift run 16 before d6356e7 and 20 with its four CAL conversions, against the
+limit of 20. At ss_cold sample 2 one trim conversion stalled and was
 made again after a restart under gear, 11 in all. The trim and shift benches' ngspice peaked at 127 MB
 in that run, against 3 GB before the harness saved only the nodes that it reads.
 

@@ -354,7 +354,8 @@ doc/failures.md). The midpoint's own node stayed within 0.01 mV of its DC level 
 shifted cal switches are now 2 um by 0.13 um, as the others, and the shift bench measures the same
 input at every corner in two conversions for each shift; the search on the model aims at it, and its
 worst departure is printed as `cal_load_mv` (0.016 mV at ss_cold and 0.009 mV at tt in single runs of
-the shift bench on the circuits of this change).
+the shift bench on the circuits of commit d6356e7, and 0.006 to 0.016 mV over the corners in its
+sign-off run).
 
 | SHIFT_DOWN | SHIFT_UP | Target of slice k while CAL is high |
 |---|---|---|
@@ -397,24 +398,25 @@ The shift bench fits each corner's model as the trim bench does, runs the logic'
 the model with its decision noise at each shifted target, and bisects the trips at the picked codes on
 the whole core to 0.15 mV. It prints each term of the budget:
 
-| Shift bench, sign-off run of commit 57f59b2 (mV unless noted) | tt | ss_cold | ss_hot | ff_hot |
+| Shift bench, sign-off run of commit d6356e7 (mV unless noted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Search's distance from its aim (half a fine step of 0.33 to 0.39 mV, and the noisy votes) | 0.384 | 0.460 | 0.499 | 0.501 |
+| Search's distance from its aim (half a fine step of 0.33 to 0.39 mV, and the noisy votes) | 0.394 | 0.473 | 0.497 | 0.495 |
 | Model against the transistors at the picked codes | 0.375 | 0.225 | 0.375 | 0.375 |
 | Bisection of the trips at the picked codes | 0.075 | 0.075 | 0.075 | 0.075 |
-| Midpoint against the middle of its two taps, in the core | 0.014 | 0.015 | 0.024 | 0.021 |
-| Ladder's midpoints against the ideal shifted trips | 0.268 | 0.165 | 0.140 | 0.404 |
-| Sum of the terms | 1.115 | 0.940 | 1.113 | 1.376 |
-| Worst trip error at the shifted targets, bound with half the bisection's resolution (row `shift_error`, 1.5 mV) | 0.634 | 0.530 | 0.443 | 0.608 |
+| Midpoint against the middle of its two taps, in the core | 0.012 | 0.015 | 0.024 | 0.022 |
+| Comparator input under CAL against its midpoint, 0.5 ns before the decision (`cal_load_mv`) | 0.009 | 0.016 | 0.006 | 0.010 |
+| Ladder's midpoints against the ideal shifted trips | 0.269 | 0.165 | 0.140 | 0.404 |
+| Sum of the terms | 1.134 | 0.969 | 1.117 | 1.380 |
+| Worst trip error at the shifted targets, bound with half the bisection's resolution (row `shift_error`, 1.5 mV) | 0.633 | 0.530 | 0.443 | 0.608 |
 | Smallest coarse reach of slice 1 down or slice 7 up | 19.89 | 19.84 | 19.48 | 19.83 |
-| The same in sigmas of 4.8 mV (row `shift_coarse_reach`, at least 4) | 4.143 | 4.132 | 4.059 | 4.132 |
+| The same in sigmas of 4.8 mV (row `shift_coarse_reach`, at least 4) | 4.144 | 4.132 | 4.059 | 4.132 |
 
 The search keeps the code nearer its aim only as well as 16 noisy votes tell the two apart, so a trip
 can end up to a whole fine step from its aim where the votes mislead it. At every corner the search
 kept a code within 0.50 mV of its aim, a little beyond half a fine step. The ladder term is the
 ladder's own error at the midpoints. Its top half sits up to 0.7 mV high at L24 at ff_hot (doc/failures.md),
 and it counts in the 3-bit trips as well. The terms are each a worst over 14 trips, so their sum
-(0.94 to 1.38 mV) bounds the worst trip error (0.44 to 0.63 mV, each with the 0.075 mV of the bisection in it) loosely.
+(0.97 to 1.38 mV) bounds the worst trip error (0.44 to 0.63 mV, each with the 0.075 mV of the bisection in it) loosely.
 
 The coarse code of an outer slice reaches 6 coarse steps one way from its nominal tap. Shifting slice 1
 down or slice 7 up moves its target 2 mV towards the end of that reach, which then trims offsets of
@@ -434,7 +436,7 @@ that the shift bench's search picked at tt (`SHIFTED_CODES` in `rhotrim/defaults
 bin centres from -28 to +28 mV, two conversions a level, and then jumps -78, +100, -78, +52, -48 and
 +28 mV, with two levels 22 mV outside the window. The merge encoder runs in Icarus through d_cosim.
 
-| Figure, tt, sign-off run of commit 57f59b2 | Value | Limit |
+| Figure, tt, sign-off run of commit d6356e7 | Value | Limit |
 |---|---|---|
 | Wrong 15-level codes of the 31 staircase conversions (row `staircase4`) | 0 | 0 |
 | Wrong codes at the second conversion after a jump (row `jumps4`) | 0 | 0 |
@@ -585,7 +587,7 @@ No figure missed its limit at either supply crossing.
 
 ## Characteristics
 
-All figures are from the whole sign-off run of commit 57f59b2 made by `.ci/run` in a clean clone on
+All figures are from the whole sign-off run of commit d6356e7 made by `.ci/run` in a clean clone on
 2026-12-21, in which both configurations ended `SIGNOFF PASS`, unless a row says otherwise. The Netlist column says what was
 simulated: "extracted" is the C-only extraction of the drawn comparator in every slice with the other
 blocks as schematics, "schematic" is schematics only, "model" is the Python model and "RTL" is the logic
