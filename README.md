@@ -142,6 +142,9 @@ Notes on the table:
   (doc/failures.md). `staircase4` and `jumps4` run two macros shifted down and up on one input at the
   shift bench's codes at tt. `midpoint_error` judges five mismatch samples beside each corner, because
   without mismatch only switch leakage moves a midpoint.
+- `shift_error` draws its noisy votes with seed 0. Reruns of the command by hand with seeds 1 and 2
+  (outside CI, commit d6356e7) read up to 1.009 mV at tt and 1.110 mV at ff_hot, within the 1.5 mV;
+  the datasheet (4-bit mode) gives each.
 
 **Offset before trim.** The trim bench fits one offset to each slice of each sample. Over the 140
 offsets of that run (seven slices, five seeds, four corners) the mean was -0.23 mV, the sample standard

@@ -413,7 +413,12 @@ the whole core to 0.15 mV. It prints each term of the budget:
 
 The search keeps the code nearer its aim only as well as 16 noisy votes tell the two apart, so a trip
 can end up to a whole fine step from its aim where the votes mislead it. At every corner the search
-kept a code within 0.50 mV of its aim, a little beyond half a fine step. The ladder term is the
+kept a code within 0.50 mV of its aim, a little beyond half a fine step, with the sign-off's vote seed
+0. The same command run again by hand outside CI on the circuits of commit d6356e7, with vote seeds 1
+and 2, read a `shift_error` of 1.009 and 0.633 mV at tt and 1.110 and 0.773 mV at ff_hot: with seed 1
+the search kept codes 0.68 mV (tt) and 0.44 mV (ff_hot) from their aims, and the worst trip moved with
+them. Every seed stayed within the 1.5 mV, and the sign-off's figure is the least of the three at tt
+and ff_hot. No other corner or seed was run. The ladder term is the
 ladder's own error at the midpoints. Its top half sits up to 0.7 mV high at L24 at ff_hot (doc/failures.md),
 and it counts in the 3-bit trips as well. The terms are each a worst over 14 trips, so their sum
 (0.97 to 1.38 mV) bounds the worst trip error (0.44 to 0.63 mV, each with the 0.075 mV of the bisection in it) loosely.
