@@ -45,6 +45,11 @@ RETRIES = 3
 METHOD, FALLBACK = "trap", "gear"
 
 
+def resolution_of(bracket, steps):
+    """Width of the last bracket of a bisection that halves +-bracket steps times."""
+    return 2 * bracket / 2 ** steps
+
+
 def deck_text(root, header, netlist):
     cells = Path(os.environ["PDK_ROOT"]) / CELLS
     ports = []
@@ -228,7 +233,7 @@ class Harness:
                                    check_ends=False)
         if not all(held):
             missing = [k + 1 for k, ok in enumerate(held) if not ok]
-            resolution = 2 * bracket / 2 ** steps
+            resolution = resolution_of(bracket, steps)
             raise Failed(f"trips of slices {missing} ended within {resolution * 1e3:.3f} mV of the edge of their "
                          f"+-{bracket * 1e3:.0f} mV bracket")
         return found
@@ -263,7 +268,7 @@ def bisect_set(harness, codes, centre, bracket, steps, memory):
         previous = inputs
         high = [m if up else b for b, m, up in zip(high, middle, above)]
         low = [a if up else m for a, m, up in zip(low, middle, above)]
-    resolution = 2 * bracket / 2 ** steps
+    resolution = resolution_of(bracket, steps)
     found = [float((a + b) / 2) for a, b in zip(low, high)]
     inside = [bool(c - bracket + resolution < trip < c + bracket - resolution) for trip, c in zip(found, centre)]
     return Bisected(found, inside, resolution)
@@ -328,10 +333,6 @@ def bound_mv(values, references, resolution):
     """Worst distance of bisected trips from their references, as a bound: each trip lies within half a
     resolution of the middle of its last bracket."""
     return worst_mv(values, references) + resolution / 2 * 1e3
-
-
-def resolution_of(bracket, steps):
-    return 2 * bracket / 2 ** steps
 
 
 def main():
