@@ -229,7 +229,7 @@ saved or another input, and the changed plan was read by one more reader with no
      - serious
      - Every gate that a VDDD signal reaches sits on VDDD or behind a level shifter. Each slice's code
        and CAL inverters moved to a new VDDD pin of the macro, the clock is gated on VDDD, and EN and
-       the gated clock cross into VDDA through two level shifters that come up low in either supply
+       the gated clock cross into VDDA through two level shifters that come out low in either supply
        order.
      - ``powerdown`` bench at ff_hot with VDDD at 1.08 V (project row ``powerdown_low_logic_supply``,
        with the planted fault ``code_inverters_on_vdda``); ``switches`` bench with the switch gates at

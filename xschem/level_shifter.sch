@@ -72,5 +72,5 @@ C {iopin.sym} -400 -220 0 0 {name=p53 lab=OUT}
 C {iopin.sym} -400 -200 0 0 {name=p54 lab=OUTB}
 T {input inverter on VDDD} -40 -260 0 0 0.2 0.2 {}
 T {pull-downs three times the cross-coupled PMOS, so they win with VDDD at 1.08 V and VDDA at 1.32 V} 260 60 0 0 0.2 0.2 {}
-T {weak 0.15u/12u pair, about 1 uA: X low and XB high while VDDD is still down} 260 -460 0 0 0.2 0.2 {}
+T {weak 0.15u/12u pair, about 1 uA: pulls X low and XB high while VDDD is still down} 260 -460 0 0 0.2 0.2 {}
 T {outputs sized for the EN lines and the buf_4 of the clock} 760 -260 0 0 0.2 0.2 {}

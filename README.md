@@ -402,15 +402,15 @@ doc/failures.md).
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the code inverters, the clock gate and the level shifters' inputs |
-| VREF | in | 0.20 V | reference from the controller, ladder centre tap |
-| VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
+| VREF | in | 0.20 V | reference from the controller, ladder centre tap, from a low-impedance source (20 Ohm in the benches) |
+| VIN | in | 0.15 to 0.25 V | feedback voltage to be converted, from a source of 1 kOhm or less |
 | CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
 | EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
 | CAL | in | CMOS, VDDD | high connects each comparator input to its calibration target |
 | SHIFT_DOWN, SHIFT_UP | in | CMOS, VDDD | calibration target: the nominal tap, or with one of them high the midpoint 2 mV below or above it |
 | COARSEk_3..0 | in | CMOS, VDDD | coarse code of slice k, 0 to 12 (13 to 15 act as 12) |
 | FINEk_3..0 | in | CMOS, VDDD | fine code of slice k, 0 to 15 |
-| THERM0..6 | out | CMOS, VDDA | decisions, valid from about 1 ns after CLK rises until the next rise |
+| THERM0..6 | out | CMOS, VDDA | decisions, valid by the falling edge of CLK, where the logic captures them, until the next rise |
 
 THERM is captured by the logic on the falling edge of CLK. The code and CAL inputs come from the
 retention register at the VDDD level and stay in the VDDD domain up to the switch gates. EN and the

@@ -46,8 +46,8 @@ rhotrim_logic (VDDD): retention register ─► CAL, COARSEk, FINEk     THERM �
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
 | VDDD | supply | 1.08 to 1.32 V | the logic's always-on supply, for the code inverters, the clock gate and the level shifters' inputs |
-| VREF | in | 0.20 V | reference from the controller, ladder centre tap |
-| VIN | in | 0.15 to 0.25 V | feedback voltage to be converted |
+| VREF | in | 0.20 V | reference from the controller, ladder centre tap, from a low-impedance source (20 Ohm in the benches) |
+| VIN | in | 0.15 to 0.25 V | feedback voltage to be converted, from a source of 1 kOhm or less |
 | CLK | in | CMOS, VDDD | sampling clock, 200 MHz, latches evaluate while high |
 | EN | in | CMOS, VDDD | high to convert, low for power-down, changed only while CLK is low |
 | CAL | in | CMOS, VDDD | high connects each comparator input to its calibration target |
@@ -85,11 +85,16 @@ above its source. The clock is gated with EN on VDDD, so in power-down nothing o
 
 EN and the gated clock cross into VDDA through the `level_shifter` cell. It is a cross-coupled PMOS
 pair on VDDA whose NMOS pull-downs, three times as wide, are driven by the input and its complement on
-VDDD. A weak pair of about 1 uA holds the shifter's output low while VDDD is still down, so EN and the
-internal clock come up low whichever supply rises first. The clock shifter delays the rising edge by
-33 to 70 ps and the falling edge by 116 to 260 ps (level_shifter bench at the four corners). A
-decision starts on the rising edge, so the later fall only shortens the precharge phase. The 400 MS/s
-staircase missed the same 14 codes at ss_cold and ss_hot with the shifter as without it.
+VDDD. A weak pair of about 1 uA pulls the shifter's output low while VDDD is still down, so EN and the
+internal clock end low whichever supply rises first. When VDDA rises within some tens of nanoseconds
+while VDDD is down, the output first follows VDDA and stays high for some nanoseconds, so the macro is
+enabled and its wake boost fires briefly. This was seen at every corner with a 10 ns ramp of VDDA
+(the cell alone and the whole macro, runs outside sign-off).
+
+The clock shifter delays the rising edge by 33 to 70 ps and the falling edge by 116 to 260 ps
+(level_shifter bench at the four corners). A decision starts on the rising edge, so the later fall only
+shortens the precharge phase. The 400 MS/s staircase missed the same 14 codes at ss_cold and ss_hot
+with the shifter as without it.
 
 THERM leaves the macro at the VDDA level. With VDDA below VDDD, a high THERM bit leaves the PMOS of
 the logic's capture gates slightly on. That current flows in the logic's own supply, outside the
@@ -100,7 +105,7 @@ macro's power-down figure.
 | Ladder and coarse mux seen from the top slice's reference follower (Ohm) | 2320 | 2598 | 2616 | 2133 | 3000 |
 | Well against its selected string tap (uV) | 0.16 | 0.11 | 9.6 | 5.2 | 100 |
 | Off trim PMOS gate above the highest string tap (mV) | 444 | 390 | 450 | 518 | |
-| Level shifters not low at power-up, either order, 1 us or 10 ns ramps | 0 | 0 | 0 | 0 | 0 |
+| Level shifters still high 100 to 140 ns after the first supply is up, or with both up, either order, 1 us or 10 ns ramps | 0 | 0 | 0 | 0 | 0 |
 
 The figures are from the whole sign-off run of commit 54ab0ef (switches and level_shifter benches).
 
@@ -111,9 +116,13 @@ latches hold their decisions through the low phase, and the logic captures THERM
 
 | Event | Time from the rising edge |
 |---|---|
-| comparator decides 0.5 mV of overdrive, ss_cold | 1.36 ns at worst (latch bench, extracted comparator) |
+| comparator decides 0.5 mV of overdrive, ss_cold, from the slice's own clock | 1.36 ns at worst (latch bench, one slice, extracted comparator) |
 | THERM captured by the logic | 2.5 ns (falling edge) |
 | code[2:0] valid | 5.0 ns (next rising edge), so a code trails its conversion by one clock |
+
+From the CLK pin THERM comes later, because the clock passes the clock gate, the level shifter and the
+clock buffer first, and a falling THERM passes both gates of the SR latch. THERM is therefore read on
+the falling edge.
 
 The encoder takes each THERM bit as the majority of itself and its two neighbours (below THERM0 a 1, above
 THERM6 a 0), which removes a single bubble, and counts the ones.
@@ -135,14 +144,20 @@ bench prints as a negative share.
 The staircase bench ends with full-window jumps (+56, -56, +40, -32, +24, -24, +32 and -40 mV, each
 level held two conversions), and every first conversion after a jump gave the right code at all four
 corners at 200 MS/s (sign-off run of commit 54ab0ef). A converter's error input moves far more slowly than this in a closed
-control loop.
+control loop. These figures are for VIN driven through 1 kOhm, as in every bench. With a 10 kOhm
+source, first conversions after full-window jumps were wrong at tt (whole macro, runs outside
+sign-off), so a divider of higher impedance needs a buffer.
 
 Every current that sets a voltage is made from VREF across a resistor of the kind it flows through.
 Loop A forces VREF on R_set (50 rppd units of 147 Ohm) and mirrors I_L = VREF/R_set into the top of the
 ladder, so each ladder unit drops VREF/50 = 4 mV at every corner. The ladder's centre tap L12 is tied to
-VREF itself, so the error of the mirror flows into the reference and not into the taps. Loop B does the
-same with R_tset (44 rhigh units) for the trim string, so a string segment is VREF/44 = 4.5 mV. The preamp
-tails are mirrored from I_L, so their load drop is a fixed fraction of VREF too.
+VREF itself, so the error of the mirror flows into the reference and not into the taps. That current
+flows through the reference's source, whose resistance moves VREF at the pin, and every tap and trip
+with it, by the current times the resistance. The calibration trims to the same taps and cannot remove
+it, and a source of 5 kOhm moved most trips beyond the limit of the trim row (operating points of the
+whole macro at ff_hot and at tt with mismatch, outside sign-off). Loop B does the same with R_tset (44
+rhigh units) for the trim string, so a string segment is VREF/44 = 4.5 mV. The preamp tails are mirrored
+from I_L, so their load drop is a fixed fraction of VREF too.
 
 ## Trim
 
@@ -585,7 +600,7 @@ wake carried the logic through d_cosim.
 | switches, ladder and coarse mux at the top slice (Ohm) | 2133 | 2230 | 3000 |
 | switches, well against its string tap (uV) | 5.2 | 0.05 | 100 |
 | switches, off trim PMOS gate above the highest string tap (mV) | 518 | 630 | |
-| level_shifter, wrong states at power-up | 0 | 0 | 0 |
+| level_shifter, shifters still high 100 to 140 ns after the first supply is up, or with both up | 0 | 0 | 0 |
 | level_shifter, clock rise and fall delay (ps) | 46, 143 | 48, 207 | |
 
 No figure missed its limit at either supply crossing.
@@ -622,7 +637,7 @@ in Icarus. Trim figures cover five fixed-seed mismatch samples at each corner.
 | The same with VDDD at 1.08 V (uA) | | | | 3.06 | 5 at ff_hot | extracted |
 | Ladder and coarse mux at the top slice, gates at 1.08 V (Ohm) | 2320 | 2598 | 2616 | 2133 | 3000 | schematic |
 | Well against its string tap, trim mux gates at 1.08 V (uV) | 0.16 | 0.11 | 9.6 | 5.2 | 100 | schematic |
-| Level shifters not low at power-up, either supply first | 0 | 0 | 0 | 0 | 0 | schematic |
+| Level shifters still high 100 to 140 ns after the first supply is up, or with both up, either supply first | 0 | 0 | 0 | 0 | 0 | schematic |
 | Clock level shifter, rising and falling delay (ps) | 45, 163 | 70, 260 | 70, 256 | 33, 116 | | schematic |
 | Loop phase margin, worst of A and B (deg) | 76.8 | 79.1 | 78.7 | 73.0 | 60 | schematic |
 | Bias start-up from an EN edge (ns) | 23.2 | 46.5 | 63.1 | 34.1 | 100 | schematic |
