@@ -88,8 +88,8 @@ pair on VDDA whose NMOS pull-downs, three times as wide, are driven by the input
 VDDD. A weak pair of about 1 uA pulls the shifter's output low while VDDD is still down, so EN and the
 internal clock end low whichever supply rises first. When VDDA rises within some tens of nanoseconds
 while VDDD is down, the output first follows VDDA and stays high for some nanoseconds, so the macro is
-enabled and its wake boost fires briefly. This was seen at every corner with a 10 ns ramp of VDDA
-(the cell alone and the whole macro, runs outside sign-off).
+enabled and its wake boost fires briefly. This was seen with a 10 ns ramp of VDDA on the cell alone at
+every corner and on the whole macro at ss_cold and ff_hot (runs outside sign-off).
 
 The clock shifter delays the rising edge by 33 to 70 ps and the falling edge by 116 to 260 ps
 (level_shifter bench at the four corners). A decision starts on the rising edge, so the later fall only
